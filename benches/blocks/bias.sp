@@ -1,0 +1,239 @@
+* bias: constant-gm reference, start-up and 4-bit trim, loaded as the core, boost and buffer load it.
+* Prints at code 8: each mirrored current, the reference current, the start-up device's current, the
+* bias block's own supply current and Vds - Vdsat of each MOS; then the sink current at all 16 codes
+* with its step in dB; then the start-up from 0 V under a 10 us supply ramp and its settling time.
+* Run: python3 -m birga.run benches/blocks/bias.sp --corner tt (after make build/netlist/bias.spice).
+.include $ROOT/build/netlist/bias.spice
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd} 12u {vdd})
+* trim pins: static CMOS levels that follow the supply (gain 1 = bit high); code 8 by default
+Et3 trim3 0 vdd 0 1
+Et2 trim2 0 vdd 0 0
+Et1 trim1 0 vdd 0 0
+Et0 trim0 0 vdd 0 0
+Xbias trim3 trim2 trim1 trim0 vbs vbp vbb ispare vdd 0 bias
+* vbs: the gates of 40 sink units (two core sinks, w=40u l=0.5u ng=20), drains at 0.5 V
+XLs1 ds1 vbs 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+XLs2 ds2 vbs 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+Vs1 dsn ds1 0
+Vs2 dsn ds2 0
+* vbp: two boost devices (w=40u l=0.13u ng=20) over their 196 ohm degeneration, drains at 0.8 V
+XRp1 vdd sp1 0 rppd w=1e-6 l=15e-6 m=20 b=0
+XRp2 vdd sp2 0 rppd w=1e-6 l=15e-6 m=20 b=0
+XLp1 dp1 vbp sp1 vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+XLp2 dp2 vbp sp2 vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+Vp1 dp1 dpn 0
+Vp2 dp2 dpn 0
+* vbb: two buffer sinks (w=40u l=0.5u ng=20), drains at 0.6 V
+XLb1 db1 vbb 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+XLb2 db2 vbb 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+Vb1 dbn db1 0
+Vb2 dbn db2 0
+* load drain levels, scaled with the supply so that no junction is forward biased during the ramp
+Eds dsn 0 vdd 0 {0.5/vdd}
+Edp dpn 0 vdd 0 {0.8/vdd}
+Edb dbn 0 vdd 0 {0.6/vdd}
+* AC probes for the bias-line time constants (no DC current; one at a time in .control)
+Ias 0 vbs dc 0 ac 0
+Iap 0 vbp dc 0 ac 0
+Iab 0 vbb dc 0 ac 0
+* ispare parked at vdd (Vds = 0), as at the top level
+Vx vdd ispare 0
+
+.control
+* ---------------- operating point at code 8 ----------------
+op
+let is = i(vs1)*1e6
+let ip = i(vp1)*1e6
+let ib = i(vb1)*1e6
+let iref = @n.xbias.xmr1.nsg13_lv_nmos[ids]*1e6
+let ist = @n.xbias.xmst.nsg13_lv_nmos[ids]*1e9
+let idd = (-i(vdd) - i(vp1) - i(vp2))*1e6
+let isx = i(vx)*1e6
+let share = abs(ist)*1e-3/iref
+let unit = is/20
+echo "op at code 8, vdd $&v(vdd) V"
+echo "i_sink_ua = $&is (20 vbs units: 1100 aimed; $&unit per unit, 55 aimed)"
+echo "i_boost_ua = $&ip (20 vbp units: 460 aimed)"
+echo "i_buffer_ua = $&ib (20 vbb units: 1000 aimed)"
+echo "i_ref_ua = $&iref"
+echo "i_mst_na = $&ist (share of i_ref $&share, below 1e-3 aimed)"
+echo "idd_bias_ua = $&idd (ispare parked; 400 at most)"
+echo "i_spare_ua (parked at vdd) = $&isx"
+let dbs = @n.xbias.xmbs.nsg13_lv_nmos[ids]*1e6
+let dbp = abs(@n.xbias.xmbp.nsg13_lv_pmos[ids])*1e6
+let dbb = @n.xbias.xmbb.nsg13_lv_nmos[ids]*1e6
+echo "unit diodes: vbs $&dbs uA (55 aimed), vbp $&dbp uA (23 aimed), vbb $&dbb uA (50 aimed)"
+echo "v(vbs) $&v(vbs) v(vbp) $&v(vbp) v(vbb) $&v(vbb) v(vst) $&v(xbias.vst) v(vn) $&v(xbias.vn) v(vpg) $&v(xbias.vpg)"
+* constant-gm figure: gm of the reference NMOS times R_B (2 (1 - 1/sqrt K) = 1.5 in square law, K = 16)
+let rb = v(xbias.vr)/@n.xbias.xmr2.nsg13_lv_nmos[ids]
+let rbk = rb*1e-3
+let gmr = @n.xbias.xmr1.nsg13_lv_nmos[gm]*rb
+echo "r_b_kohm = $&rbk, gm_ref*r_b = $&gmr"
+* Vds - Vdsat of every MOS that carries a bias current (the switches, inverters and start-up are
+* printed apart: they sit in triode or cut-off by design; the spare leg Mpx is parked at Vds = 0)
+let worst = 1
+foreach d mr1 mr2 mc1 mc2 mbs mbb mnm mnf mn0 mn1 mn2 mn3
+  let m = @n.xbias.x{$d}.nsg13_lv_nmos[vds] - @n.xbias.x{$d}.nsg13_lv_nmos[vdss]
+  echo "margin $d $&m"
+  if m < worst
+    let worst = m
+  end
+end
+foreach d mr3 mr4 mpf mp0 mp1 mp2 mp3 mpb mpn mbp
+  let m = abs(@n.xbias.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xbias.x{$d}.nsg13_lv_pmos[vdss])
+  echo "margin $d $&m"
+  if m < worst
+    let worst = m
+  end
+end
+echo "worst_margin_code8 = $&worst"
+foreach d msn mst
+  let vg = @n.xbias.x{$d}.nsg13_lv_nmos[vgs]
+  let vd = @n.xbias.x{$d}.nsg13_lv_nmos[vds]
+  let id = @n.xbias.x{$d}.nsg13_lv_nmos[ids]
+  echo "start-up $d: vgs $&vg vds $&vd ids $&id"
+end
+let id = @n.xbias.xmsp.nsg13_lv_pmos[ids]
+echo "start-up msp (always-on sense pull-up): ids $&id"
+* the spare leg into a load at vdd - 0.5 V
+alter vx dc=0.5
+op
+let isx = i(vx)*1e6
+echo "i_spare_ua (at vdd - 0.5 V) = $&isx"
+alter vx dc=0
+* ---------------- bias-line time constant: the pole of each output net with its loads ----------------
+foreach n s p b
+  alter @ia{$n}[acmag] = 1
+  ac dec 20 1e4 1e10
+  let z0 = -1
+  let f3 = -1
+  meas ac z0 find vm(vb{$n}) at=1e4
+  let z3 = z0/sqrt(2)
+  meas ac f3 when vm(vb{$n})=$&z3
+  if z0 < 0 | f3 < 0
+    echo "ERROR: the pole of vb$n was not measured"
+  end
+  let tau = 1e9/(2*pi*f3)
+  echo "bias-line rc_ns vb$n = $&tau (100 at most), 1/gm $&z0 ohm"
+  alter @ia{$n}[acmag] = 0
+  destroy all
+end
+* ---------------- all 16 codes ----------------
+set prev = 0
+set code = 0
+while $code < 16
+  let cc = $code
+  let b3 = floor(cc/8)
+  let b2 = floor(cc/4) - 2*b3
+  let b1 = floor(cc/2) - 4*b3 - 2*b2
+  let b0 = cc - 8*b3 - 4*b2 - 2*b1
+  alter et3 gain=$&b3
+  alter et2 gain=$&b2
+  alter et1 gain=$&b1
+  alter et0 gain=$&b0
+  set bb3 = "$&b3"
+  set bb2 = "$&b2"
+  set bb1 = "$&b1"
+  set bb0 = "$&b0"
+  op
+  let is = i(vs1)*1e6
+  let ip = i(vp1)*1e6
+  let unit = is/20
+  let idd = (-i(vdd) - i(vp1) - i(vp2))*1e6
+  let worst = 1
+  set nl = ( mr1 mr2 mc1 mc2 mbs mbb mnm mnf )
+  set pl = ( mr3 mr4 mpf mpb mpn mbp )
+  if $bb0 > 0.5
+    set nl = ( $nl mn0 )
+    set pl = ( $pl mp0 )
+  end
+  if $bb1 > 0.5
+    set nl = ( $nl mn1 )
+    set pl = ( $pl mp1 )
+  end
+  if $bb2 > 0.5
+    set nl = ( $nl mn2 )
+    set pl = ( $pl mp2 )
+  end
+  if $bb3 > 0.5
+    set nl = ( $nl mn3 )
+    set pl = ( $pl mp3 )
+  end
+  set wd = none
+  foreach d $nl
+    let m = @n.xbias.x{$d}.nsg13_lv_nmos[vds] - @n.xbias.x{$d}.nsg13_lv_nmos[vdss]
+    if m < worst
+      let worst = m
+      set wd = $d
+    end
+  end
+  foreach d $pl
+    let m = abs(@n.xbias.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xbias.x{$d}.nsg13_lv_pmos[vdss])
+    if m < worst
+      let worst = m
+      set wd = $d
+    end
+  end
+  if $prev > 0
+    let step = 10*log10(is/$prev)
+  else
+    let step = 0
+  end
+  echo "code $code ($bb3 $bb2 $bb1 $bb0): i_sink_ua $&is unit_ua $&unit step_db $&step i_boost_ua $&ip idd_bias_ua $&idd worst_margin $&worst ($wd)"
+  set prev = "$&is"
+  let next = $code + 1
+  set code = "$&next"
+  destroy all
+end
+alter et3 gain=1
+alter et2 gain=0
+alter et1 gain=0
+alter et0 gain=0
+* ---------------- start-up: all nodes at 0 V, 10 us supply ramp, code 8 ----------------
+op
+set iop = "$&i(vs1)"
+save i(vs1) i(vp1) i(vb1) v(vbs)
+tran 2n 12u 0 10n uic
+let ifin = -1
+let ipfin = -1
+let ibfin = -1
+let ts = -1
+let tsp = -1
+let tsb = -1
+meas tran ifin find i(vs1) at=12u
+meas tran ipfin find i(vp1) at=12u
+meas tran ibfin find i(vb1) at=12u
+let es = abs(i(vs1)/ifin - 1)
+let ep = abs(i(vp1)/ipfin - 1)
+let eb = abs(i(vb1)/ibfin - 1)
+meas tran ts when es=0.01 cross=last
+meas tran tsp when ep=0.01 cross=last
+meas tran tsb when eb=0.01 cross=last
+if ifin < 0 | ipfin < 0 | ibfin < 0 | ts < 0 | tsp < 0 | tsb < 0
+  echo "ERROR: a measure of the start-up was not measured"
+end
+let ratio = ifin/$iop
+* the last 1% crossing may come before the ramp ends: the currents hardly depend on the supply
+let tlast = ts*1e6
+let settle = (ts - 10u)*1e6
+let settlep = (tsp - 10u)*1e6
+let settleb = (tsb - 10u)*1e6
+if settle < 0
+  let settle = 0
+end
+if settlep < 0
+  let settlep = 0
+end
+if settleb < 0
+  let settleb = 0
+end
+echo "last 1% crossing of the sink current at $&tlast us (ramp ends at 10 us)"
+let ifu = ifin*1e6
+echo "startup: sink current at 12 us $&ifu uA, $&ratio of the operating point"
+echo "settle_us (sink, 1% after the ramp end) = $&settle"
+echo "settle_us (boost) = $&settlep  settle_us (buffer) = $&settleb"
+if abs(ratio - 1) > 0.1
+  echo "ERROR: the start-up ends away from the design bias"
+end
+.endc
+.end

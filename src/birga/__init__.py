@@ -1,0 +1,1 @@
+"""Birga's own Python: the production trim, the measurements, and the bench drivers."""

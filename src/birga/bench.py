@@ -1,0 +1,435 @@
+"""Birga's benches: the production trim, then one analysis, on one die in one ngspice session.
+
+    python3 -m birga.bench BENCH                   under signoff (it sets SIGNOFF_HEADER, _NETLIST, _DIR, ...)
+    python3 -m birga.bench BENCH --corner ss_hot   by hand: the corner's header from the locked limits,
+                                                   the leaf netlists from build/netlist, in build/bench/
+
+BENCH is one of function, sparam, ac, noise, iip3, startup, cmrr. Every bench
+
+ 1. loads one deck: the corner's header, the leaf cells, core and birga, the port fixture
+    (benches/fixture.spice: 100 ohm differential port behind 1 nF DC blocks, 100 fF per pad,
+    0.5 pF per output) and the trim pins, each an E source that follows vdd times its bit;
+ 2. trims the die as production does: at 27 C and 1.2 V (option temp, alter; never reset, which
+    would bring back the header's .temp), one 1 GHz AC reading of pad and output amplitude per code,
+    and birga.trim.pick;
+ 3. goes back to the corner's temperature and supply with the picked code, takes the operating
+    point (V(inp), supply current), checks it against the undriven circuit (port resistors at
+    1 Tohm) within 1% (R1), and runs its own analysis;
+ 4. prints its figures as 'name = number', with code, temp_c, vdd_v, v_inp and idd_ma.
+
+It exits non-zero when ngspice reports an error, an operating point needs the transient fallback,
+an analysis ran at another temperature, a vector or figure is missing, or a measurement refuses its
+input (birga.measure). Figures are schematic figures while the netlists are schematics.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, measure, trim
+from .ngspice import Session, SimulationError
+
+ROOT = kit.ROOT
+LEAVES = ("pair", "boost", "bias", "buffer")
+TRIM_TEMP, TRIM_VDD = 27.0, 1.2        # where production trims every die
+F_TEST = 1e9                           # the gain, noise and CMRR frequency
+Z0 = 100.0                             # the differential port
+OP_AGREE = 0.01                        # driven and undriven operating points agree within 1% (R1)
+# The active boost must carry its share (a self-biased M2 could sit almost off and every RF row would
+# still pass on M1 alone): least M2 current over M1 current, and least gm2, at every corner.
+M2_SHARE_MIN = 0.25
+GM2_MIN_S = 2.5e-3
+# Probes of the schematic's devices; they name instances of design/xschem/boost.sch and bias.sch.
+M1 = "@n.xdut.xcore.xpair.xm1a.nsg13_lv_nmos"
+M2 = "@n.xdut.xcore.xboost.xm2a.nsg13_lv_pmos"
+MST = "@n.xdut.xbias.xmst.nsg13_lv_nmos"
+
+
+class BenchError(RuntimeError):
+    """A figure can't be given: the run failed or a check did not hold."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Where the run happens
+
+class Setting:
+    """The corner, sample and files of one run, from signoff's environment or from the command line."""
+
+    def __init__(self, bench, corner=None, seed=None, netlist=None):
+        env = os.environ
+        self.bench = bench
+        if env.get("SIGNOFF_HEADER"):
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.folder = Path(env["SIGNOFF_DIR"])
+            self.corner = env.get("SIGNOFF_CORNER", "?")
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.seed = env.get("SIGNOFF_SEED") or None
+        else:
+            table = kit.corners().get(corner)
+            if table is None:
+                raise BenchError(f"there is no corner {corner}")
+            self.corner, self.temp, self.vdd, self.seed = corner, float(table["temp"]), float(table["vdd"]), seed
+            self.folder = ROOT / "build" / "bench" / (f"{bench}-{corner}" + (f"-s{seed}" if seed else ""))
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(kit.header(corner, seed))
+            if netlist:
+                self.netlist = Path(netlist).resolve()
+            else:
+                self.netlist = self.folder / "cells.spice"
+                parts = []
+                for cell in LEAVES:
+                    path = ROOT / "build" / "netlist" / f"{cell}.spice"
+                    if not path.is_file():
+                        raise BenchError(f"{path} is missing: run make netlist")
+                    parts.append(path.read_text())
+                self.netlist.write_text("\n".join(parts))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+
+def deck(setting, ramp=None, extra=()):
+    """The bench's deck. With a ramp (seconds), vdd rises from 0 in a transient from all nodes at 0 V.
+    extra: more bench lines (a tester's load, say), for design studies; the sign-off benches add none."""
+    supply = f"Vdd vdd 0 dc {{vdd}}" + (f" pwl(0 0 {ramp:g} {{vdd}})" if ramp else "")
+    lines = [
+        f"* Birga bench {setting.bench}, corner {setting.corner}",
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        f".include {ROOT}/design/spice/core.spice",
+        f".include {ROOT}/design/spice/birga.spice",
+        f".include {ROOT}/benches/fixture.spice",
+        ".option method=gear reltol=1e-4",
+        supply,
+        "Vss vss 0 0",
+        "* trim pins: each follows vdd times its bit (alter @etN[gain]), as a pin tied to vdd or vss",
+        *(f"Et{bit} trim{bit} 0 vdd 0 0" for bit in (3, 2, 1, 0)),
+        "* port currents for the two-port (zero unless a bench sets their AC magnitude)",
+        "Iip 0 inp dc 0 ac 0", "Iin 0 inn dc 0 ac 0", "Iop 0 outp dc 0 ac 0", "Ion 0 outn dc 0 ac 0",
+        "Xdut inp inn outp outn trim3 trim2 trim1 trim0 vdd vss birga",
+        *extra,
+        ".end",
+    ]
+    path = setting.folder / f"{setting.bench}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------------------------------------
+# The die in the session
+
+class Die:
+    def __init__(self, setting, ramp=None, extra=()):
+        self.setting = setting
+        self.ramp = ramp
+        self.sim = Session(setting.folder / f"{setting.bench}.log")
+        self.sim.source(deck(setting, ramp, extra))
+        self.temp = self.vdd = None
+        self.code = None
+
+    def at(self, temp, vdd):
+        """Set the circuit's temperature and supply; the port resistors stay at 290 K (R9)."""
+        self.sim.command(f"option temp={temp:g}")
+        self.sim.command(f"alter vdd dc={vdd:g}")
+        if self.ramp:
+            self.sim.command(f"alter @vdd[pwl]=[ 0 0 {self.ramp:g} {vdd:g} ]")
+        for side in ("p", "n"):
+            # ngspice quirk found here: in .noise an instance temp=X acts as X + 27 C; dtemp holds 290 K.
+            self.sim.command(f"alter @rport{side}[dtemp]={16.85 - temp:g}")
+        self.temp, self.vdd = temp, vdd
+
+    def set_code(self, code):
+        for bit, value in zip((3, 2, 1, 0), trim.bits(code)):
+            self.sim.command(f"alter @et{bit}[gain]={value}")
+        self.code = code
+
+    def run(self, step, analysis):
+        return self.sim.run(step, analysis, self.temp)
+
+    def vec(self, name):
+        return np.array(self.sim.vector(name))
+
+    def ac_at(self, step, freq=F_TEST):
+        self.run(step, f"ac lin 1 {freq:g} {freq:g}")
+        pad = self.vec("inp")[0] - self.vec("inn")[0]
+        out = self.vec("outp")[0] - self.vec("outn")[0]
+        return pad, out
+
+    # production trim ---------------------------------------------------------------------------
+    def readings(self):
+        """The tester's readings at 27 C and 1.2 V: {code: (pad amplitude, output amplitude)} at 1 GHz."""
+        self.at(TRIM_TEMP, TRIM_VDD)
+        found = {}
+        for code in trim.CODES:
+            self.set_code(code)
+            pad, out = self.ac_at(f"trim reading, code {code}")
+            found[code] = (abs(pad), abs(out))
+        return found
+
+    def trim(self):
+        readings = self.readings()
+        picked = trim.pick(readings)
+        for code in trim.CODES:
+            print(f"trim reading: code {code:2d} pad {readings[code][0]:.6g} V out {readings[code][1]:.6g} V "
+                  f"gain {picked.gains_db[code]:.3f} dB")
+        print(f"trim: code {picked.code} at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, {picked.gain_db:.3f} dB")
+        return picked
+
+    # operating point at the corner ---------------------------------------------------------------
+    def op(self, step="operating point"):
+        self.run(step, "op")
+        return self.sim.value("inp"), -self.sim.value("vdd#branch")
+
+    def corner_op(self):
+        """Operating point at the corner, driven and undriven (R1); prints the common figures."""
+        for side in ("p", "n"):
+            self.sim.command(f"alter rport{side} r=1e12")
+        v_free, i_free = self.op("operating point, port undriven")
+        for side in ("p", "n"):
+            self.sim.command(f"alter rport{side} r=50")
+        v_inp, idd = self.op("operating point, port driven")
+        for what, driven, free in (("V(inp)", v_inp, v_free), ("supply current", idd, i_free)):
+            if not math.isfinite(driven) or abs(driven - free) > OP_AGREE * abs(free):
+                raise BenchError(f"{what} with the port {driven:.6g} differs from the undriven {free:.6g} by over 1%")
+        if not 0.05 < v_inp < self.vdd - 0.05:
+            raise BenchError(f"V(inp) = {v_inp:.4g} V is not a common-gate source level")
+        print(f"code = {self.code}")
+        print(f"temp_c = {self.temp:g}")
+        print(f"vdd_v = {self.vdd:g}")
+        print(f"v_inp = {v_inp:.6g}")
+        print(f"idd_ma = {idd * 1e3:.6g}")
+        return v_inp, idd
+
+    def device(self, probe, value):
+        self.sim.command(f"let probe = {probe}[{value}]")
+        return self.sim.value("probe")
+
+
+def prepare(setting, ramp=None):
+    """Trim the die and bring it to the corner with the picked code."""
+    die = Die(setting, ramp)
+    picked = die.trim()
+    die.at(setting.temp, setting.vdd)
+    die.set_code(picked.code)
+    return die, picked
+
+
+# ---------------------------------------------------------------------------------------------
+# The benches
+
+def bench_ac(setting):
+    die, picked = prepare(setting)
+    die.corner_op()
+    # ids is drain current for the NMOS and source-to-drain current for the PMOS: both positive here
+    i1, i2 = die.device(M1, "ids"), die.device(M2, "ids")
+    gm2 = die.device(M2, "gm")
+    share = i2 / i1
+    print(f"m2_share = {share:.4f}")
+    print(f"gm2_ms = {gm2 * 1e3:.4f}")
+    if not share >= M2_SHARE_MIN or not gm2 >= GM2_MIN_S:
+        raise BenchError(f"the active boost is short: M2 carries {share:.3f} of M1's current (least {M2_SHARE_MIN}) "
+                         f"with gm2 {gm2 * 1e3:.3f} mS (least {GM2_MIN_S * 1e3:g} mS)")
+    pad, out = die.ac_at("ac at the trimmed code")
+    print(f"gain_db = {measure.gain_db(abs(out), abs(pad)):.4f}")
+    die.set_code(8)
+    pad, out = die.ac_at("ac at code 8")
+    print(f"gain_untrimmed_db = {measure.gain_db(abs(out), abs(pad)):.4f}")
+    print(f"trim_error_27c_db = {picked.error_db:.4f}")
+
+
+def bench_sparam(setting):
+    die, _ = prepare(setting)
+    die.corner_op()
+    # Z parameters of the differential two-port (pads to outputs, with the pad and load capacitors):
+    # a differential AC current into one port, the port resistors out of the way.
+    for side in ("p", "n"):
+        die.sim.command(f"alter rport{side} r=1e12")
+    sweep = "ac dec 20 1e7 1e10"
+    columns = []
+    for port, (plus, minus) in enumerate((("iip", "iin"), ("iop", "ion"))):
+        die.sim.command(f"alter @{plus}[acmag]=1")
+        die.sim.command(f"alter @{minus}[acmag]=-1")
+        die.run(f"ac, current into port {port + 1}", sweep)
+        freqs = np.real(die.vec("frequency"))
+        columns.append((die.vec("inp") - die.vec("inn"), die.vec("outp") - die.vec("outn")))
+        die.sim.command(f"alter @{plus}[acmag]=0")
+        die.sim.command(f"alter @{minus}[acmag]=0")
+    z = np.empty((len(freqs), 2, 2), complex)
+    z[:, 0, 0], z[:, 1, 0] = columns[0]
+    z[:, 0, 1], z[:, 1, 1] = columns[1]
+    s = measure.s_from_z(z, Z0)
+    # S11 in use: the pads' reflection with the outputs on their 0.5 pF loads, which are inside the two-port.
+    s11_use = (z[:, 0, 0] - Z0) / (z[:, 0, 0] + Z0)
+    print(f"s11_max_db = {measure.s11_max_db(freqs, s11_use, 1e8, 1.5e9):.4f}")
+    k_min, f_k, mu_min, f_mu = measure.stability_worst(freqs, s)
+    print(f"k_min = {min(k_min, 1e6):.6g}")
+    print(f"k_min_at_ghz = {f_k / 1e9:.4g}")
+    print(f"mu_min = {mu_min:.6g}")
+    print(f"mu_min_at_ghz = {f_mu / 1e9:.4g}")
+
+
+def bench_noise(setting):
+    die, _ = prepare(setting)
+    die.corner_op()
+    die.run("noise at 1 GHz", f"noise v(outp,outn) vp1 lin 1 {F_TEST:g} {F_TEST:g} 1")
+    names = [name for name in die.sim.vectors() if name.lower().startswith("onoise_")]
+    total = die.sim.value("onoise_spectrum")
+    devices = {}
+    for name in names:
+        if name.lower() in ("onoise_spectrum", "onoise_total"):
+            continue
+        # a device's total, not one of its mechanisms (onoise_DEV_thermal, ..._idid, ...)
+        if any(name != other and name.startswith(other + "_") for other in names):
+            continue
+        devices[name[len("onoise_"):]] = die.sim.value(name)
+    added = math.sqrt(sum(value ** 2 for value in devices.values()))
+    if not abs(added - total) <= 0.01 * total:
+        raise BenchError(f"the devices' noise adds up to {added:.4g} V/rtHz, not the total {total:.4g}: a device is missed")
+    if not any(name.startswith("xdut.") or ".xdut." in name for name in devices):
+        raise BenchError("no device of the circuit makes noise: the noise run did not reach it")
+    nf, shares = measure.noise_figure(devices, ["rportp", "rportn"])
+    print(f"nf_db = {nf:.4f}")
+    groups = {}
+    for name, share in shares.items():
+        # n.xdut.xcore.xpair.xm1a.nsg13_lv_nmos -> pair_m1 ; sides a and b together
+        parts = [part for part in name.split(".") if part.startswith("x")]
+        if len(parts) < 2 or parts[0] != "xdut":
+            key = "bench_" + name.replace(".", "_")
+        else:
+            block = parts[-2][1:] if len(parts) >= 3 else parts[0][1:]
+            device = parts[-1][1:]
+            if device[-1:] in "ab" and len(device) > 1:
+                device = device[:-1]
+            key = f"{block}_{device}"
+        groups[key] = groups.get(key, 0.0) + share
+    for key, share in sorted(groups.items(), key=lambda item: -item[1]):
+        if share >= 1e-3:
+            print(f"share_{key} = {share:.4f}")
+
+
+def _tone_levels():
+    """Two levels 10 dB apart, available power per tone (dBm), well under compression."""
+    return (-35.0, -25.0)
+
+
+def bench_iip3(setting):
+    die, _ = prepare(setting)
+    die.corner_op()
+    f1, f2 = 1.00e9, 1.05e9
+    start, stop = 120e-9, 160e-9          # two whole 20 ns periods of the common 50 MHz, after settling
+    levels = []
+    for pin in _tone_levels():
+        emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (pin / 10))     # differential EMF amplitude per tone
+        half = emf / 2
+        die.sim.command(f"alter @vp1[sin]=[ 0 {half:.9g} {f1:g} 0 ]")
+        die.sim.command(f"alter @vn1[sin]=[ 0 {-half:.9g} {f1:g} 0 ]")
+        die.sim.command(f"alter @vp2[sin]=[ 0 {half:.9g} {f2:g} 0 ]")
+        die.sim.command(f"alter @vn2[sin]=[ 0 {-half:.9g} {f2:g} 0 ]")
+        die.run(f"two-tone transient at {pin:g} dBm", f"tran 2p {stop:g} 0 2p")
+        t = np.real(die.vec("time"))
+        out = np.real(die.vec("outp") - die.vec("outn"))
+        pad = np.real(die.vec("inp") - die.vec("inn"))
+        amp = {f: measure.tone(t, out, f, start, stop) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
+        pad1 = measure.tone(t, pad, f1, start, stop)
+        got = measure.available_power_dbm(2 * pad1)   # matched check: the pad carries about half the EMF
+        print(f"iip3 level {pin:g} dBm: pad {pad1:.5g} V, out f1 {amp[f1]:.5g} f2 {amp[f2]:.5g} "
+              f"im3 {amp[2 * f1 - f2]:.4g} {amp[2 * f2 - f1]:.4g} V ({got:.2f} dBm from the pad)")
+        levels.append({"pin_dbm": pin, "fund": (amp[f1], amp[f2]), "im3": (amp[2 * f1 - f2], amp[2 * f2 - f1])})
+    value, sides = measure.iip3(levels)
+    print(f"iip3_dbm = {value:.4f}")
+    print(f"iip3_low_dbm = {sides['low']:.4f}")
+    print(f"iip3_high_dbm = {sides['high']:.4f}")
+
+
+def bench_startup(setting):
+    ramp = 10e-6
+    die, _ = prepare(setting, ramp)
+    v_inp, idd = die.corner_op()
+    design = {"idd": idd, "vbs": die.sim.value("xdut.vbs"), "vbp": die.sim.value("xdut.vbp"),
+              "vbb": die.sim.value("xdut.vbb"), "inp": v_inp}
+    branch = abs(die.device(MST, "ids"))
+    print(f"startup_branch_ua = {branch * 1e6:.6g}")
+    stop = ramp + 3e-6
+    die.run("start-up transient from 0 V", f"tran 2n {stop:g} 0 5n uic")
+    t = np.real(die.vec("time"))
+    if not (t[0] < 1e-9 and abs(die.vec("vdd")[0]) < 0.01 * setting.vdd):
+        raise BenchError("the start-up run did not begin from a dead supply")
+    records = {"idd": (t, -np.real(die.vec("vdd#branch")), design["idd"], ramp)}
+    for name in ("vbs", "vbp", "vbb"):
+        records[name] = (t, np.real(die.vec(f"xdut.{name}")), design[name], ramp)
+    records["inp"] = (t, np.real(die.vec("inp")), design["inp"], ramp)
+    worst, which, times = measure.settle_worst(records)
+    for name, value in sorted(times.items()):
+        print(f"settle {name}: {value * 1e6:.4f} us")
+    print(f"settle_us = {worst * 1e6:.5f}")
+    print(f"settle: the slowest is {which}")
+
+
+def bench_cmrr(setting):
+    die, _ = prepare(setting)
+    die.corner_op()
+    pad, out = die.ac_at("ac, differential drive")
+    a_dm = out / pad
+    die.sim.command("alter @vp1[acmag]=1")
+    die.sim.command("alter @vn1[acmag]=1")
+    die.run("ac, common-mode drive", f"ac lin 1 {F_TEST:g} {F_TEST:g}")
+    v_cm = (die.vec("inp")[0] + die.vec("inn")[0]) / 2
+    out_cm = die.vec("outp")[0] - die.vec("outn")[0]
+    if abs(v_cm) == 0 or abs(out_cm) == 0:
+        raise BenchError("the common-mode drive reached no pad or gave no differential output")
+    cmrr = 20 * math.log10(abs(a_dm) / abs(out_cm / v_cm))
+    print(f"cmrr_db = {cmrr:.4f}")
+
+
+def bench_function(setting):
+    ramp = 1e-6
+    die, _ = prepare(setting, ramp)
+    die.corner_op()
+    tone_start, start = 2.0e-6, 2.06e-6
+    stop = start + 20e-9
+    emf = 0.010                                    # 10 mV differential: -34 dBm available, small signal
+    die.sim.command(f"alter @vp1[sin]=[ 0 {emf / 2:g} {F_TEST:g} {tone_start:g} ]")
+    die.sim.command(f"alter @vn1[sin]=[ 0 {-emf / 2:g} {F_TEST:g} {tone_start:g} ]")
+    die.run("transient from the supply ramp with a 1 GHz tone", f"tran 10p {stop:g} 0 10p uic")
+    t = np.real(die.vec("time"))
+    if not (t[0] < 1e-9 and abs(die.vec("vdd")[0]) < 0.01 * setting.vdd):
+        raise BenchError("the function run did not begin from a dead supply")
+    pad = measure.tone(t, np.real(die.vec("inp") - die.vec("inn")), F_TEST, start, stop)
+    out = measure.tone(t, np.real(die.vec("outp") - die.vec("outn")), F_TEST, start, stop)
+    idd_end = -np.real(die.vec("vdd#branch"))[-1]
+    print(f"idd_end_ma = {idd_end * 1e3:.6g}")
+    print(f"gain_db = {measure.gain_db(out, pad):.4f}")
+
+
+BENCHES = {"function": bench_function, "sparam": bench_sparam, "ac": bench_ac, "noise": bench_noise,
+           "iip3": bench_iip3, "startup": bench_startup, "cmrr": bench_cmrr}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="birga.bench", description=__doc__.split("\n\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, default=None, help="a mismatch sample (by hand)")
+    parser.add_argument("--netlist", help="leaf cells from this file (by hand)")
+    args = parser.parse_args(argv)
+    try:
+        setting = Setting(args.bench, args.corner, args.seed, args.netlist)
+        print(f"bench {args.bench}: corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V, "
+              f"seed {setting.seed or 'none'}, in {setting.folder}")
+        BENCHES[args.bench](setting)
+    except (BenchError, SimulationError, measure.MeasureError, trim.TrimError) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        print(f"bench {args.bench} failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,208 @@
+"""Known answers for birga.trim: synthetic dies whose best code is known, and readings it must refuse."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from birga import trim
+from birga.trim import TrimError
+
+CASES = Path(__file__).parent / "cases"
+EMF = 0.2   # differential source EMF of the tester, V
+
+
+def rin_falling(code):
+    """Input resistance per side that falls as the code raises the pair's gm: 62 ohm at code 0, 33.5 at 15."""
+    return 62.0 - 1.9 * code
+
+
+def response(a, b, rin=None, codes=trim.CODES):
+    """{code: (pad, output)} for gain over the pad a + b code dB.
+
+    The pad amplitude is the EMF's share across Rin from a 50 ohm half-port, EMF Rin / (Rin + 50),
+    or EMF / 2 (a matched pad) when rin is None.
+    """
+    readings = {}
+    for code in codes:
+        pad = EMF * rin(code) / (rin(code) + 50.0) if rin else EMF / 2
+        readings[code] = (pad, pad * 10 ** ((a + b * code) / 20))
+    return readings
+
+
+def test_known_best_code():
+    # 14.0 + 0.4 code reaches 16.0 dB at code 5; its neighbours are 0.4 dB away.
+    result = trim.pick(response(14.0, 0.4))
+    assert result.code == 5
+    assert result.gain_db == pytest.approx(16.0, abs=1e-9)
+    assert result.error_db == pytest.approx(0.0, abs=1e-9)
+    assert result.gains_db[8] == pytest.approx(17.2, abs=1e-9)   # the untrimmed code is there too
+    # Falling gain with code: 20.0 - 0.4 code reaches 16.0 at code 10.
+    assert trim.pick(response(20.0, -0.4)).code == 10
+    # The closer code on either side of 16 dB, not the first below or above it:
+    # 14.15 + 0.4 code: code 4 gives 15.75, code 5 16.15: code 5, above.
+    # 13.85 + 0.4 code: code 5 gives 15.85, code 6 16.25: code 5, below.
+    assert trim.pick(response(14.15, 0.4)).code == 5
+    assert trim.pick(response(13.85, 0.4)).code == 5
+    # 14.25 + 0.4 code: code 4 gives 15.85, code 5 16.25: code 4.
+    assert trim.pick(response(14.25, 0.4)).code == 4
+
+
+def test_tie_goes_to_the_lower_code():
+    # 13.8 + 0.4 code: code 5 gives 15.8, code 6 16.2, both 0.2 dB off: the lower code, 5.
+    assert trim.pick(response(13.8, 0.4)).code == 5
+    # Falling: 18.2 - 0.4 code: code 5 gives 16.2, code 6 15.8: again code 5, whichever side is higher.
+    assert trim.pick(response(18.2, -0.4)).code == 5
+
+
+def test_codes_in_either_order_pick_the_same():
+    for a, b in ((14.0, 0.4), (13.8, 0.4), (18.2, -0.4), (14.3, 0.37)):
+        readings = response(a, b, rin_falling)
+        backwards = dict(reversed(list(readings.items())))
+        assert list(backwards) != list(readings)
+        assert trim.pick(backwards) == trim.pick(readings)
+
+
+def test_pad_that_moves_with_the_code_changes_the_pick():
+    # True gain over the pad: 14.0 + 0.4 code, 16.0 dB at code 5; Rin falls with the code.
+    truth = response(14.0, 0.4, rin_falling)
+    assert trim.pick(truth).code == 5
+    # A tester that assumes a fixed, matched input (pad = EMF/2 at every code) sees
+    # gain + 20 log10(2 Rin / (Rin + 50)): code 4 (Rin 54.4) 15.6 + 0.359 = 15.959 dB,
+    # code 5 (Rin 52.5) 16.0 + 0.209 = 16.209 dB: it picks code 4, whose true gain is 15.6 dB.
+    fixed_input = {code: (EMF / 2, out) for code, (pad, out) in truth.items()}
+    wrong = trim.pick(fixed_input)
+    assert wrong.code == 4
+    assert wrong.gain_db == pytest.approx(15.6 + 20 * math.log10(2 * 54.4 / 104.4), abs=1e-9)
+    assert trim.gains(truth)[wrong.code] == pytest.approx(15.6, abs=1e-9)
+
+
+def test_missing_code_fails():
+    readings = response(14.0, 0.4)
+    del readings[7]
+    with pytest.raises(TrimError, match=r"missing for codes \[7\]"):
+        trim.pick(readings)
+    readings = response(14.0, 0.4)
+    readings[16] = readings[15]
+    with pytest.raises(TrimError, match="not trim codes"):
+        trim.pick(readings)
+    with pytest.raises(TrimError):
+        trim.pick({})
+    with pytest.raises(TrimError):
+        trim.pick(None)
+
+
+@pytest.mark.parametrize("bad", ["abc", "nan", "-1", "0", None, "inf", "", float("nan"), -0.1, 0.0, True])
+@pytest.mark.parametrize("which", [0, 1])
+def test_garbled_reading_fails(bad, which):
+    readings = response(14.0, 0.4)
+    pair = list(readings[9])
+    pair[which] = bad
+    readings[9] = tuple(pair)
+    with pytest.raises(TrimError, match="code 9"):
+        trim.pick(readings)
+
+
+@pytest.mark.parametrize("bad", [None, (0.1,), (0.1, 0.5, 0.7), "0.1 0.5", 0.5])
+def test_reading_that_is_not_a_pair_fails(bad):
+    readings = response(14.0, 0.4)
+    readings[3] = bad
+    with pytest.raises(TrimError, match="code 3"):
+        trim.pick(readings)
+
+
+def test_readings_as_text_are_read():
+    readings = {code: (f"{pad:.9e}", f"{out:.9e}") for code, (pad, out) in response(14.0, 0.4).items()}
+    assert trim.pick(readings).code == 5
+
+
+def test_best_code_beyond_the_tolerance_fails():
+    # 10.0 + 0.3 code: the best, code 15, gives 14.5 dB, 1.5 dB short.
+    with pytest.raises(TrimError, match="beyond"):
+        trim.pick(response(10.0, 0.3))
+    # Flat gains: every code ties, code 0 is the pick; 0.49 dB off passes on either side, 0.51 fails.
+    assert trim.pick(response(16.49, 0.0)).code == 0
+    assert trim.pick(response(15.51, 0.0)).code == 0
+    for a in (16.51, 15.49):
+        with pytest.raises(TrimError, match="beyond"):
+            trim.pick(response(a, 0.0))
+
+
+def test_load_correction_shifts_the_pick():
+    readings = response(14.0, 0.4)
+    # The reading plus the correction is the gain on 0.5 pF: +0.8 dB makes code 3 (15.2 + 0.8) the
+    # 16 dB code, -0.8 dB code 7 (16.8 - 0.8).
+    assert trim.pick(readings, load_correction_db=0.0).code == 5
+    assert trim.pick(readings, load_correction_db=0.8).code == 3
+    assert trim.pick(readings, load_correction_db=-0.8).code == 7
+    assert trim.pick(readings, load_correction_db=0.8).gain_db == pytest.approx(16.0, abs=1e-9)
+    for bad in (float("nan"), float("inf"), None, "0.8"):
+        with pytest.raises(TrimError):
+            trim.pick(readings, load_correction_db=bad)
+
+
+def test_read_log_parses_a_good_log():
+    readings = trim.read_log((CASES / "trim_good.log").read_text())
+    assert sorted(readings) == list(trim.CODES)
+    result = trim.pick(readings)
+    # The log is the moving-pad die of test_pad_that_moves_with_the_code_changes_the_pick, to 7 digits.
+    assert result.code == 5
+    assert result.gain_db == pytest.approx(16.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, message", [("trim_garbled.log", "unreadable"), ("trim_unreadable.log", "code 9"),
+                                           ("trim_twice.log", "read twice")])
+def test_read_log_refuses_a_garbled_log(name, message):
+    with pytest.raises(TrimError, match=message):
+        trim.pick(trim.read_log((CASES / name).read_text()))
+    assert trim.main([str(CASES / name)]) == 1
+
+
+def test_read_log_refuses_what_is_not_text():
+    with pytest.raises(TrimError):
+        trim.read_log(None)
+    with pytest.raises(TrimError):
+        trim.read_log(b"5 0.1 0.6")
+
+
+def test_command_line(capsys):
+    assert trim.main([str(CASES / "trim_good.log")]) == 0
+    assert "code = 5" in capsys.readouterr().out
+    # +0.8 dB from the tester's load to 0.5 pF: code 3.
+    assert trim.main([str(CASES / "trim_good.log"), "--load-correction", "0.8"]) == 0
+    assert "code = 3" in capsys.readouterr().out
+    assert trim.main([str(CASES / "no_such.log")]) == 1
+
+
+def test_bits():
+    assert trim.bits(5) == (0, 1, 0, 1)
+    assert trim.bits(8) == (1, 0, 0, 0)
+    for bad in (16, -1, None):
+        with pytest.raises(TrimError):
+            trim.bits(bad)
+
+
+# Bounds and forms that the first version of trim.py let through (found by reading it).
+def test_a_target_or_tolerance_that_is_not_finite_fails():
+    readings = {code: (0.1, 0.1 * 10 ** ((14 + 0.4 * code) / 20)) for code in trim.CODES}
+    for bad in (math.nan, math.inf, None, "16"):
+        with pytest.raises(trim.TrimError):
+            trim.pick(readings, target_db=bad)
+        with pytest.raises(trim.TrimError):
+            trim.pick(readings, tolerance_db=bad)
+    with pytest.raises(trim.TrimError):
+        trim.pick(readings, tolerance_db=0)
+
+
+def test_error_is_taken_from_the_target_used():
+    readings = {code: (0.1, 0.1 * 10 ** ((14 + 0.4 * code) / 20)) for code in trim.CODES}
+    picked = trim.pick(readings, target_db=17.0)
+    # codes 7 and 8 give 16.8 and 17.2 dB: a tie, so the lower code, 0.2 dB under the target
+    assert picked.code == 7 and abs(picked.error_db - (-0.2)) < 1e-9
+
+
+def test_a_reading_with_an_underscore_is_unreadable():
+    log = "\n".join(f"{code} 0.1 {0.1 * 10 ** ((14 + 0.4 * code) / 20):.6f}" for code in trim.CODES)
+    trim.pick(trim.read_log(log))
+    with pytest.raises(trim.TrimError):
+        trim.pick(trim.read_log(log.replace("0 0.1 ", "0 0.1_0 ", 1)))
