@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {M2a: 20 vbp units of 2u/0.13u (ng=20, finger = unit), each degenerated
-as the unit is: 0.46 mA at code 8, 42% of the branch, so R1 carries the rest
-at a smaller drop; body at vdd. Drain on the inner diffusions: less C on dp.} 40 -20 0 0 0.2 0.2 {}
+as the unit is: 0.42 mA at code 8, 38% of the branch (the mirror runs 10% under
+its ratio at M2's low Vsd), so R1 carries the rest at a smaller drop; body at vdd. Drain on the inner diffusions: less C on dp.} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2b l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6}

@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} -200 -280 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 -220 0 0 {name=l18 sig_type=std_logic lab=dp}
 T {R1a: load, 635 ohm (1u x 2.2u rppd, ends included):
 pad-to-drain gain goes as R1 times the pair's and M2's Gm, less M1's and M2's
-output conductance at dp; it carries the 0.64 mA that M2 does not (0.41 V at tt).} -180 -280 0 0 0.2 0.2 {}
+output conductance at dp; it carries the 0.65 mA that M2 does not (0.41 V at tt, code 8).} -180 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=R1b w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -280 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -220 0 0 {name=l20 sig_type=std_logic lab=dn}

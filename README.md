@@ -13,7 +13,7 @@ common-source stage stacked on it (active boost), both carrying one current.
           vdd ──┬──────────────────┬───────────────────────────┬────────────────
                 │  [ boost ] M2a/M2b PMOS CS, 40u/0.13u, 196 ohm degeneration,
                 │   gate from the opposite pad via Cac 1 pF, DC from vbp via R2;
-                │   carries 0.38 of the branch current
+                │   carries 0.38 of the branch current at tt
                 │                  │ dp, dn  (R1 635 ohm to vdd, in parallel)
   inp ─pad──┬───┴──[ pair ]────────┴── dp, dn ──[ buffer ]── outp, outn (0.5 pF each)
   inn ─pad──┘      M1a/M1b CG NMOS 60u/0.13u,        AC-coupled NMOS source followers,
@@ -36,7 +36,7 @@ Schematic figures (leaf netlists from the xschem schematics, estimated wire load
 after the production trim at 27 C and 1.2 V, from `make corners` (`python3 -m birga.sim`) run on
 2026-12-23; build/sim/CORNER.md holds the full tables. Nothing here is extracted or from a model yet.
 
-| row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
+| row (limit); every figure schematic, run: make corners 2026-12-23 | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
 | function: gain from power-up, 1 GHz tone, transient (14.5 to 17.5 dB) | 16.07 | 14.77 | 15.97 | 17.15 | met |
 | gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.08 | 14.78 | 15.97 | 17.16 | met on the schematic; the core is not drawn yet |

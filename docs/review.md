@@ -9,7 +9,7 @@ of the second reading of the plan are in doc/design_review.rst.
 | id | finding | shown by | state |
 |---|---|---|---|
 | R1 | the test port grounds the DC-coupled pads | benches/fixture.spice (100 ohm differential port behind 1 nF DC blocks, 100 fF per pad, 0.5 pF per output), used by every bench; `Die.corner_op` in src/birga/bench.py takes the operating point with the port at 50 ohm and with it at 1 Tohm and stops when V(inp) or the supply current differ by over 1%; every bench prints v_inp and idd_ma | shown at all four corners: v_inp 0.474 V, idd 4.08 mA at tt (make corners) |
-| R2 | gain fixes R1, not the headroom budget | R1 set from the gain: 635 ohm (rppd 1u x 2.2u), above the plan's 400 to 435 ohm because M1's and M2's output conductances load dp; R1 carries 0.64 mA (at most 0.8 mA), M2 0.46 mA; bench ac: 16.08 dB at tt after trim (code 6), 16.37 dB at code 8 | shown at tt; the buffer loses 2.3 dB (benches/blocks/core.sp: 19.1 dB at the drains, 17.2 dB at the outputs at 100 MHz with the stand-in bias) |
+| R2 | gain fixes R1, not the headroom budget | R1 set from the gain: 635 ohm (rppd 1u x 2.2u), above the plan's 400 to 435 ohm because M1's and M2's output conductances load dp; R1 carries about 0.61 mA (at most 0.8 mA) and M2 0.38 mA at tt, code 6; bench ac: 16.08 dB at tt after trim (code 6), 16.37 dB at code 8 | shown at tt; the buffer loses 2.3 dB (benches/blocks/core.sp: 19.1 dB at the drains, 17.2 dB at the outputs at 100 MHz with the stand-in bias) |
 | R3 | two devices set one branch's current | M2 is mirror-biased from a degenerated vbp unit; R1 in parallel with M2 sets dp and takes any difference, so no second element fixes the branch current and no common-mode loop is needed: benches/blocks/core.sp moves M2's reference 5% and dp moves 11 mV; bench ac prints m2_share (0.36 to 0.39 over the corners) | shown at tt (11 mV) and over the four corners (share); the mismatch run of gain_mismatch covers M2's mirror under mismatch in signoff run |
 | R4 | headroom budgeted at the wrong corner | benches/blocks/core.sp prints Vds - Vdsat of M1, the sink and M2 (0.14, 0.20, 0.12 V at tt with the stand-in bias); benches/blocks/bias.sp prints every bias device's margin (worst 0.054 V, ff at 125 C and 1.08 V) | not yet shown with the whole circuit at ss_hot and ss_cold at the highest code the ss trim picks: that belongs to the corners' closing; all rows hold at ss_hot and ss_cold (make corners) |
 | R5 | mixed resistor types break gain over temperature | every resistor is rppd, 1 um wide: R1, R2, Rg and the gate divider (pair, boost), Rs2 and the bias block's R_B and Rbp; gain after a 27 C trim: 14.78 dB at ss_hot (125 C) and 15.97 dB at ss_cold (-40 C), same code 5 | shown by construction and by the corner runs; the drift at ss_hot is -1.1 dB from the 27 C reading (15.91 dB), slightly past the plan's +/-1.0 dB budget (R12) |
