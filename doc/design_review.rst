@@ -31,7 +31,8 @@ Case 2: the trim accepts a code far from 16 dB, and the tester's load is undefin
 the top one on every die, and nothing refused it.
 
 Shown by ``benches/blocks/tester_load.py`` at tt: into 50 ohm each code reads 3.92 to 3.97 dB below its
-reading on 0.5 pF (the followers' output resistance, about 85 ohm, not the 9 dB the case estimated),
+reading on 0.5 pF (not the 9 dB the case estimated: the followers' output resistance is lower than
+the case's 100 ohm; about 85 ohm would give this drop, an estimate, not simulated),
 so the best code would have been 12, 16.6 dB back on 0.5 pF, where code 6 (16.08 dB) is right.
 
 Fixed in ``src/birga/trim.py``: the output reading is defined on 0.5 pF per output; a tester on

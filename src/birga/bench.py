@@ -36,8 +36,10 @@ from .ngspice import Session, SimulationError
 ROOT = kit.ROOT
 LEAVES = ("pair", "boost", "bias", "buffer")
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2        # where production trims every die
+TONE_LEVELS_DBM = (-35.0, -25.0)       # IIP3: available power per tone, 10 dB apart, well under compression
 F_TEST = 1e9                           # the gain, noise and CMRR frequency
 Z0 = 100.0                             # the differential port
+PORT_HALF_OHM = 50.0                   # each half of it, as benches/fixture.spice sets rport
 OP_AGREE = 0.01                        # driven and undriven operating points agree within 1% (R1)
 # The active boost must carry its share (a self-biased M2 could sit almost off and every RF row would
 # still pass on M1 alone): least M2 current over M1 current, and least gm2, at every corner.
@@ -193,7 +195,7 @@ class Die:
             self.sim.command(f"alter rport{side} r=1e12")
         v_free, i_free = self.op("operating point, port undriven")
         for side in ("p", "n"):
-            self.sim.command(f"alter rport{side} r=50")
+            self.sim.command(f"alter rport{side} r={PORT_HALF_OHM:g}")
         v_inp, idd = self.op("operating point, port driven")
         for what, driven, free in (("V(inp)", v_inp, v_free), ("supply current", idd, i_free)):
             if not math.isfinite(driven) or abs(driven - free) > OP_AGREE * abs(free):
@@ -206,6 +208,14 @@ class Die:
         print(f"v_inp = {v_inp:.6g}")
         print(f"idd_ma = {idd * 1e3:.6g}")
         return v_inp, idd
+
+    def dead_start(self, what):
+        """The time vector of a ramped transient, after checking that it began from a dead supply.
+        libngspice's record starts at the first step, not at 0: the supply must be under 1% there."""
+        t = np.real(self.vec("time"))
+        if not (t[0] < 1e-9 and abs(self.vec("vdd")[0]) < 0.01 * self.vdd):
+            raise BenchError(f"{what} did not begin from a dead supply")
+        return t
 
     def device(self, probe, value):
         self.sim.command(f"let probe = {probe}[{value}]")
@@ -314,18 +324,13 @@ def bench_noise(setting):
             print(f"share_{key} = {share:.4f}")
 
 
-def _tone_levels():
-    """Two levels 10 dB apart, available power per tone (dBm), well under compression."""
-    return (-35.0, -25.0)
-
-
 def bench_iip3(setting):
     die, _ = prepare(setting)
     die.corner_op()
     f1, f2 = 1.00e9, 1.05e9
     start, stop = 120e-9, 160e-9          # two whole 20 ns periods of the common 50 MHz, after settling
     levels = []
-    for pin in _tone_levels():
+    for pin in TONE_LEVELS_DBM:
         emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (pin / 10))     # differential EMF amplitude per tone
         half = emf / 2
         die.sim.command(f"alter @vp1[sin]=[ 0 {half:.9g} {f1:g} 0 ]")
@@ -358,9 +363,7 @@ def bench_startup(setting):
     print(f"startup_branch_ua = {branch * 1e6:.6g}")
     stop = ramp + 3e-6
     die.run("start-up transient from 0 V", f"tran 2n {stop:g} 0 5n uic")
-    t = np.real(die.vec("time"))
-    if not (t[0] < 1e-9 and abs(die.vec("vdd")[0]) < 0.01 * setting.vdd):
-        raise BenchError("the start-up run did not begin from a dead supply")
+    t = die.dead_start("the start-up run")
     records = {"idd": (t, -np.real(die.vec("vdd#branch")), design["idd"], ramp)}
     for name in ("vbs", "vbp", "vbb"):
         records[name] = (t, np.real(die.vec(f"xdut.{name}")), design[name], ramp)
@@ -398,9 +401,7 @@ def bench_function(setting):
     die.sim.command(f"alter @vp1[sin]=[ 0 {emf / 2:g} {F_TEST:g} {tone_start:g} ]")
     die.sim.command(f"alter @vn1[sin]=[ 0 {-emf / 2:g} {F_TEST:g} {tone_start:g} ]")
     die.run("transient from the supply ramp with a 1 GHz tone", f"tran 10p {stop:g} 0 10p uic")
-    t = np.real(die.vec("time"))
-    if not (t[0] < 1e-9 and abs(die.vec("vdd")[0]) < 0.01 * setting.vdd):
-        raise BenchError("the function run did not begin from a dead supply")
+    t = die.dead_start("the function run")
     pad = measure.tone(t, np.real(die.vec("inp") - die.vec("inn")), F_TEST, start, stop)
     out = measure.tone(t, np.real(die.vec("outp") - die.vec("outn")), F_TEST, start, stop)
     idd_end = -np.real(die.vec("vdd#branch"))[-1]

@@ -27,7 +27,7 @@ common-source stage stacked on it (active boost), both carrying one current.
 ```
 
 Ports of `birga` (design/spice/birga.spice): `inp inn` (pads, DC-coupled to the common-gate sources at
-about 0.47 V; the off-chip balun or DC block must not ground them), `outp outn` (each for 0.5 pF),
+about 0.47 V (schematic, tt, make corners on 2026-12-23); the off-chip balun or DC block must not ground them), `outp outn` (each for 0.5 pF),
 `trim3..trim0` (static code, trim3 the MSB, 1 = vdd), `vdd vss`.
 
 ## Results

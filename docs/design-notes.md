@@ -61,3 +61,20 @@ figures at tt, 27 C, 1.2 V unless a corner is named.
     aimed (tt, code 8), since M2 sits at a Vsd of about 0.3 V and its unit diode at 0.7 V (channel-
     length modulation of 0.13u devices). R1 takes the difference (R3); m2_share is 0.36 to 0.39 over
     the corners, above its bound of 0.25. Left as it is.
+
+## Benches and tools, continued
+
+15. **A 'singular matrix' warning stopped the trim.** With the real bias block, the ac bench's
+    operating point at code 9 printed "Warning: singular matrix" (at an internal node of an rppd
+    gate resistor) and then converged by gmin stepping; the session took the warning for a fault.
+    Fix: only a failed gmin or source stepping, an error or the transient fallback void a run.
+16. **The boost's share read negative and failed its own bound.** The ac bench took M2's current
+    as -ids, but the PMOS model reports ids as source-to-drain current, positive: m2_share printed
+    -0.36. Fix: ids as reported; the bound (at least 0.25) is unchanged.
+17. **The first trim code accepted NaN bounds and read "1_0" as 10.** Found by the trim tests
+    (tests/test_trim.py): a NaN target made every code tie and returned code 0, a NaN or infinite
+    tolerance refused no die, error_db used the module's target, and Python's float() accepts
+    underscores. Fix in src/birga/trim.py: finite target and positive finite tolerance required,
+    the target used is kept, readings must be plain decimal or exponent numbers.
+18. **A study bench loaded the drains with 0.9 pF** (benches/blocks/boost_selfbias.sp, first run):
+    the drain gain read 11.7 dB for a 1 GHz pole, not the core's gain. Fix: 60 fF, the buffer input.
