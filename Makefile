@@ -2,20 +2,32 @@
 #   make            netlists of the leaf schematics (build/netlist/*.spice)
 #   make sim        the typical-corner benches, with a table of their figures (build/sim/tt.md)
 #   make corners    the same at every corner of the specification (build/sim/CORNER.md)
+#   make layout     the core's layout (build/layout/core.gds); make extract its extracted netlist
+#   make crossings  the benches at the crossings outside the corners (docs/crossings.md)
 #   make test       the test command: pytest, then signoff run on each configuration, then the pending list
 SHELL := bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/src
-PYTHON ?= python3
+# The project's own Python: a virtual environment under build/ with the pinned packages of
+# requirements.txt, so that the commands below work on a fresh machine with an empty HOME.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= python3
 LEAVES := pair boost bias buffer
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all netlist sim corners test pytest signoff pending clean
+.PHONY: all netlist venv sim corners test pytest signoff pending clean
 all: netlist
 netlist: $(NETLISTS)
+
+venv: $(VENV)/installed
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@touch $@
 
 # xschem needs ~/.xschem, which an empty HOME lacks.
 build/netlist/%.spice: design/xschem/%.sch xschemrc
@@ -23,20 +35,53 @@ build/netlist/%.spice: design/xschem/%.sch xschemrc
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
-sim: netlist
+# The core's schematic as drawn (pair and boost under core), for its layout's LVS and sign-off.
+build/netlist/core.spice: design/spice/core.spice build/netlist/pair.spice build/netlist/boost.spice
+	cat $^ > $@
+
+# The core's layout: Magic draws it from the kit's generators (design/layout/core.tcl, in
+# build/layout), then design/layout/extblock.py adds EXTBlock over the rppd resistors, with the
+# klayout package of the project's venv (requirements.txt). layout-png draws
+# docs/core-layout.png from it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-png
+layout: venv build/layout/core.gds
+
+build/layout/core.gds: design/layout/core.tcl design/layout/extblock.py | $(VENV)/installed
+	@mkdir -p $(@D)
+	@rm -f $(@D)/core_magic.gds $(@D)/core.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/design/layout/core.tcl > magic.log 2>&1 < /dev/null
+	@grep -q '^CORE_BBOX' $(@D)/magic.log && test -s $(@D)/core_magic.gds || { tail -20 $(@D)/magic.log; echo "Magic did not finish core (build/layout/magic.log)"; exit 1; }
+	@! grep -E '^Error|invalid command|expected .* but got' $(@D)/magic.log || { echo "Magic reported errors (build/layout/magic.log)"; exit 1; }
+	$(PYTHON) design/layout/extblock.py $(@D)/core_magic.gds $@
+
+layout-png: layout design/layout/png.py
+	$(PYTHON) design/layout/png.py build/layout/core.gds docs/core-layout.png
+
+# The core's extracted netlist (build/extracted/core.spice), as signoff simulates it, for runs by hand.
+.PHONY: extract crossings
+extract: netlist layout
+	signoff extract signoff/core.toml core
+
+# The whole-circuit benches at the crossings outside the five corners, on the extracted core
+# (docs/crossings.md, failures too). Not part of make test: minutes, not a gate.
+crossings: extract venv
+	$(PYTHON) -m birga.crossings --view extracted --out docs/crossings.md
+
+sim: netlist venv
 	$(PYTHON) -m birga.sim --corner tt --out build/sim/tt.md
 
-corners: netlist
+corners: netlist venv
 	@status=0; for corner in $(CORNERS); do \
 	  $(PYTHON) -m birga.sim --corner $$corner --out build/sim/$$corner.md || status=1; done; exit $$status
 
 test: pytest signoff pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# signoff builds nothing: the netlists are made first. Its last line is the verdict.
-signoff: netlist
+# signoff builds nothing: the netlists and the core's layout are made first. Its last line is the verdict.
+signoff: netlist venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 

@@ -494,8 +494,15 @@ def test_settle_time_zero_when_always_settled():
 
 def test_settle_time_refuses_a_stuck_start_up():
     t = np.linspace(0, 20e-6, 2001)
-    with pytest.raises(MeasureError, match="no settling"):
+    with pytest.raises(measure.NotSettled, match="no settling") as caught:
         measure.settle_time(t, np.zeros_like(t), DESIGN, RAMP_END)
+    # It carries the span after the ramp: a stuck run has settled, if ever, later than that.
+    assert caught.value.span == pytest.approx(20e-6 - RAMP_END, rel=1e-9)
+    assert isinstance(caught.value, MeasureError)
+    with pytest.raises(measure.NotSettled) as caught:
+        measure.settle_worst({"core": (t, np.zeros_like(t), DESIGN, RAMP_END)})
+    assert caught.value.span == pytest.approx(20e-6 - RAMP_END, rel=1e-9)
+    assert "core" in str(caught.value)
 
 
 def test_settle_time_judges_the_final_value_against_the_design():
@@ -674,15 +681,20 @@ def test_s11_max_db_over_the_band_with_its_edges():
     # Both edges (100 MHz, 1.5 GHz) are in the band; 90 MHz and 1.6 GHz are not.
     assert measure.s11_max_db(freqs, s11, 1e8, 1.5e9) == pytest.approx(20 * math.log10(0.3), abs=1e-12)
     assert measure.s11_max_db(freqs[::-1], s11[::-1], 1e8, 1.5e9) == pytest.approx(20 * math.log10(0.3), abs=1e-12)
-    assert measure.s11_max_db(freqs, s11, 1e8, 1e9) == pytest.approx(20 * math.log10(0.25), abs=1e-12)
+    assert measure.s11_max_db(freqs, s11, 1e8, 5e8) == pytest.approx(20 * math.log10(0.25), abs=1e-12)
     s11[2] = 0.35    # now the largest in band sits on the lower edge
     assert measure.s11_max_db(freqs, s11, 1e8, 1.5e9) == pytest.approx(20 * math.log10(0.35), abs=1e-12)
 
 
 def test_s11_max_db_refuses():
     freqs = np.array([1e7, 1e10])
-    with pytest.raises(MeasureError, match="no frequency"):
+    with pytest.raises(MeasureError, match="no point at the band's edge"):
         measure.s11_max_db(freqs, [0.1, 0.1], 1e8, 1.5e9)
+    # A decade sweep of 20 points passes over 1.5 GHz (1.41 and 1.58 GHz) and must be refused,
+    # even though the largest |S11| it holds in the band would look like a worst case.
+    decade = 10 ** np.arange(7, 10.01, 0.05)
+    with pytest.raises(MeasureError, match="edge 1.5e[+]09"):
+        measure.s11_max_db(decade, np.full(decade.size, 0.3), 1e8, 1.5e9)
     with pytest.raises(MeasureError, match="does not reach"):
         measure.s11_max_db([1e9, 2e9], [0.1, 0.1], 1e8, 1.5e9)
     with pytest.raises(MeasureError):

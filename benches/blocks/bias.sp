@@ -10,26 +10,29 @@ Et3 trim3 0 vdd 0 1
 Et2 trim2 0 vdd 0 0
 Et1 trim1 0 vdd 0 0
 Et0 trim0 0 vdd 0 0
-Xbias trim3 trim2 trim1 trim0 vbs vbp vbb ispare vdd 0 bias
-* vbs: the gates of 40 sink units (two core sinks, w=40u l=0.5u ng=20), drains at 0.5 V
-XLs1 ds1 vbs 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
-XLs2 ds2 vbs 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+Xbias trim3 trim2 trim1 trim0 vbs vg vbp vbb ispare vdd 0 bias
+* vbs: the gates of 40 sink units (two core sinks of 20 fingers 4u/0.3u over 25 ohm), drains at 0.35 V
+XLs1 ds1 vbs ss1 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=20 as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6
+XLs2 ds2 vbs ss2 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=20 as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6
+XRs1 ss1 0 0 rppd w=1e-6 l=1.68e-6 m=20 b=0
+XRs2 ss2 0 0 rppd w=1e-6 l=1.68e-6 m=20 b=0
+* vg: M1's gate bias, which feeds only gates through 15 kohm: no DC load here
 Vs1 dsn ds1 0
 Vs2 dsn ds2 0
-* vbp: two boost devices (w=40u l=0.13u ng=20) over their 196 ohm degeneration, drains at 0.8 V
+* vbp: two boost devices (20 fingers 2u/0.13u) over their 198 ohm degeneration, drains at 0.8 V
 XRp1 vdd sp1 0 rppd w=1e-6 l=15e-6 m=20 b=0
 XRp2 vdd sp2 0 rppd w=1e-6 l=15e-6 m=20 b=0
-XLp1 dp1 vbp sp1 vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
-XLp2 dp2 vbp sp2 vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+XLp1 dp1 vbp sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=20 as=0.41e-12 ad=0.38e-12 ps=2.61e-6 pd=2.38e-6
+XLp2 dp2 vbp sp2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=20 as=0.41e-12 ad=0.38e-12 ps=2.61e-6 pd=2.38e-6
 Vp1 dp1 dpn 0
 Vp2 dp2 dpn 0
-* vbb: two buffer sinks (w=40u l=0.5u ng=20), drains at 0.6 V
-XLb1 db1 vbb 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
-XLb2 db2 vbb 0 0 sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+* vbb: two buffer sinks (26 fingers 1.5u/0.6u), drains at 0.6 V
+XLb1 db1 vbb 0 0 sg13_lv_nmos w=39u l=0.6u ng=26 as=7.86e-12 ad=7.41e-12 ps=52.48e-6 pd=48.88e-6
+XLb2 db2 vbb 0 0 sg13_lv_nmos w=39u l=0.6u ng=26 as=7.86e-12 ad=7.41e-12 ps=52.48e-6 pd=48.88e-6
 Vb1 dbn db1 0
 Vb2 dbn db2 0
 * load drain levels, scaled with the supply so that no junction is forward biased during the ramp
-Eds dsn 0 vdd 0 {0.5/vdd}
+Eds dsn 0 vdd 0 {0.35/vdd}
 Edp dpn 0 vdd 0 {0.8/vdd}
 Edb dbn 0 vdd 0 {0.6/vdd}
 * AC probes for the bias-line time constants (no DC current; one at a time in .control)
@@ -54,15 +57,17 @@ let unit = is/20
 echo "op at code 8, vdd $&v(vdd) V"
 echo "i_sink_ua = $&is (20 vbs units: 1100 aimed; $&unit per unit, 55 aimed)"
 echo "i_boost_ua = $&ip (20 vbp units: 460 aimed)"
-echo "i_buffer_ua = $&ib (20 vbb units: 1000 aimed)"
+echo "i_buffer_ua = $&ib (26 vbb units: 1290 aimed)"
 echo "i_ref_ua = $&iref"
 echo "i_mst_na = $&ist (share of i_ref $&share, below 1e-3 aimed)"
-echo "idd_bias_ua = $&idd (ispare parked; 400 at most)"
+echo "idd_bias_ua = $&idd (ispare parked; the vg chain adds 115)"
 echo "i_spare_ua (parked at vdd) = $&isx"
 let dbs = @n.xbias.xmbs.nsg13_lv_nmos[ids]*1e6
 let dbp = abs(@n.xbias.xmbp.nsg13_lv_pmos[ids])*1e6
 let dbb = @n.xbias.xmbb.nsg13_lv_nmos[ids]*1e6
 echo "unit diodes: vbs $&dbs uA (55 aimed), vbp $&dbp uA (23 aimed), vbb $&dbb uA (50 aimed)"
+let vpad = v(xbias.vrt)
+echo "vg $&v(vg) V, vrt (the pads' level) $&vpad V"
 echo "v(vbs) $&v(vbs) v(vbp) $&v(vbp) v(vbb) $&v(vbb) v(vst) $&v(xbias.vst) v(vn) $&v(xbias.vn) v(vpg) $&v(xbias.vpg)"
 * constant-gm figure: gm of the reference NMOS times R_B (2 (1 - 1/sqrt K) = 1.5 in square law, K = 16)
 let rb = v(xbias.vr)/@n.xbias.xmr2.nsg13_lv_nmos[ids]
@@ -72,14 +77,14 @@ echo "r_b_kohm = $&rbk, gm_ref*r_b = $&gmr"
 * Vds - Vdsat of every MOS that carries a bias current (the switches, inverters and start-up are
 * printed apart: they sit in triode or cut-off by design; the spare leg Mpx is parked at Vds = 0)
 let worst = 1
-foreach d mr1 mr2 mc1 mc2 mbs mbb mnm mnf mn0 mn1 mn2 mn3
+foreach d mr1 mr2 mc1 mc2 mbs mbb mnm mnf mn0 mn1 mn2 mn3 mrep
   let m = @n.xbias.x{$d}.nsg13_lv_nmos[vds] - @n.xbias.x{$d}.nsg13_lv_nmos[vdss]
   echo "margin $d $&m"
   if m < worst
     let worst = m
   end
 end
-foreach d mr3 mr4 mpf mp0 mp1 mp2 mp3 mpb mpn mbp
+foreach d mr3 mr4 mpf mp0 mp1 mp2 mp3 mpb mpn mbp mpg
   let m = abs(@n.xbias.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xbias.x{$d}.nsg13_lv_pmos[vdss])
   echo "margin $d $&m"
   if m < worst

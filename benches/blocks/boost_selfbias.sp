@@ -8,8 +8,8 @@
 .include $ROOT/build/netlist/pair.spice
 .include $ROOT/build/netlist/boost.spice
 .subckt boost_selfbiased inp inn dp dn vdd vss
-XM2a dp g2a vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 m=1 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
-XM2b dn g2b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 m=1 as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6
+XM2a dp g2a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=20 rfmode=1 as=0.41e-12 ad=0.38e-12 ps=2.61e-6 pd=2.38e-6
+XM2b dn g2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=20 rfmode=1 as=0.41e-12 ad=0.38e-12 ps=2.61e-6 pd=2.38e-6
 XCaca g2a inn cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCacb g2b inp cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XR2a dp g2a vss rppd w=1e-6 l=57.8e-6 m=1 b=0
@@ -18,7 +18,13 @@ XR2b dn g2b vss rppd w=1e-6 l=57.8e-6 m=1 b=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Is vdd vbs {2.75u*20}
-XDs vbs vbs 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDs vbs vbs sds 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRds sds 0 0 rppd w=1e-6 l=1.68e-6 m=1 b=0
+* M1's gate bias: a replica diode on the bias block's vrt level (110 uA into Rt || Rtop, about 0.35 V)
+Ig vdd vrt 110u
+XRt vrt 0 0 rppd w=1e-6 l=11.8e-6 m=1 b=0
+Irep vdd vg 5u
+XMrep vg vg vrt 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Ip vbp 0 {1.15u*20}
 XDp vbp vbp sp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRp vdd sp vss rppd w=1e-6 l=15e-6 m=1 b=0
@@ -31,7 +37,7 @@ Cbp1 bpx1 inp1 1n
 Cbn1 bnx1 inn1 1n
 Cpp1 inp1 0 100f
 Cpn1 inn1 0 100f
-Xpair1 inp1 inn1 dp1 dn1 vbs vdd vss pair
+Xpair1 inp1 inn1 dp1 dn1 vbs vg vdd vss pair
 Xb inp1 inn1 dp1 dn1 vbp vdd vss boost
 Cl1p dp1 0 60f
 Cl1n dn1 0 60f
@@ -44,7 +50,7 @@ Cbp2 bpx2 inp2 1n
 Cbn2 bnx2 inn2 1n
 Cpp2 inp2 0 100f
 Cpn2 inn2 0 100f
-Xpair2 inp2 inn2 dp2 dn2 vbs vdd vss pair
+Xpair2 inp2 inn2 dp2 dn2 vbs vg vdd vss pair
 Xs inp2 inn2 dp2 dn2 vdd vss boost_selfbiased
 Cl2p dp2 0 60f
 Cl2n dn2 0 60f

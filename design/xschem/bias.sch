@@ -9,6 +9,7 @@ C {devices/ipin.sym} -1000 -670 0 0 {name=p2 lab=trim2}
 C {devices/ipin.sym} -1000 -640 0 0 {name=p3 lab=trim1}
 C {devices/ipin.sym} -1000 -610 0 0 {name=p4 lab=trim0}
 C {devices/opin.sym} -1000 -580 0 0 {name=p5 lab=vbs}
+C {devices/opin.sym} -900 -580 0 0 {name=p11 lab=vg}
 C {devices/opin.sym} -1000 -550 0 0 {name=p6 lab=vbp}
 C {devices/opin.sym} -1000 -520 0 0 {name=p7 lab=vbb}
 C {devices/opin.sym} -1000 -490 0 0 {name=p8 lab=ispare}
@@ -42,14 +43,15 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Mr2: K = 16 fingers of Mr1 (w=8u ng=16). gm_ref R_B = 2 (1 - 1/sqrt K) = 1.5 in square law
 (1.56 simulated). K = 16 rather than 4: the drop on R_B is 0.75 of Mr1's overdrive instead of
 0.5, so the Vt mismatch of these 0.13u devices moves I_ref by 8.6% (1 sigma) instead of 17.5%.} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 0 0 0 {name=Mc1 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 0 0 0 {name=Mc1 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.68e-12 ad=6.08e-12 ps=42.68e-6 pd=38.08e-6}
+as=2.88e-12 ad=2.28e-12 ps=18.88e-6 pd=14.28e-6}
 C {devices/lab_pin.sym} -620 -30 0 1 {name=l9 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} -620 30 0 1 {name=l10 sig_type=std_logic lab=vy}
 C {devices/lab_pin.sym} -660 0 0 0 {name=l11 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} -620 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {Mc1: cascode on Mr1, 32u/0.5u (ng=16), gate and drain at vn: Mr1's drain sits
+T {Mc1: cascode on Mr1, 12u/0.5u (ng=6), gate and drain at vn (32u left it 0.041 V above
+Vdsat at ff_hot, in weak inversion; 12u raises its Vgs and leaves Mr1 0.07 V or more): Mr1's drain sits
 one low Vgs below vn (vy), near Mr2's, not at vn. With Mr1 and Mr2 at like Vds their DIBL
 cancels: I_ref moves about 2% for +/-10% supply (6% without), gm_ref R_B 1.50 to 1.59 over corners.} -600 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 250 0 0 {name=Mc2 l=0.5u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -153,15 +155,20 @@ C {devices/lab_pin.sym} 4660 -280 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4660 -220 0 1 {name=l56 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 4620 -250 0 0 {name=l57 sig_type=std_logic lab=gp3}
 C {devices/lab_pin.sym} 4660 -250 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Mbs l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Mbs l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6}
+as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l59 sig_type=std_logic lab=vbs}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l60 sig_type=std_logic lab=sbs}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l61 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 2100 0 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {Mbs: the vbs unit diode, 2u/0.5u, one finger of a core sink:
-Is = 2.75 uA x (12 + code), 55 uA at code 8.} 2120 -20 0 0 0.2 0.2 {}
+T {Mbs: the vbs unit diode, 4u/0.3u over Rbs, one unit of a core sink (a finger and its
+degeneration segment): Is = 2.75 uA x (12 + code), 55 uA at code 8. Its drain sits at its Vgs
+and the sinks' at the pad (0.3 to 0.4 V): l=0.3u keeps the mirror within a few %.} 2120 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 150 0 0 {name=Rbs w=1e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 120 0 0 {name=l239 sig_type=std_logic lab=sbs}
+C {devices/lab_pin.sym} 2080 180 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {Rbs: 500 ohm (1u x 1.68u rppd), the unit's segment of the sinks' 25 ohm degeneration.} 2100 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5440 -250 0 0 {name=Mpb l=1u w=144u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=29.76e-12 ad=27.36e-12 ps=167.44e-6 pd=150.84e-6}
@@ -170,15 +177,15 @@ C {devices/lab_pin.sym} 5460 -220 0 1 {name=l64 sig_type=std_logic lab=vbb}
 C {devices/lab_pin.sym} 5420 -250 0 0 {name=l65 sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 5460 -250 0 1 {name=l66 sig_type=std_logic lab=vdd}
 T {Mpb: vbb leg, 18 P units (49.5 uA), untrimmed.} 5480 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5440 0 0 0 {name=Mbb l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 0 0 0 {name=Mbb l=0.6u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6}
+as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6}
 C {devices/lab_pin.sym} 5460 -30 0 1 {name=l67 sig_type=std_logic lab=vbb}
 C {devices/lab_pin.sym} 5460 30 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5420 0 0 0 {name=l69 sig_type=std_logic lab=vbb}
 C {devices/lab_pin.sym} 5460 0 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {Mbb: the vbb unit diode, 2u/0.5u,
-one finger of a buffer sink.} 5480 -20 0 0 0.2 0.2 {}
+T {Mbb: the vbb unit diode, 1.5u/0.6u,
+one finger of a buffer sink (26 units).} 5480 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6080 -250 0 0 {name=Mpx l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48e-12 ad=6.08e-12 ps=50.12e-6 pd=33.52e-6}
@@ -199,16 +206,17 @@ C {devices/lab_pin.sym} 6740 -250 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {Mpn: 5 P units (13.75 uA) into
 the N master Mnm (odd finger count:
 source and drain one end strip each).} 6760 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6720 0 0 0 {name=Mnm l=8u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 0 0 0 {name=Mnm l=8u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.29e-12 ad=1.14e-12 ps=12.16e-6 pd=10.56e-6}
+as=5.16e-12 ad=4.56e-12 ps=33.16e-6 pd=28.56e-6}
 C {devices/lab_pin.sym} 6740 -30 0 1 {name=l79 sig_type=std_logic lab=vnm}
 C {devices/lab_pin.sym} 6740 30 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 6700 0 0 0 {name=l81 sig_type=std_logic lab=vnm}
 C {devices/lab_pin.sym} 6740 0 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {Mnm: master of the vbp DAC, 12 N units, 1.15 uA each. N unit: one finger of 0.5u/8u,
+T {Mnm: master of the vbp DAC, 12 N units, 1.15 uA each. N unit: one finger of 2u/8u,
 long because the legs sit at vbp (0.45 to 0.76 V) and the master at its Vgs (about
-0.42 V): with 1u/1u units vbp ran 21% high at tt, with 0.5u/8u 2%.} 6760 -20 0 0 0.2 0.2 {}
+0.4 V): with 1u/1u units vbp ran 21% high at tt; 0.5u/8u units left the legs under
+their Vdsat at ss_hot (R20), 2u/8u keep them 0.1 V above it.} 6760 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 500 0 0 {name=Mbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6}
@@ -218,40 +226,40 @@ C {devices/lab_pin.sym} 2060 500 0 0 {name=l85 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2100 500 0 1 {name=l86 sig_type=std_logic lab=vdd}
 T {Mbp: the vbp unit diode, 2u/0.13u over Rbp, one finger of the boost's M2 with
 20 times its source resistor: Ip = 1.15 uA x (12 + code), 23 uA at code 8.} 2120 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 750 0 0 {name=Mnf l=8u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 750 0 0 {name=Mnf l=8u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.29e-12 ad=1.14e-12 ps=12.16e-6 pd=10.56e-6}
+as=5.16e-12 ad=4.56e-12 ps=33.16e-6 pd=28.56e-6}
 C {devices/lab_pin.sym} 2100 720 0 1 {name=l87 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2100 780 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2060 750 0 0 {name=l89 sig_type=std_logic lab=vnm}
 C {devices/lab_pin.sym} 2100 750 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {Mnf: fixed leg of the vbp DAC, 12 N units.} 2120 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 750 0 0 {name=Mn0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 750 0 0 {name=Mn0 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6}
+as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6}
 C {devices/lab_pin.sym} 2740 720 0 1 {name=l91 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2740 780 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2700 750 0 0 {name=l93 sig_type=std_logic lab=gn0}
 C {devices/lab_pin.sym} 2740 750 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {Mn0..Mn3: binary legs of 1, 2, 4 and 8 N units,
 switched at their gates as the PMOS legs are.} 2760 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 750 0 0 {name=Mn1 l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 750 0 0 {name=Mn1 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34e-12 ad=0.19e-12 ps=3.36e-6 pd=1.76e-6}
+as=1.36e-12 ad=0.76e-12 ps=9.36e-6 pd=4.76e-6}
 C {devices/lab_pin.sym} 3380 720 0 1 {name=l95 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3380 780 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3340 750 0 0 {name=l97 sig_type=std_logic lab=gn1}
 C {devices/lab_pin.sym} 3380 750 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 750 0 0 {name=Mn2 l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 750 0 0 {name=Mn2 l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.53e-12 ad=0.38e-12 ps=5.12e-6 pd=3.52e-6}
+as=2.12e-12 ad=1.52e-12 ps=14.12e-6 pd=9.52e-6}
 C {devices/lab_pin.sym} 4020 720 0 1 {name=l99 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 4020 780 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3980 750 0 0 {name=l101 sig_type=std_logic lab=gn2}
 C {devices/lab_pin.sym} 4020 750 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4640 750 0 0 {name=Mn3 l=8u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 750 0 0 {name=Mn3 l=8u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.91e-12 ad=0.76e-12 ps=8.64e-6 pd=7.04e-6}
+as=3.64e-12 ad=3.04e-12 ps=23.64e-6 pd=19.04e-6}
 C {devices/lab_pin.sym} 4660 720 0 1 {name=l103 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 4660 780 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4620 750 0 0 {name=l105 sig_type=std_logic lab=gn3}
@@ -558,3 +566,42 @@ stays exact, 90 mV at 23 uA as on M2 at 0.46 mA.} 1920 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 350 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1800 320 0 0 {name=l275 sig_type=std_logic lab=sbp}
 C {devices/lab_pin.sym} 1800 380 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -250 0 0 {name=Mpg l=1u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=63.2e-12 ad=60.8e-12 ps=351.8e-6 pd=335.2e-6}
+C {devices/lab_pin.sym} 7420 -280 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7420 -220 0 1 {name=l242 sig_type=std_logic lab=vrt}
+C {devices/lab_pin.sym} 7380 -250 0 0 {name=l243 sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 7420 -250 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {vg, M1's gate bias: vdd - Rtop - vg - Mrep - vrt - Rt - vss, with Mpg's 110 uA into vrt.
+The pad sits at vg - Vgs1 = vrt, since Mrep is M1's replica:
+  V(pad) = kp (vdd - Vgs1) + (Rt || Rtop) I_pg,   kp = Rt / (Rt + Rtop) = 0.05.
+The second term, a constant-gm current on rppd, follows the sinks' Vdsat over process and
+temperature; the first gives the pad only 5% of the supply and of Vgs1. So the sinks keep
+their Vdsat + 50 mV at ss_hot while M1 keeps its own at ff_hot: fed from a current source,
+vg (Vgs1 + 0.36 V, up to 0.91 V) would leave the source no room at ss_hot, 1.08 V; fed from
+vdd through a resistor alone, the pad would follow Vgs1 and squeeze M1 at ff_hot (R14).
+Mpg: 40 P units (8u/1u each, 110 uA), untrimmed; its drain at vrt (0.35 to 0.4 V).} 7460 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7400 100 0 0 {name=Rtop w=1e-6 l=241e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 7400 70 0 0 {name=l245 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7400 130 0 0 {name=l246 sig_type=std_logic lab=vg}
+T {Rtop: 62.7 kohm (1u x 241u rppd): about 5 uA into Mrep.} 7420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 300 0 0 {name=Mrep l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6}
+C {devices/lab_pin.sym} 7420 270 0 1 {name=l247 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 7380 300 0 0 {name=l248 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 7420 330 0 1 {name=l249 sig_type=std_logic lab=vrt}
+C {devices/lab_pin.sym} 7420 300 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {Mrep: M1's replica, 1u/0.13u, diode from vg to vrt, body at vss as M1's: at about 5 uA
+its Vgs is about 20 mV under M1's, which the pad's level takes in.} 7460 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7400 500 0 0 {name=Rt w=1e-6 l=13.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 7400 470 0 0 {name=l251 sig_type=std_logic lab=vrt}
+C {devices/lab_pin.sym} 7400 530 0 0 {name=l252 sig_type=std_logic lab=vss}
+T {Rt: 3.50 kohm (1u x 13.2u rppd): (Rt || Rtop) I_pg = 0.36 V at tt.} 7420 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7600 500 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 7600 470 0 0 {name=l253 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 7600 530 0 0 {name=l254 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 7700 500 0 0 {name=Cw22 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 7700 470 0 0 {name=l255 sig_type=std_logic lab=vrt}
+C {devices/lab_pin.sym} 7700 530 0 0 {name=l256 sig_type=std_logic lab=vss}

@@ -9,123 +9,120 @@ C {devices/ipin.sym} -700 -430 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -620 -460 0 0 {name=p3 lab=dp}
 C {devices/opin.sym} -620 -430 0 0 {name=p4 lab=dn}
 C {devices/ipin.sym} -700 -400 0 0 {name=p5 lab=vbs}
-C {devices/iopin.sym} -700 -370 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -700 -340 0 0 {name=p7 lab=vss}
-T {pair: capacitor cross-coupled common-gate NMOS input pair (passive gm-boost) with its loads R1 and core sinks.
+C {devices/ipin.sym} -700 -370 0 0 {name=p6 lab=vg}
+C {devices/iopin.sym} -700 -340 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -700 -310 0 0 {name=p8 lab=vss}
+T {pair: capacitor cross-coupled common-gate NMOS input pair (passive gm-boost), its loads R1,
+its degenerated core sinks and the neutralising capacitors Cx and Cn.
 Each M1 gate sits at vg through Rg and is driven from the opposite pad through Cc, so the pad sees
-about 1/((1+A) gm1) with A = Cc/(Cc+Cgs1), raised by M1's output conductance times the drain gain.
-The pads sit at vg - Vgs1. Sizes are schematic figures from benches/blocks/core.sp at tt.} -700 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1a l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.2e-12 ad=11.4e-12 ps=76.4e-6 pd=63.8e-6}
+about (1 + gds1 R_L) / ((1+A) gm1 + gmb1) with A = Cc/(Cc+Cg1). vg comes from the bias block's
+replica branch (vdd - R_top - M1 replica - sink replica), so M1's Vds is about Vgs1 + I R_top - V_R1
+whatever the supply: the sink takes the supply's changes, M1 keeps its Vds (R14).
+RF devices (M1, the sinks) are the kit's RF MOS, one instance a finger (m = fingers, ng = 1): the
+RF model puts its gate-ring offset (40 ohm) on each instance, and signoff simulates the drawn RF
+devices finger by finger; junctions are those of the drawn finger array, shared out per finger.
+No wire loads here: the core is drawn, and its extraction carries them.} -700 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1a l=0.13u w=6u ng=1 m=12 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode as=@as ad=@ad ps=@ps pd=@pd"
+as=1.29e-12 ad=1.14e-12 ps=7.43e-6 pd=6.38e-6}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {M1a: CG input, 60u/0.13u in 10 fingers of 6u (gate resistance is small
-at 6u). 1.1 mA gives gm1 near 13 mS: wider than 40u for gm/I, not wider
-for its capacitance, which the drain gain multiplies at the pad.
-Junctions: 6 source strips (2 ends 0.34u, 4 inner 0.38u), 5 drain strips
-(inner); perimeters count both sides of each strip. Drain inner: less C on dp.} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M1b l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.2e-12 ad=11.4e-12 ps=76.4e-6 pd=63.8e-6}
+T {M1a: CG input, 72u/0.13u as 12 fingers of 6u (RF arrays placed common-centroid).
+About 1.0 mA at code 8 gives gm1 near 12 mS: with A = 0.95 and gmb1 the pad sees about
+55 ohm once the CG's (1 + gds1 R_L) is counted. 72u rather than 60u: a lower Vgs1 leaves
+the sinks room at ss_hot, and the noise figure there falls 0.09 dB; the capacitance it adds
+at the pads is taken out by Cn. Junctions: 7 source strips (2 ends 0.34u, 5 inner 0.38u)
+and 6 drain strips of the drawn array, shared out per finger; drain on the inner strips.} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 0 0 0 {name=M1b l=0.13u w=6u ng=1 m=12 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode as=@as ad=@ad ps=@ps pd=@pd"
+as=1.29e-12 ad=1.14e-12 ps=7.43e-6 pd=6.38e-6}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {M1b: as M1a, its own instance (own mismatch draw).} 540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Msa l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 250 0 0 {name=Msa l=0.3u w=4u ng=1 m=20 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode as=@as ad=@ad ps=@ps pd=@pd"
+as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l9 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=vbs}
-C {devices/lab_pin.sym} 20 280 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 280 0 1 {name=l11 sig_type=std_logic lab=ssa}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {Msa: core sink, 20 vbs units of 2u/0.5u (ng=20, finger = unit):
-Is = 20 x 55 uA = 1.1 mA at code 8. l=0.5u for output resistance
-and low noise; drain (the pad) on the inner diffusions.} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 250 0 0 {name=Msb l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.2e-12 ad=7.6e-12 ps=52.2e-6 pd=47.6e-6}
+T {Msa: core sink, 20 vbs units of 4u/0.3u over Rda (one unit a finger): 1.0 mA at code 8.
+Wide for a low Vdsat: the pad, its drain, sits at 0.33 to 0.37 V, and at ss_hot the sink
+keeps 55 mV over Vdsat with Rda's 25 mV under it. Its noise is the pad's largest after M1
+(0.3 of the noise factor at ss_hot): narrower would cost Vdsat, which 1.08 V lacks.
+Drain (the pad) on the inner strips.} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 250 0 0 {name=Msb l=0.3u w=4u ng=1 m=20 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode as=@as ad=@ad ps=@ps pd=@pd"
+as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6}
 C {devices/lab_pin.sym} 520 220 0 1 {name=l13 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 480 250 0 0 {name=l14 sig_type=std_logic lab=vbs}
-C {devices/lab_pin.sym} 520 280 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 280 0 1 {name=l15 sig_type=std_logic lab=ssb}
 C {devices/lab_pin.sym} 520 250 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {Msb: as Msa.} 540 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -250 0 0 {name=R1a w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -200 -280 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 -220 0 0 {name=l18 sig_type=std_logic lab=dp}
-T {R1a: load, 635 ohm (1u x 2.2u rppd, ends included):
-pad-to-drain gain goes as R1 times the pair's and M2's Gm, less M1's and M2's
-output conductance at dp; it carries the 0.65 mA that M2 does not (0.41 V at tt, code 8).} -180 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=R1b w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 -280 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 -220 0 0 {name=l20 sig_type=std_logic lab=dn}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rda w=1e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=20}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l17 sig_type=std_logic lab=ssa}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {Rda: sink degeneration, 25 ohm (20 x 1u x 1.68u rppd in parallel, one 500 ohm segment a
+unit, as the bias block's unit Rbs): 25 mV at 1 mA; it cuts the sink's share of the noise
+factor from 0.52 to 0.45 at ss_hot, where each further 25 mV would cost the sink's margin.} 20 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=Rdb w=1e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=20}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l19 sig_type=std_logic lab=ssb}
+C {devices/lab_pin.sym} 500 430 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {Rdb: as Rda.} 520 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -250 0 0 {name=R1a w=1e-6 l=4.72e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {devices/lab_pin.sym} -200 -280 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 -220 0 0 {name=l22 sig_type=std_logic lab=dp}
+T {R1a: load, 645 ohm (2 x 1u x 4.72u rppd in parallel, ends included), set so that the
+27 C trim picks code 8 at tt: the pad-to-drain gain is about R_L (1/Rin + gm2eff A2). It
+carries the 0.6 mA that M2 does not (0.38 V at tt).} -180 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=R1b w=1e-6 l=4.72e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {devices/lab_pin.sym} 300 -280 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -220 0 0 {name=l24 sig_type=std_logic lab=dn}
 T {R1b: as R1a.} 320 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 -250 0 0 {name=Rga w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -400 -280 0 0 {name=l21 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} -400 -220 0 0 {name=l22 sig_type=std_logic lab=g1a}
+C {devices/lab_pin.sym} -400 -280 0 0 {name=l25 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} -400 -220 0 0 {name=l26 sig_type=std_logic lab=g1a}
 T {Rga: gate bias from vg, 15 kohm (1u x 57.8u rppd):
-with Cc the high-pass corner is near 7 MHz;
+with Cc the high-pass corner is near 4 MHz;
 its noise at the gate is shunted by Cc.} -380 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=Rgb w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 -280 0 0 {name=l23 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 800 -220 0 0 {name=l24 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} 800 -280 0 0 {name=l27 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 800 -220 0 0 {name=l28 sig_type=std_logic lab=g1b}
 T {Rgb: as Rga.} 820 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 100 0 0 {name=Cca model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 70 0 0 {name=l25 sig_type=std_logic lab=g1a}
-C {devices/lab_pin.sym} -400 130 0 0 {name=l26 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -400 70 0 0 {name=l29 sig_type=std_logic lab=g1a}
+C {devices/lab_pin.sym} -400 130 0 0 {name=l30 sig_type=std_logic lab=inn}
 T {Cca: cross-coupling inn to M1a's gate, 2.4 pF (40u square):
-A = Cc/(Cc+Cgs1+Cgd1 Miller) near 0.95; 1.5 pF gave 0.5 dB less gain.
-Top plate on the gate, bottom plate on the pad (a driven, low-impedance node).} -380 150 0 0 0.2 0.2 {}
+A = Cc/(Cc+Cg1) near 0.95. Top plate on the gate, bottom plate
+(its substrate capacitance) on the pad, a driven node.} -380 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Ccb model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 70 0 0 {name=l27 sig_type=std_logic lab=g1b}
-C {devices/lab_pin.sym} 800 130 0 0 {name=l28 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 800 70 0 0 {name=l31 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} 800 130 0 0 {name=l32 sig_type=std_logic lab=inp}
 T {Ccb: as Cca, inp to M1b's gate.} 820 150 0 0 0.2 0.2 {}
-T {Estimated wire loads (dropped once the core is extracted):
-RF nets 10 to 15 fF; Cc bottom plates 2% of C + 10 fF = 60 fF on the pads; 5 fF on vbs.} -700 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -700 500 0 0 {name=Cw1 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} -700 470 0 0 {name=l29 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -700 530 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} -600 470 0 0 {name=l31 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} -600 530 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -500 470 0 0 {name=l33 sig_type=std_logic lab=g1a}
-C {devices/lab_pin.sym} -500 530 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -400 470 0 0 {name=l35 sig_type=std_logic lab=g1b}
-C {devices/lab_pin.sym} -400 530 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=Cw5 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} -300 470 0 0 {name=l37 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} -300 530 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=Cw6 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} -200 470 0 0 {name=l39 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} -200 530 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=Cw7 model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} -100 470 0 0 {name=l41 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} -100 530 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {Cw7: Cca bottom plate} -80 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=Cw8 model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} 100 470 0 0 {name=l43 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 100 530 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {Cw8: Ccb bottom plate} 120 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 -650 0 0 {name=Rdt w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -400 -680 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -400 -620 0 0 {name=l48 sig_type=std_logic lab=vg}
-C {sg13g2_pr/rppd.sym} -200 -650 0 0 {name=Rdb w=1e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -200 -680 0 0 {name=l49 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} -200 -620 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {Rdt, Rdb: M1's gate level vg = 0.91 vdd (7.9k over 78k rppd, 14 uA).
-It sets the pad at vg - Vgs1 and so splits the stack between
-M1 (Vds about 0.45 V at tt) and the sink (about 0.4 V): with the
-gates at vdd, M1 ran 0.18 V above Vdsat and its output conductance
-raised Rin to 65 ohm a side. One type of resistor: the ratio holds
-over process and temperature.} -100 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 470 0 0 {name=l51 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 400 530 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 470 0 0 {name=l45 sig_type=std_logic lab=vbs}
-C {devices/lab_pin.sym} 300 530 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -100 100 0 0 {name=Cxa model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 70 0 0 {name=l33 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} -100 130 0 0 {name=l34 sig_type=std_logic lab=inp}
+T {Cxa: neutralising capacitor, 30 fF (4.47u square), from M1a's drain to its own pad. The drain
+moves in phase with the pad and about 8 times as far, so the pad sees about -(G-1) Cx, which
+takes out part of the capacitance that the drain pole shows at the pad through M1's output
+conductance. Bottom plate on the pad: the drain's capacitance counts about twice at the pad.} -80 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=Cxb model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l35 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l36 sig_type=std_logic lab=inn}
+T {Cxb: as Cxa.} 220 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=Cna model=cap_cmim w=5.44e-6 l=5.44e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 70 0 0 {name=l37 sig_type=std_logic lab=g1a}
+C {devices/lab_pin.sym} 1000 130 0 0 {name=l38 sig_type=std_logic lab=dn}
+T {Cna: Miller neutralisation, 45 fF (5.44u square), from M1a's gate to the opposite drain dn:
+g1a moves as the opposite pad (-A v), dp as +G v and dn as -G v, so Cgd1a's current
+(A+G) Cgd1 v is met by Cna's (G-A) Cna v, and the opposite pad no longer sees M1a's
+Cgd times the drain gain through Cca (0.34 pF at 1.5 GHz before). A little under Cgd1:
+never a net positive feedback. Top plate on the gate.} 1020 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=Cnb model=cap_cmim w=5.44e-6 l=5.44e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l39 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l40 sig_type=std_logic lab=dp}
+T {Cnb: as Cna, M1b's gate to dp.} 1220 150 0 0 0.2 0.2 {}

@@ -25,12 +25,13 @@ input (birga.measure). Figures are schematic figures while the netlists are sche
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure, trim
+from . import kit, measure, netlist, trim
 from .ngspice import Session, SimulationError
 
 ROOT = kit.ROOT
@@ -38,6 +39,8 @@ LEAVES = ("pair", "boost", "bias", "buffer")
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2        # where production trims every die
 TONE_LEVELS_DBM = (-35.0, -25.0)       # IIP3: available power per tone, 10 dB apart, well under compression
 F_TEST = 1e9                           # the gain, noise and CMRR frequency
+S11_BAND = (1e8, 1.5e9)                # the band S11 is judged over
+S11_POINTS = 57                        # 25 MHz steps over it, both edges on the grid
 Z0 = 100.0                             # the differential port
 PORT_HALF_OHM = 50.0                   # each half of it, as benches/fixture.spice sets rport
 OP_AGREE = 0.01                        # driven and undriven operating points agree within 1% (R1)
@@ -45,10 +48,22 @@ OP_AGREE = 0.01                        # driven and undriven operating points ag
 # still pass on M1 alone): least M2 current over M1 current, and least gm2, at every corner.
 M2_SHARE_MIN = 0.25
 GM2_MIN_S = 2.5e-3
-# Probes of the schematic's devices; they name instances of design/xschem/boost.sch and bias.sch.
-M1 = "@n.xdut.xcore.xpair.xm1a.nsg13_lv_nmos"
-M2 = "@n.xdut.xcore.xboost.xm2a.nsg13_lv_pmos"
-MST = "@n.xdut.xbias.xmst.nsg13_lv_nmos"
+# The core's devices are found by their nets, which its extraction keeps (birga.netlist): M1a from
+# dp through its gate xpair_g1a to the pad inp, M2a from xboost_s2a through xboost_g2a to dp.
+M1A_NETS = {"d": "dp", "g": "xpair_g1a", "s": "inp"}
+M2A_NETS = {"d": "dp", "g": "xboost_g2a", "s": "xboost_s2a"}
+MST = "@n.xdut.xbias.xmst.nsg13_lv_nmos"     # the bias block stays a schematic: its names hold
+# Headroom (R4, R20): every MOS of the core, bias and buffer that carries current by design stays at
+# least 50 mV above its Vdsat; the ac bench prints the least margin (the row headroom of
+# signoff/birga-cases.toml judges it) and the devices nearest to it. These bias devices are not current sources and are left out,
+# each for its reason: the trim bits' inverters and the transmission gates and pull-ups that switch the
+# DAC legs' gates sit in triode or off; the start-up devices (Msp, its always-on pull-up, Msn in triode
+# holding vst low, Mst off once running) are judged by the start-up bench; the spare leg Mpx is parked
+# at vdd (Vds = 0) until a wake-up detector uses it. A DAC leg whose bit is 0 carries no current and is
+# left out by its current (under LEG_OFF_A).
+NOT_SOURCES = re.compile(r"^xm(ip|in|gp|hp|up|gn|hn|dn)[0-3]$|^xm(sp|sn|st|px)$")
+LEG_OFF_A = 0.1e-6
+TRIM_WINDOW = 3                        # codes either side of the picked one over which the trim's steps are judged
 
 
 class BenchError(RuntimeError):
@@ -73,9 +88,10 @@ class Setting:
             self.vdd = float(env["SIGNOFF_VDD"])
             self.seed = env.get("SIGNOFF_SEED") or None
         else:
-            table = kit.corners().get(corner)
-            if table is None:
-                raise BenchError(f"there is no corner {corner}")
+            try:
+                table = kit.corner(corner)
+            except RuntimeError as error:
+                raise BenchError(str(error)) from None
             self.corner, self.temp, self.vdd, self.seed = corner, float(table["temp"]), float(table["vdd"]), seed
             self.folder = ROOT / "build" / "bench" / (f"{bench}-{corner}" + (f"-s{seed}" if seed else ""))
             self.folder.mkdir(parents=True, exist_ok=True)
@@ -97,6 +113,19 @@ class Setting:
                 raise BenchError(f"{path} is missing")
 
 
+CORE_SPICE = ROOT / "design" / "spice" / "core.spice"
+
+
+def sources(setting):
+    """The netlists the deck includes: the cells signoff hands over, then core.spice only where they
+    hold no core of their own (once the core is drawn, its extraction is the core; a deck with two
+    .subckt core would let one silently win, R13), then the macro."""
+    cells = setting.netlist.read_text()
+    names = netlist.subcircuits(cells)
+    files = [setting.netlist] + ([] if "core" in names else [CORE_SPICE]) + [ROOT / "design" / "spice" / "birga.spice"]
+    return files
+
+
 def deck(setting, ramp=None, extra=()):
     """The bench's deck. With a ramp (seconds), vdd rises from 0 in a transient from all nodes at 0 V.
     extra: more bench lines (a tester's load, say), for design studies; the sign-off benches add none."""
@@ -104,9 +133,7 @@ def deck(setting, ramp=None, extra=()):
     lines = [
         f"* Birga bench {setting.bench}, corner {setting.corner}",
         f".include {setting.header}",
-        f".include {setting.netlist}",
-        f".include {ROOT}/design/spice/core.spice",
-        f".include {ROOT}/design/spice/birga.spice",
+        *(f".include {path}" for path in sources(setting)),
         f".include {ROOT}/benches/fixture.spice",
         ".option method=gear reltol=1e-4",
         supply,
@@ -133,6 +160,7 @@ class Die:
         self.ramp = ramp
         self.sim = Session(setting.folder / f"{setting.bench}.log")
         self.sim.source(deck(setting, ramp, extra))
+        self.devices = netlist.devices("\n".join(path.read_text() for path in sources(setting)))
         self.temp = self.vdd = None
         self.code = None
 
@@ -221,6 +249,32 @@ class Die:
         self.sim.command(f"let probe = {probe}[{value}]")
         return self.sim.value("probe")
 
+    def total(self, nets, value, block="core"):
+        """A figure summed over the devices on these nets: one schematic instance or its drawn fingers.
+        An extraction may name a finger's drain and source either way round, so each finger's figure
+        counts by its magnitude (a current, a transconductance)."""
+        return sum(abs(self.device(f"@{dev.path}", value)) for dev in netlist.find(self.devices, block, **nets))
+
+    def headroom(self):
+        """(least Vds - Vdsat, the device, every margin) over the MOS that carry current by design."""
+        margins = []
+        for dev in self.devices:
+            if dev.block == "bias" and NOT_SOURCES.match(dev.name):
+                continue
+            if dev.dummy:            # a drawn array's shorted end dummy
+                continue
+            ids = self.device(f"@{dev.path}", "ids")
+            if abs(ids) < LEG_OFF_A * dev.m:
+                if dev.block != "bias":
+                    raise BenchError(f"{dev.label()} carries no current ({ids:.3g} A): the core or buffer is off")
+                continue
+            vds, vdss = self.device(f"@{dev.path}", "vds"), self.device(f"@{dev.path}", "vdss")
+            margins.append((abs(vds) - abs(vdss), dev))
+        if not margins:
+            raise BenchError("no device carries current: nothing to judge headroom on")
+        margins.sort(key=lambda item: item[0])
+        return margins[0][0], margins[0][1], margins
+
 
 def prepare(setting, ramp=None):
     """Trim the die and bring it to the corner with the picked code."""
@@ -238,9 +292,18 @@ def bench_ac(setting):
     die, picked = prepare(setting)
     die.corner_op()
     # ids is drain current for the NMOS and source-to-drain current for the PMOS: both positive here
-    i1, i2 = die.device(M1, "ids"), die.device(M2, "ids")
-    gm2 = die.device(M2, "gm")
+    i1, i2 = die.total(M1A_NETS, "ids"), die.total(M2A_NETS, "ids")
+    gm2 = die.total(M2A_NETS, "gm")
     share = i2 / i1
+    least, where, margins = die.headroom()
+    print(f"headroom_v = {least:.4f}")
+    print(f"headroom: least at {where.label()}")
+    shown = set()
+    for margin, dev in margins:            # the nearest devices, a drawn array's fingers once
+        key = (dev.block, dev.g, frozenset((dev.d, dev.s)))
+        if key not in shown and len(shown) < 6:
+            shown.add(key)
+            print(f"headroom: {margin:+.4f} V {dev.label()}")
     print(f"m2_share = {share:.4f}")
     print(f"gm2_ms = {gm2 * 1e3:.4f}")
     if not share >= M2_SHARE_MIN or not gm2 >= GM2_MIN_S:
@@ -252,6 +315,13 @@ def bench_ac(setting):
     pad, out = die.ac_at("ac at code 8")
     print(f"gain_untrimmed_db = {measure.gain_db(abs(out), abs(pad)):.4f}")
     print(f"trim_error_27c_db = {picked.error_db:.4f}")
+    # The trim's steps where dies pick (R12, R16): the corners and mismatch samples pick within a few
+    # codes of each other, so the steps are judged over the picked code +/- TRIM_WINDOW.
+    low, high = max(0, picked.code - TRIM_WINDOW), min(15, picked.code + TRIM_WINDOW)
+    steps = [picked.gains_db[code + 1] - picked.gains_db[code] for code in range(low, high)]
+    print(f"trim_step_min_db = {min(steps):.4f}")
+    print(f"trim_step_max_db = {max(steps):.4f}")
+    print(f"trim: steps over codes {low} to {high}: " + " ".join(f"{step:+.3f}" for step in steps))
 
 
 def bench_sparam(setting):
@@ -261,7 +331,17 @@ def bench_sparam(setting):
     # a differential AC current into one port, the port resistors out of the way.
     for side in ("p", "n"):
         die.sim.command(f"alter rport{side} r=1e12")
-    sweep = "ac dec 20 1e7 1e10"
+    sweep = "ac dec 20 1e7 1e10"             # K and mu, 10 MHz to 10 GHz
+    # S11 on its own grid, 25 MHz steps from 0.1 to 1.5 GHz: it holds both band edges (R19), where
+    # the decade sweep passes over 1.5 GHz between 1.41 and 1.58 GHz.
+    band = f"ac lin {S11_POINTS} {S11_BAND[0]:g} {S11_BAND[1]:g}"
+    die.sim.command("alter @iip[acmag]=1")
+    die.sim.command("alter @iin[acmag]=-1")
+    die.run("ac, current into port 1, S11 band", band)
+    band_freqs = np.real(die.vec("frequency"))
+    z11_band = die.vec("inp") - die.vec("inn")
+    die.sim.command("alter @iip[acmag]=0")
+    die.sim.command("alter @iin[acmag]=0")
     columns = []
     for port, (plus, minus) in enumerate((("iip", "iin"), ("iop", "ion"))):
         die.sim.command(f"alter @{plus}[acmag]=1")
@@ -276,8 +356,10 @@ def bench_sparam(setting):
     z[:, 0, 1], z[:, 1, 1] = columns[1]
     s = measure.s_from_z(z, Z0)
     # S11 in use: the pads' reflection with the outputs on their 0.5 pF loads, which are inside the two-port.
-    s11_use = (z[:, 0, 0] - Z0) / (z[:, 0, 0] + Z0)
-    print(f"s11_max_db = {measure.s11_max_db(freqs, s11_use, 1e8, 1.5e9):.4f}")
+    s11_use = (z11_band - Z0) / (z11_band + Z0)
+    print(f"s11_max_db = {measure.s11_max_db(band_freqs, s11_use, *S11_BAND):.4f}")
+    worst = int(np.argmax(np.abs(s11_use)))
+    print(f"s11_worst_at_ghz = {band_freqs[worst] / 1e9:.4g}")
     k_min, f_k, mu_min, f_mu = measure.stability_worst(freqs, s)
     print(f"k_min = {min(k_min, 1e6):.6g}")
     print(f"k_min_at_ghz = {f_k / 1e9:.4g}")
@@ -368,7 +450,16 @@ def bench_startup(setting):
     for name in ("vbs", "vbp", "vbb"):
         records[name] = (t, np.real(die.vec(f"xdut.{name}")), design[name], ramp)
     records["inp"] = (t, np.real(die.vec("inp")), design["inp"], ramp)
-    worst, which, times = measure.settle_worst(records)
+    try:
+        worst, which, times = measure.settle_worst(records)
+    except measure.NotSettled as stuck:
+        # A stuck start-up is a measured failure, not a failed run: the bias never reached its design
+        # value in the record, so its settling time is longer than the record after the ramp. That
+        # span is printed as the figure (a lower bound), which fails the row.
+        print(f"startup: stuck: {stuck}")
+        print(f"settle_us = {stuck.span * 1e6:.5f}")
+        print("settle: not settled by the end of the record; the figure is a lower bound")
+        return
     for name, value in sorted(times.items()):
         print(f"settle {name}: {value * 1e6:.4f} us")
     print(f"settle_us = {worst * 1e6:.5f}")

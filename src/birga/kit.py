@@ -24,20 +24,27 @@ def corners():
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
+def corner(name):
+    """A corner of the specification, or one of the crossings outside it (birga.crossings)."""
+    from . import crossings
+    table = {**crossings.CROSSINGS, **corners()}
+    try:
+        return table[name]
+    except KeyError:
+        raise RuntimeError(f"there is no corner or crossing {name}; there are {', '.join(table)}") from None
+
+
 def header(name, seed=None, options="method=gear reltol=1e-4"):
     """The model libraries, temperature and supply of one corner; a seed draws one mismatch sample."""
-    try:
-        corner = corners()[name]
-    except KeyError:
-        raise RuntimeError(f"there is no corner {name}; there are {', '.join(corners())}") from None
+    table = corner(name)
     folder = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if seed else ""
-    process = corner["process"]
+    process = table["process"]
     parts = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
-             "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
-             "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+             "RES": f"res_{table.get('res', 'typ')}{end}", "CAP": f"cap_{table.get('cap', 'typ')}{end}",
+             "HBT": f"hbt_{table.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {folder}/corner{file}.lib {section}" for file, section in parts.items()]
-    lines += [f".option seed={seed or 1} {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".option seed={seed or 1} {options}", f".temp {table['temp']}", f".param vdd={table['vdd']}"]
     return "\n".join(lines) + "\n"
 
 

@@ -33,6 +33,16 @@ class MeasureError(ValueError):
     """The input can't give the figure: it is missing, garbled, not finite, or outside what can be judged."""
 
 
+class NotSettled(MeasureError):
+    """A well-formed record that ends away from the design bias: the quantity never settled in it
+    (a run stuck at zero current, a start-up that never lets go). span is the record's length after
+    the ramp's end, in seconds: the settling time, if any, is longer than that."""
+
+    def __init__(self, message, span):
+        super().__init__(message)
+        self.span = span
+
+
 # ---------------------------------------------------------------------------------------------
 # Input checks
 
@@ -304,7 +314,7 @@ def settle_time(t, values, design, ramp_end, tol=0.01, design_tol=0.10):
 
     final = the last value of the record. If it is further than design_tol * |design| from the
     design bias, nothing settled (a run that stays at zero current, a start-up that never lets
-    go): MeasureError. Otherwise the time, counted from ramp_end, at which the value enters the band
+    go): NotSettled, a MeasureError that carries the record's span after the ramp. Otherwise the time, counted from ramp_end, at which the value enters the band
     |v - final| <= tol * |final| for good; the entry is interpolated linearly between the last
     sample outside and the first inside; 0 if it is inside from ramp_end on. The record must show
     the value in the band for at least the last 10 % of its span after ramp_end, or it is too
@@ -321,8 +331,8 @@ def settle_time(t, values, design, ramp_end, tol=0.01, design_tol=0.10):
         raise MeasureError(f"the ramp's end {ramp_end!r} is not inside the record [{t[0]!r}, {t[-1]!r})")
     final = float(v[-1])
     if abs(final - design) > design_tol * abs(design):
-        raise MeasureError(f"no settling: it ends at {final:.6g}, the design bias is {design:.6g} "
-                           f"(more than {design_tol:.0%} off)")
+        raise NotSettled(f"no settling: it ends at {final:.6g}, the design bias is {design:.6g} "
+                         f"(more than {design_tol:.0%} off)", float(t[-1] - ramp_end))
     band = tol * abs(final)
     after = t > ramp_end
     times = np.concatenate(([ramp_end], t[after]))
@@ -360,6 +370,8 @@ def settle_worst(records):
             raise MeasureError(f"{name}: a record is (t, values, design, ramp_end), not {record!r}")
         try:
             times[name] = settle_time(*record)
+        except NotSettled as error:
+            raise NotSettled(f"{name}: {error}", error.span) from None
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
     worst = max(times, key=lambda name: times[name])
@@ -470,8 +482,10 @@ def stability_worst(freqs, s):
 def s11_max_db(freqs, s11, fmin, fmax):
     """The largest |S11| in dB over fmin <= f <= fmax (both ends included).
 
-    s11 complex (or its magnitudes). The sweep must reach both ends of the band (to 1 ppm) and
-    hold at least one frequency in it; an |S11| of 0 everywhere has no dB value and is refused.
+    s11 complex (or its magnitudes). The sweep must hold a frequency at each end of the band (to
+    1 ppm), since the worst match of a wideband input often sits on an edge: a sweep that passes
+    over an edge between two points would read the band's top short. An |S11| of 0 everywhere
+    has no dB value and is refused.
     """
     s11 = _array(s11, "S11", complex_ok=True)
     freqs = _frequencies(freqs, s11.size)
@@ -481,6 +495,9 @@ def s11_max_db(freqs, s11, fmin, fmax):
         raise MeasureError(f"the band [{fmin:g}, {fmax:g}] Hz is reversed")
     if freqs.min() > fmin * (1 + 1e-6) or freqs.max() < fmax * (1 - 1e-6):
         raise MeasureError(f"the sweep [{freqs.min():g}, {freqs.max():g}] Hz does not reach the band [{fmin:g}, {fmax:g}] Hz")
+    for edge in (fmin, fmax):
+        if not np.any(np.abs(freqs - edge) <= 1e-6 * edge):
+            raise MeasureError(f"the sweep holds no point at the band's edge {edge:g} Hz")
     band = (freqs >= fmin * (1 - 1e-6)) & (freqs <= fmax * (1 + 1e-6))
     if not np.any(band):
         raise MeasureError(f"no frequency of the sweep lies in [{fmin:g}, {fmax:g}] Hz")

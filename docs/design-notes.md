@@ -78,3 +78,111 @@ figures at tt, 27 C, 1.2 V unless a corner is named.
     the target used is kept, readings must be plain decimal or exponent numbers.
 18. **A study bench loaded the drains with 0.9 pF** (benches/blocks/boost_selfbias.sp, first run):
     the drain gain read 11.7 dB for a 1 GHz pole, not the core's gain. Fix: 60 fF, the buffer input.
+
+## Layout
+
+The core drawn by design/layout/core.tcl (`make layout`), judged by `signoff run signoff/core.toml`
+(KLayout DRC deck of the kit, Magic extraction and netgen for LVS, parasitics "c").
+
+19. **A 40 um Cc would have been drawn 30 um square.** The kit's Magic cap_cmim generator clamps w
+    and l to its dialog limits (wmax, lmax 30 um) with only a message on stderr. Fix: the script
+    passes wmax and lmax 70 (the deck's own limit, Mim.g, is an area of 5625 um2).
+20. **Gate crossings through the source combs (found reading the first draft, before any run).**
+    The Metal2-to-Metal4 stack that joins the right a array's gate to the left one sat on the array
+    centre, where the Metal3 source strips of M1 pass down to the pad bars: it would have shorted
+    g1a to inp (and g2a to s2a). Fix: the gate strap jogs out on Metal2 to a stack in the gap beside
+    the array.
+21. **LVS: PMOS wells and the substrate not on vdd and vss.** First run: "port vdd lacks 2 rppd
+    end, 2 sg13_lv_pmos body; ... untied_substrate (4 sg13_lv_nmos body)". The supply straps from
+    the rings were Metal1 and the labelled rails Metal2, painted over each other with no via.
+    Fix: a Via1 array along each rail.
+22. **DRC M1.e next to every tap (22 places).** The taps' Metal1 between arrays was drawn over the
+    guard rings' Metal1, which made the ring wider than 0.15 um along its side; the generator's
+    0.20 um gap from guard ring to gate ring then needs 0.22. Fix: tap Metal1 kept 0.25 off the
+    rings; the tap's p+ (or n+) diffusion overlaps the ring's and ties it.
+23. **DRC M2.b, 0.04 um notches at the sinks' gate straps (8 places).** A 0.4 um Metal2 strap out
+    of the even-fingered 3u/0.3u arrays stopped just short of the gate contacts' Metal2 pads either
+    side of the centre. Fix: for an even finger count the strap is p/2 + 0.1 wide each side of the
+    centre and swallows both pads.
+24. **DRC TM1.a (28 places) and two open top plates.** The TopVia1 landings had 1.26 um of
+    TopMetal1 (minimum width 1.64), straps ended at a landing's centre, and the straps from the Cc
+    and Cac top plates stopped 0.2 um short of the plates. Fix: every landing at least 1.64 um of
+    TopMetal1, straps run 1.2 um into the plates.
+25. **Drain-to-pad coupling in parallel with Cx.** The first clean extraction put 26.2 fF from dp to
+    inp (Cx itself is 40 fF) and 15.8 fF from dp to s2a: Metal3 drain and source combs and the
+    generator's Metal2 strips ran side by side over the whole 6 um fingers. Fix: each Metal3 strip
+    covers only the end of its finger that faces its bar, and the generator's Via1/Metal2 cover
+    half the finger on that side (anchored via coverage 50%): dp-inp 12.4 fF, dp-s2a 8.2 fF, total
+    wiring 621.8 to 557.3 fF; core_gain 17.86 to 18.02 dB at ss_hot.
+26. **The core-alone row is not judged at ff_hot.** With the bench's stand-in vg (a sink-unit
+    current through 2 kohm below vdd), M1 keeps 0.16 V of Vds at ff, 125 C, 1.08 V and the schematic
+    reads 15.0 dB, on the row's floor. signoff/core.toml therefore runs tt, ss_hot and ff_cold
+    (extracted: 18.78, 18.02, 19.01 dB; schematic 18.69, 17.99, 18.87 dB); the whole circuit's
+    ff_hot rows stay in signoff/birga.toml with the real bias. Fix, once the bias block made vg
+    with its replica chain: the bench biases the core from the bias block's schematic at code 8
+    in place of stand-ins, and ff_hot is judged. M1 keeps 0.32 V of Vds at ff_hot (0.24 V at
+    code 15); core_gain extracted 18.84, 17.80, 19.75, 17.83 dB at tt, ss_hot, ff_cold, ff_hot
+    (schematic 18.84, 17.86, 19.67, 17.85 dB).
+
+## Over the whole range: RF models, corners, the second circuit
+
+Figures here are schematic unless named, from `python3 -m birga.bench BENCH --corner C` on
+exploration netlists (the leaf cells with sizes as parameters and the estimated wire loads of the
+first cut; build/explore, not kept) or on the leaf netlists, 2026-12-23. Corners are the five of
+signoff/birga.limits.toml.
+
+27. **The kit's RF model raised the noise figure past its limit.** With M1, M2, the core sinks and
+    the buffer as the kit's RF MOS (rfmode=1), the first circuit read NF 4.63 dB at tt and 5.45 dB
+    at ss_hot (3.89 and 4.83 dB before): the RF model puts a 40 ohm gate-ring offset (rgo) on every
+    instance, whatever its fingers, adds a substrate network and induced gate noise; the sinks'
+    share rose from 0.28 to 0.45. Cause of most of it: one instance of ng=10 carries all 40 ohm.
+    Fix: each RF device is one instance a finger (m = fingers, ng = 1), as signoff simulates a
+    drawn RF device: 40 ohm / fingers. NF 4.15 dB at tt, 4.99 dB at ss_hot with no other change.
+28. **...which costs gate capacitance.** The RF model lengthens the gate's charge by 0.04 um for a
+    device of fewer than three fingers: single-finger instances carry about 30% more Cgs than one
+    multi-finger instance. It is what the extraction will carry, so the schematic keeps it; S11 fell
+    from -10.9 to -9.7 dB at ff_hot and was won back by the neutralisation (34).
+29. **A resistor sink shunted the signal.** Tried for its lower noise per volt (50/R_sink of the
+    noise factor): a 200 ohm sink at the pad takes 25% of the input current to ground, so every
+    noise source at the drain rose 1.8 times: NF 5.19 dB at tt. Fix: kept the MOS sink, with a
+    25 ohm degeneration (noise share 0.52 to 0.45 at ss_hot for 25 mV).
+30. **M1's output conductance sets the match and the hot gain.** Rin = (1 + gds1 R_L)/Gm: with
+    gm/gds of 12 to 16 for this model's NMOS at 1 mA (22 at L = 1 um and W = 460 um; longer M1 did
+    not help), Rin was 63 ohm at tt and 76 to 92 ohm at the hot corners, and gds1 grew 0.7 to
+    1.1 mS from 27 to 125 C, which took 1.1 dB of gain (a per-device heating study: M1 alone cost
+    1.09 dB, the constant-gm current gave back 0.96 dB). Fix, in part: less R_L for the same gain
+    (the boost at 20 units, a buffer with less loss), M1 kept at 0.13 um.
+31. **A gate bias that gave M1 the supply but followed its Vgs squeezed M1 at ff.** vg from vdd
+    through a resistor onto a replica chain (vdd - R_top - replica - replica sink) holds M1's Vds
+    at Vgs1 + I R_top - V_R1: on a fast die Vgs1 is lowest, so M1 lost Vds, the 27 C trim's gain
+    flattened at the top codes, ff_hot picked codes 10 to 12 and M1 went under Vdsat there.
+32. **A gate bias fed from a current source had no room at ss_hot.** vg = pad + Vgs1 reaches
+    0.9 V at ss, 125 C, 1.08 V; a PMOS source into it kept 4 to 13 mV above its Vdsat.
+33. **Fix for 31 and 32: a replica chain with both.** vdd - Rtop - vg - M1 replica - vrt - Rt - vss
+    with a PMOS current into vrt: the pad sits at kp (vdd - Vgs1) + (Rt || Rtop) I with kp = 0.05,
+    a constant-gm current on rppd that follows the sinks' Vdsat; the current source sits at vrt
+    (0.35 V) with 0.6 V to spare, and Rtop needs none. Every MOS at least 51 mV over Vdsat at the
+    five corners (leaf netlists, code picked by each corner's trim).
+34. **The Miller capacitances of M1 and M2 loaded the opposite pads.** Cgd1 and Cgd2 see the
+    gate's -A v against the drain's +G v, and through Cc and Cac the opposite pad carried their
+    (A + G) Cgd: 0.34 pF of the 1.41 pF a pad at 1.5 GHz. Fix: neutralising capacitors from each
+    gate to the opposite drain (Cn 35 fF, Cn2 20 fF) and Cx (30 fF) from each drain to its own
+    pad, which takes out part of the capacitance the drain pole shows at the pad through gds1.
+35. **More boost, less drift, more noise.** 24 boost units held the gain within 15.0 to 16.6 dB
+    over the corners and S11 at -11.2 dB, but NF read 5.04 dB at ss_hot (M2 and Rs2 together 0.69
+    of the noise factor); 16 units gave 4.84 dB and -10.1 dB at ff_hot with the gain at 14.1 dB
+    there. 20 units were kept: 4.92 dB, -10.6 dB, 14.6 dB on the exploration netlist.
+36. **The start-up device is only needed cold.** With Mst's gate tied to vss, the reference still
+    came up at tt, ss_hot and ff_cold (leakage charges the mirror lines within the 10 us ramp); at
+    ss_cold it stayed at 19 uA of supply current. The planted fault (tests/faults/
+    startup_disabled.patch) is caught at ss_cold.
+37. **A stuck start-up crashed the bench instead of failing the row.** measure.settle_time refused
+    a record that ends away from the design bias, and the start-up bench exited non-zero: a fault
+    run counts that as a crash, not a catch. Fix: the refusal is a NotSettled carrying the record's
+    span after the ramp, which the bench prints as settle_us (a lower bound, 3 us), failing the row.
+38. **The S11 sweep passed over the band's top (R19).** `ac dec 20` has points at 1.41 and
+    1.58 GHz. Fix: S11 on its own 25 MHz grid from 0.1 to 1.5 GHz; measure.s11_max_db refuses a
+    sweep without a point on each band edge.
+39. **Bias devices short of headroom once ff_hot was a corner (R20).** Mc1 (32u/0.5u, weak
+    inversion) kept 41 mV at ff_hot: 12u/0.5u; the vbp DAC's 0.5u/8u N units sat under Vdsat at
+    ss_hot: 2u/8u.
