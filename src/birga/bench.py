@@ -32,6 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, measure, netlist, trim
+from .netlist import subcircuits
 from .ngspice import Session, SimulationError
 
 ROOT = kit.ROOT
@@ -63,6 +64,7 @@ MST = "@n.xdut.xbias.xmst.nsg13_lv_nmos"     # the bias block stays a schematic:
 # left out by its current (under LEG_OFF_A).
 NOT_SOURCES = re.compile(r"^xm(ip|in|gp|hp|up|gn|hn|dn)[0-3]$|^xm(sp|sn|st|px)$")
 LEG_OFF_A = 0.1e-6
+MARK_STEP = 20e-12                     # the function bench's time marks during the tone
 TRIM_WINDOW = 3                        # codes either side of the picked one over which the trim's steps are judged
 
 
@@ -111,9 +113,40 @@ class Setting:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
+        self.view = "extracted core" if "core" in subcircuits(self.netlist.read_text()) else "schematic core"
+        if bench in SCHEMATIC_BENCHES and self.view == "extracted core":
+            self.netlist = schematic_core(self.netlist, self.folder)
+            self.view = "schematic core (the specification judges this row on the schematic)"
 
 
 CORE_SPICE = ROOT / "design" / "spice" / "core.spice"
+# The specification judges IIP3 on the schematic ("IIP3 ..., schematic"); its two-tone transients
+# are also far too slow on the extraction's finger-by-finger RF devices. Its bench takes the core's
+# schematic (build/netlist/pair.spice, boost.spice under core.spice) in place of an extracted core.
+SCHEMATIC_BENCHES = ("iip3",)
+
+
+def schematic_core(cells, folder):
+    """A cells file with the extracted core replaced by the core's schematic leaves."""
+    text = cells.read_text()
+    kept, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "core"]:
+            inside = True
+        if not inside:
+            kept.append(line)
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+    leaves = []
+    for cell in ("pair", "boost"):
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing: run make netlist")
+        leaves.append(path.read_text())
+    out = folder / "cells-schematic-core.spice"
+    out.write_text("\n".join(kept + leaves) + "\n")
+    return out
 
 
 def sources(setting):
@@ -276,9 +309,9 @@ class Die:
         return margins[0][0], margins[0][1], margins
 
 
-def prepare(setting, ramp=None):
+def prepare(setting, ramp=None, extra=()):
     """Trim the die and bring it to the corner with the picked code."""
-    die = Die(setting, ramp)
+    die = Die(setting, ramp, extra)
     picked = die.trim()
     die.at(setting.temp, setting.vdd)
     die.set_code(picked.code)
@@ -483,20 +516,35 @@ def bench_cmrr(setting):
 
 
 def bench_function(setting):
+    # A 1 us ramp, the tone from 2 us, a whole 20 ns read from 2.06 us. Up to the tone, steps of up to
+    # 1 ns (only the ramp moves); from it on, a bench-side PWL source with a corner every 20 ps, on a
+    # resistor of its own, puts a time point there, so the tone is read on 50 points a period. On the
+    # extracted core's finger-by-finger RF devices a run with 10 ps steps throughout took over
+    # 10 minutes a corner.
     ramp = 1e-6
-    die, _ = prepare(setting, ramp)
-    die.corner_op()
-    tone_start, start = 2.0e-6, 2.06e-6
+    tone_start = 2.0e-6
+    points = [(tone_start + k * MARK_STEP, k % 2) for k in range(int(round(80e-9 / MARK_STEP)) + 1)]
+    marks = ["* time marks from the tone's start: a PWL corner every 20 ps on a resistor of its own",
+             "Vmarks marks 0 pwl(0 0"]
+    for chunk in range(0, len(points), 40):
+        marks.append("+ " + " ".join(f"{t:.12g} {v}" for t, v in points[chunk:chunk + 40]))
+    marks += ["+ )", "Rmarks marks 0 1k"]
+    die, _ = prepare(setting, ramp, marks)
+    _, idd = die.corner_op()
+    start = tone_start + 60e-9
     stop = start + 20e-9
     emf = 0.010                                    # 10 mV differential: -34 dBm available, small signal
     die.sim.command(f"alter @vp1[sin]=[ 0 {emf / 2:g} {F_TEST:g} {tone_start:g} ]")
     die.sim.command(f"alter @vn1[sin]=[ 0 {-emf / 2:g} {F_TEST:g} {tone_start:g} ]")
-    die.run("transient from the supply ramp with a 1 GHz tone", f"tran 10p {stop:g} 0 10p uic")
+    die.run("transient from the supply ramp with a 1 GHz tone", f"tran 20p {stop:g} 0 1n uic")
     t = die.dead_start("the function run")
     pad = measure.tone(t, np.real(die.vec("inp") - die.vec("inn")), F_TEST, start, stop)
     out = measure.tone(t, np.real(die.vec("outp") - die.vec("outn")), F_TEST, start, stop)
     idd_end = -np.real(die.vec("vdd#branch"))[-1]
     print(f"idd_end_ma = {idd_end * 1e3:.6g}")
+    if not abs(idd_end - idd) <= 0.05 * idd:
+        raise BenchError(f"the supply current at the end, {idd_end * 1e3:.4g} mA, is not the operating point's "
+                         f"{idd * 1e3:.4g} mA within 5%: the circuit had not come up when the tone was read")
     print(f"gain_db = {measure.gain_db(out, pad):.4f}")
 
 
@@ -514,7 +562,7 @@ def main(argv=None):
     try:
         setting = Setting(args.bench, args.corner, args.seed, args.netlist)
         print(f"bench {args.bench}: corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V, "
-              f"seed {setting.seed or 'none'}, in {setting.folder}")
+              f"seed {setting.seed or 'none'}, {setting.view}, in {setting.folder}")
         BENCHES[args.bench](setting)
     except (BenchError, SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)

@@ -10,86 +10,124 @@ common-source stage stacked on it (active boost), both carrying one current.
 ## Block diagram
 
 ```
-          vdd ──┬──────────────────┬───────────────────────────┬────────────────
-                │  [ boost ] M2a/M2b PMOS CS, 40u/0.13u, 196 ohm degeneration,
+          vdd ──┬──────────────────┬──────────────────────────────┬──────────────
+                │  [ boost ] M2a/M2b RF PMOS CS, 22 x 2u/0.13u over 180 ohm,
                 │   gate from the opposite pad via Cac 1 pF, DC from vbp via R2;
-                │   carries 0.38 of the branch current at tt
-                │                  │ dp, dn  (R1 635 ohm to vdd, in parallel)
+                │   0.45 of the branch current; Cn2 neutralises its Miller capacitance
+                │                  │ dp, dn  (R1 645 ohm to vdd, in parallel)
   inp ─pad──┬───┴──[ pair ]────────┴── dp, dn ──[ buffer ]── outp, outn (0.5 pF each)
-  inn ─pad──┘      M1a/M1b CG NMOS 60u/0.13u,        AC-coupled NMOS source followers,
-                   Cc 2.4 pF cross-coupling,          1 mA each
-                   gates at 0.91 vdd, sinks 20 units
-                        ▲ vbs (trimmed)  ▲ vbp (trimmed)        ▲ vbb (untrimmed)
+  inn ─pad──┘      M1a/M1b RF CG NMOS 12 x 6u/0.13u,    AC-coupled RF NMOS source
+                   Cc 2.4 pF cross-coupling, Cn, Cx     followers, 1.3 mA each
+                   neutralisation, gates at vg;
+                   sinks 20 x 4u/0.3u over 25 ohm
+                        ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)   ▲ vbb (untrimmed)
   trim3..trim0 ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), start-up,
-                  4-bit binary trim of the core sinks and the boost (12 + code units),
-                  spare leg for a wake-up detector
-          vss ──────────────────────────────────────────────────────────────────
+                  4-bit binary trim of the core sinks and the boost (12 + code units), M1's gate
+                  bias from a replica chain, spare leg for a wake-up detector
+          vss ──────────────────────────────────────────────────────────────────────
 ```
 
-Ports of `birga` (design/spice/birga.spice): `inp inn` (pads, DC-coupled to the common-gate sources at
-about 0.47 V (schematic, tt, make corners on 2026-12-23); the off-chip balun or DC block must not ground them), `outp outn` (each for 0.5 pF),
-`trim3..trim0` (static code, trim3 the MSB, 1 = vdd), `vdd vss`.
+The core (pair and boost) is drawn by a Magic Tcl script (design/layout/core.tcl, `make layout`):
+159.4 x 74.6 um, each matched pair split into arrays placed A B B A about one axis with dummies,
+the capacitor pairs mirrored about it, taps between all RF arrays. Its picture, drawn by
+design/layout/png.py (`make layout-png`), is docs/core-layout.png.
+
+Ports of `birga` (design/spice/birga.spice): `inp inn` (pads, DC-coupled to the common-gate
+sources at about 0.36 V at tt, extracted core, signoff run 2026-12-23; the off-chip balun or DC
+block must not ground them), `outp outn` (each for 0.5 pF), `trim3..trim0` (static code, trim3 the
+MSB, 1 = vdd), `vdd vss`.
 
 ## Results
 
-Schematic figures (leaf netlists from the xschem schematics, estimated wire loads, no extraction),
-after the production trim at 27 C and 1.2 V, from `make corners` (`python3 -m birga.sim`) run on
-2026-12-23; build/sim/CORNER.md holds the full tables. Nothing here is extracted or from a model yet.
+Every figure is after the production trim at 27 C and 1.2 V. "Extracted" is `signoff run
+signoff/birga.toml` on 2026-12-23: the core as extracted from its layout (Magic, parasitics c,
+RF devices finger by finger), the bias and buffer as schematics; the row IIP3 is judged on the
+core's schematic, as the specification asks. "Schematic" is `python3 -m birga.bench BENCH --corner
+C` on the leaf netlists (build/netlist, no estimated wire loads on the core) the same day. Each
+cell reads extracted / schematic. signoff's own table (build/signoff/birga/spec/table.md) labels
+these figures "on the schematic": it takes a command bench's figures as printed; the netlist it
+handed the benches is the extraction (build/signoff/birga/netlists/core.spice).
 
-| row (limit); every figure schematic, run: make corners 2026-12-23 | tt | ss_hot | ss_cold | ff_cold | state |
-|---|---|---|---|---|---|
-| function: gain from power-up, 1 GHz tone, transient (14.5 to 17.5 dB) | 16.07 | 14.77 | 15.97 | 17.15 | met |
-| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.08 | 14.78 | 15.97 | 17.16 | met on the schematic; the core is not drawn yet |
-| gain at code 8, untrimmed (reported) | 16.37 | 15.19 | 16.62 | 17.10 | |
-| trim code picked at 27 C, 1.2 V | 6 | 5 | 5 | 9 | |
-| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -10.92 | -10.30 | -11.77 | -10.66 | met on the schematic; the plan's -13 dB budget is not |
-| noise figure at 1 GHz (at most 5 dB) | 3.89 | 4.83 | 3.44 | 3.25 | met on the schematic |
-| noise figure at tt, stretch (at most 3.5 dB) | 3.89 | | | | unmet (stretch) |
-| IIP3, 1.00 and 1.05 GHz (at least -12 dBm) | -6.03 | -7.07 | -7.47 | -6.50 | met |
-| start-up: settle after a 10 us ramp (at most 1 us) | 0.26 | 0.30 | 0.30 | 0.21 | met |
-| supply current at the trimmed code (at most 6 mA, tt) | 4.08 | 3.67 | 2.81 | 5.12 | met (judged at tt) |
-| smallest K, 10 MHz to 10 GHz (at least 1) | 60.5 | 68.1 | 74.8 | 49.4 | met; smallest mu 1.21 to 1.28 |
-| M2 current over M1's (at least 0.25, own row) | 0.38 | 0.39 | 0.36 | 0.39 | met |
+| row (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | state |
+|---|---|---|---|---|---|---|
+| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 16.01 / 15.97 | 14.87 / 14.88 | 15.82 / 15.85 | 16.61 / 16.50 | 14.92 / 14.88 | met |
+| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.03 / 15.99 | 14.97 / 14.99 | 15.85 / 15.89 | 16.62 / 16.51 | 14.94 / 14.91 | met; the aim 16 +/- 1.0 dB is missed at ff_hot and ss_hot |
+| gain at code 8, untrimmed (reported) | 16.26 / 16.21 | 14.97 / 14.99 | 15.85 / 15.89 | 17.37 / 17.23 | 14.94 / 14.91 | |
+| trim code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
+| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -14.72 / -13.62 | -12.81 / -12.54 | -14.79 / -14.45 | -15.72 / -13.83 | -12.09 / -11.62 | met (aim -12 dB met extracted) |
+| noise figure at 1 GHz (at most 5 dB) | 4.20 / 4.23 | 4.95 / 4.97 | 3.59 / 3.62 | 3.66 / 3.69 | 4.89 / 4.92 | met by 0.05 dB at ss_hot; the aim 4.6 dB is missed |
+| noise figure at tt, stretch (at most 3.5 dB) | 4.20 / 4.23 | | | | | unmet (stretch) |
+| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core | -4.55 | -5.91 | -5.71 | -4.54 | -6.83 | met |
+| start-up: settle after a 10 us ramp (at most 1 us) | 0.083 / 0.083 | 0.131 / 0.131 | 0.130 / 0.126 | 0.056 / 0.056 | 0.090 / 0.090 | met |
+| supply current (at most 6 mA, tt) | 4.90 / 4.90 | | | | | met |
+| smallest K, 10 MHz to 10 GHz (at least 1) | 62.0 / 76.9 | 57.5 / 66.3 | 58.3 / 94.9 | 66.9 / 89.2 | 48.9 / 53.5 | met; mu at least 1.31 (schematic) |
+| least Vds - Vdsat, core, bias, buffer (at least 0.05 V, own row) | 0.069 / 0.069 | 0.065 / 0.065 | 0.073 / 0.073 | 0.069 / 0.069 | 0.057 / 0.057 | met (bias Mr2 at ff_hot) |
+| M2 current over M1's (at least 0.25, own row) | 0.45 | 0.45 | 0.43 | 0.45 | 0.47 | met |
 
-Under mismatch (`signoff run signoff/birga.toml` on 2026-12-23, tt, 10 fixed seeds, each die trimmed
-in its own session): gain 15.92 to 16.10 dB (gain_mismatch, met), start-up 0.255 to 0.269 us
-(startup_mismatch, met), CMRR at 1 GHz 50.5 to 75.5 dB (stretch, met). The Verilog-A model and its
-row (model_gain) are not built yet.
+Under mismatch (signoff run, tt, 10 fixed seeds, each die trimmed in its own session, extracted
+core): gain 15.85 to 16.10 dB (gain_mismatch, met), start-up 0.078 to 0.100 us (startup_mismatch,
+met), CMRR at 1 GHz 59.6 to 73.9 dB (stretch, met); S11 -15.25 to -14.52 dB and NF 4.18 to 4.33 dB
+(own rows s11_mismatch and nf_mismatch of `signoff run signoff/birga-cases.toml`, met). The
+samples pick codes 5 to 15; at codes 12 to 15 M2 keeps only 27 to 33 mV over its Vdsat (listed).
 
-The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows (NF at or below 3.5 dB
-at tt; CMRR at or above 30 dB under mismatch) gate nothing. What is not met, and every part not
-built yet, is listed in `signoff/pending`.
+The trim table (gain in dB at 27 C and 1.2 V for codes 0 to 15, each corner's process and
+passives, extracted core, signoff run; the picked code in brackets):
+
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (7) | 13.83 | 14.22 | 14.58 | 14.92 | 15.23 | 15.51 | 15.78 | 16.03 | 16.26 | 16.48 | 16.68 | 16.86 | 17.04 | 17.20 | 17.34 | 17.48 |
+| ss_hot, ss_cold (8) | 13.34 | 13.75 | 14.12 | 14.47 | 14.79 | 15.09 | 15.38 | 15.64 | 15.89 | 16.12 | 16.34 | 16.55 | 16.74 | 16.92 | 17.09 | 17.25 |
+| ff_cold (5) | 14.45 | 14.82 | 15.17 | 15.48 | 15.77 | 16.04 | 16.28 | 16.51 | 16.71 | 16.90 | 17.08 | 17.23 | 17.37 | 17.49 | 17.60 | 17.69 |
+| ff_hot (8) | 13.59 | 13.98 | 14.34 | 14.67 | 14.98 | 15.26 | 15.53 | 15.79 | 16.02 | 16.24 | 16.45 | 16.64 | 16.82 | 16.99 | 17.15 | 17.29 |
+
+The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing. At the
+crossings outside the five corners (docs/crossings.md, make crossings, extracted core), two with
+low-resistance passives at 125 C and 1.08 V miss the noise figure (5.03 and 5.07 dB) and one the
+buffer sink's headroom; they are listed. What is not met, and every part not built yet (the
+Verilog-A model and its row model_gain, the datasheet, the model's planted fault), is listed in
+`signoff/pending`.
 
 ## Commands
 
-    make sim       # the typical-corner benches, with a table of their figures (build/sim/tt.md)
+    make sim       # the typical-corner benches on the schematic leaves, with a table of their figures (build/sim/tt.md)
     make test      # the test command: pytest, then signoff run on each configuration, then signoff/pending
 
-`make corners` runs the benches at every corner of the specification; `make` alone builds the leaf
-netlists. `.ci/run` installs what CI needs and calls `make test`.
+Both make a virtual environment under build/venv with the pinned packages of requirements.txt
+first, and work with an empty HOME. `make corners` runs the benches at every corner; `make layout`
+draws the core; `make extract` extracts it; `make crossings` runs the benches at the crossings on
+the extracted core; `make` alone builds the leaf netlists. `.ci/run` checks the tools and calls
+`make test`.
 
 The project needs `signoff`, the sign-off tool on this machine's PATH: `signoff run
 signoff/birga.toml` judges every row of the specification (the locked `signoff/birga.limits.toml`,
-an equal copy of the specification's limits), and `signoff run signoff/birga-cases.toml` the
-project's own rows from the review of the plan. Its last line is the verdict, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list.
+an equal copy of the specification's limits) with the drawn core extracted, `signoff run
+signoff/core.toml` the drawn core alone (DRC, LVS, one row, a planted layout fault), and `signoff
+run signoff/birga-cases.toml` the project's own rows from the reviews. Its last line is the
+verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the
+pending list.
 
-It also needs xschem (netlists), ngspice 45 with libngspice (benches), the IHP SG13G2 kit under
-`$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), Python 3.11 with numpy, and pytest.
+It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), the IHP
+SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and Python 3.11 with
+venv (numpy, pytest and klayout come from requirements.txt).
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | design/xschem/{pair,boost,bias,buffer}.sch | the leaf schematics, sizes explained beside each device |
-| design/spice/core.spice, birga.spice | the levels above: core (pair + boost, the part to be drawn) and the macro |
+| design/spice/core.spice, birga.spice | the levels above: core (pair + boost, the drawn part) and the macro |
+| design/layout/core.tcl | the core's layout script for Magic (extblock.py adds EXTBlock; png.py draws the picture) |
 | benches/fixture.spice | the one port fixture: 100 ohm differential source, 1 nF DC blocks, 100 fF pads, 0.5 pF loads |
+| benches/core/core_gain.sp | the drawn core's own bench (signoff/core.toml) |
 | src/birga/bench.py | the command benches: trim, then the analysis, in one ngspice session |
+| src/birga/netlist.py | the MOS devices of a bench's netlist, found by their nets (schematic or extraction) |
 | src/birga/trim.py | the production trim procedure |
 | src/birga/measure.py | tone amplitude, IIP3, noise figure, settle time, K and mu |
+| src/birga/crossings.py | the crossings run (make crossings) |
 | benches/blocks/ | block benches and design studies (run with `python3 -m birga.run`) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
-| tests/ | tests of the trim and the measurements; tests/cases holds their inputs |
-| docs/review.md | each finding of the design review with the test or run that shows it |
+| tests/ | tests of the trim, the measurements and the netlist reader; tests/cases their inputs; tests/faults the planted faults |
+| docs/review.md | each finding of the design reviews with the test or run that shows it |
 | docs/design-notes.md | design failures met, with cause and fix |
+| docs/crossings.md | the crossings' figures (generated by make crossings) |
 | doc/design_review.rst | cases from the second reading of the plan |

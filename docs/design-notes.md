@@ -10,7 +10,7 @@ figures at tt, 27 C, 1.2 V unless a corner is named.
 1. **M1 in near-triode with its gates at vdd.** First cut (M1 40u/0.13u, R1 417 ohm, gates at vdd
    through Rg): the pad sat at vdd - Vgs1 = 0.50 V and M1 ran 0.18 V above Vdsat; its output
    conductance (0.8 mS) times the drain gain fed back to the pad and raised Rin to 65 to 78 ohm a
-   side, and the gain was 14.0 dB at code 8 (benches/blocks/core.sp). Fix: M1's gates at
+   side, and the gain was 14.0 dB at code 8 (benches/blocks/core.sp, a block bench of the first cut, since removed). Fix: M1's gates at
    vg = 0.91 vdd from an rppd divider inside pair, which moves about 0.1 V of the stack from the
    sink (it had 0.24 V of margin) to M1.
 2. **A wide M1 made the input capacitive.** M1 at 100 to 160u (exploration deck) gave more gm but
