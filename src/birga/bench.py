@@ -348,8 +348,8 @@ def bench_ac(setting):
     pad, out = die.ac_at("ac at code 8")
     print(f"gain_untrimmed_db = {measure.gain_db(abs(out), abs(pad)):.4f}")
     print(f"trim_error_27c_db = {picked.error_db:.4f}")
-    # The trim's steps where dies pick (R12, R16): the corners and mismatch samples pick within a few
-    # codes of each other, so the steps are judged over the picked code +/- TRIM_WINDOW.
+    # The trim's steps where dies pick (R12, R16): each run judges the steps over its own picked code
+    # +/- TRIM_WINDOW, so the corners' and mismatch samples' runs together cover every code picked.
     low, high = max(0, picked.code - TRIM_WINDOW), min(15, picked.code + TRIM_WINDOW)
     steps = [picked.gains_db[code + 1] - picked.gains_db[code] for code in range(low, high)]
     print(f"trim_step_min_db = {min(steps):.4f}")

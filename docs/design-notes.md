@@ -186,3 +186,20 @@ signoff/birga.limits.toml.
 39. **Bias devices short of headroom once ff_hot was a corner (R20).** Mc1 (32u/0.5u, weak
     inversion) kept 41 mV at ff_hot: 12u/0.5u; the vbp DAC's 0.5u/8u N units sat under Vdsat at
     ss_hot: 2u/8u.
+40. **The transient benches timed out on the extracted core.** The first `signoff run` with the
+    core extracted (100 RF fingers, each its own NQS device) killed the function bench at its
+    10-minute limit (10 ps steps for 2.08 us) and left iip3 unfinished after 30 minutes a corner.
+    Fix: the function bench lets the steps grow to 1 ns before the tone and forces a time point
+    every 20 ps from the tone on with a PWL source on a resistor of its own (2.2 minutes a corner,
+    16.01 dB at tt against 16.03 dB from .ac); a stepless tone left ngspice at 0.1 to 1 ns steps,
+    which measure.tone refused. The iip3 bench takes the core's schematic, on which the
+    specification judges IIP3. A first try with a 0.3 us ramp read the tone before ss_cold had
+    come up (1.05 mA of 3.56 mA); the bench now refuses a tone read off the operating point's
+    supply current by more than 5%.
+41. **The extraction writes a finger's drain and source either way round, and its dummies.** In
+    build/extracted/core.spice some of M1's fingers read (inp, g1a, dp) and the end dummies sit
+    with every terminal on vdd or vss: the boost's share summed signed currents, and the headroom
+    check would have stopped on a dummy's zero current. Fix: birga.netlist matches a MOS's drain
+    and source in either order and marks shorted dummies, which the headroom check leaves out;
+    the benches sum each finger's current and gm by magnitude (share 0.417 extracted against 0.417
+    on the schematic at tt).
