@@ -1,9 +1,12 @@
 # Birga: build everything from source, simulate, test.
 #   make            netlists of the leaf schematics (build/netlist/*.spice)
-#   make sim        the typical-corner benches, with a table of their figures (build/sim/tt.md)
+#   make sim        every bench at tt side by side, ending with each row's figure, limit and margin (build/sim/tt.md)
 #   make corners    the same at every corner of the specification (build/sim/CORNER.md)
 #   make layout     the core's layout (build/layout/core.gds); make extract its extracted netlist
 #   make crossings  the benches at the crossings outside the corners (docs/crossings.md)
+#   make sweep      the model at every code over 10 MHz to 10 GHz at every corner, beside the
+#                   transistors at tt (docs/sweep.md)
+#   make datasheet  the datasheet's curves (docs/figures/*.png) and the technique study (docs/technique.md)
 #   make test       the test command: pytest, then signoff run on each configuration, then the pending list
 SHELL := bash
 export PDK := ihp-sg13g2
@@ -59,7 +62,7 @@ layout-png: layout design/layout/png.py
 	$(PYTHON) design/layout/png.py build/layout/core.gds docs/core-layout.png
 
 # The core's extracted netlist (build/extracted/core.spice), as signoff simulates it, for runs by hand.
-.PHONY: extract crossings
+.PHONY: extract crossings sweep datasheet
 extract: netlist layout
 	signoff extract signoff/core.toml core
 
@@ -67,6 +70,21 @@ extract: netlist layout
 # (docs/crossings.md, failures too). Not part of make test: minutes, not a gate.
 crossings: extract venv
 	$(PYTHON) -m birga.crossings --view extracted --out docs/crossings.md
+
+# The model (design/model/birga.va, parameters from the model bench at each corner, on the extracted
+# core) at all 16 codes from 10 MHz to 10 GHz, and the transistors at tt at three codes beside it.
+# Its record, failures too, is docs/sweep.md; its data build/sweep/*.csv. Not part of make test.
+sweep: extract venv
+	$(PYTHON) -m birga.sweep --out docs/sweep.md
+
+# The datasheet's curves, drawn from runs made here: S11 and NF against frequency (extracted core),
+# output and IM3 against input power and the start-up (schematic core), gain against frequency at
+# every code (the model, from make sweep, with the transistors' points); and the technique study.
+datasheet: extract venv
+	$(PYTHON) -m birga.curves --out build/datasheet
+	@test -f build/sweep/model_tt.csv || $(MAKE) sweep
+	$(PYTHON) -m birga.plots --data build/datasheet --sweep build/sweep --out docs/figures
+	$(PYTHON) -m birga.technique --out docs/technique.md
 
 sim: netlist venv
 	$(PYTHON) -m birga.sim --corner tt --out build/sim/tt.md
@@ -80,10 +98,17 @@ test: pytest signoff pending
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# signoff builds nothing: the netlists and the core's layout are made first. Its last line is the verdict.
+# signoff builds nothing: the netlists and the core's layout are made first. The configurations run
+# side by side (each spreads its benches over the cores); each log is printed whole, its last line the verdict.
 signoff: netlist venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log build/logs/signoff-$$name.log)"; \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids+=($$!); done; \
+	status=0; i=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  wait $${pids[$$i]} || status=1; i=$$((i+1)); \
+	  echo "=== signoff run $$config"; cat build/logs/signoff-$$name.log; done; exit $$status
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet"

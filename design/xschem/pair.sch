@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {M1a: CG input, 72u/0.13u as 12 fingers of 6u (RF arrays placed common-centroid).
-About 1.0 mA at code 8 gives gm1 near 12 mS: with A = 0.95 and gmb1 the pad sees about
+About 1.0 mA at code 8 gives gm1 near 12 mS: with A = 0.94 and gmb1 the pad sees about
 55 ohm once the CG's (1 + gds1 R_L) is counted. 72u rather than 60u: a lower Vgs1 leaves
 the sinks room at ss_hot, and the noise figure there falls 0.09 dB; the capacitance it adds
 at the pads is taken out by Cn. Junctions: 7 source strips (2 ends 0.34u, 5 inner 0.38u)
@@ -97,7 +97,7 @@ C {sg13g2_pr/cap_cmim.sym} -400 100 0 0 {name=Cca model=cap_cmim w=40e-6 l=40e-6
 C {devices/lab_pin.sym} -400 70 0 0 {name=l29 sig_type=std_logic lab=g1a}
 C {devices/lab_pin.sym} -400 130 0 0 {name=l30 sig_type=std_logic lab=inn}
 T {Cca: cross-coupling inn to M1a's gate, 2.4 pF (40u square):
-A = Cc/(Cc+Cg1) near 0.95. Top plate on the gate, bottom plate
+A = Cc/(Cc+Cg1) near 0.94 (0.938 at 1 GHz, tt, docs/technique.md). Top plate on the gate, bottom plate
 (its substrate capacitance) on the pad, a driven node.} -380 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Ccb model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 70 0 0 {name=l31 sig_type=std_logic lab=g1b}

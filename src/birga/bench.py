@@ -4,7 +4,7 @@
     python3 -m birga.bench BENCH --corner ss_hot   by hand: the corner's header from the locked limits,
                                                    the leaf netlists from build/netlist, in build/bench/
 
-BENCH is one of function, sparam, ac, noise, iip3, startup, cmrr. Every bench
+BENCH is one of function, sparam, ac, noise, iip3, startup, cmrr, model (birga.model). Every bench
 
  1. loads one deck: the corner's header, the leaf cells, core and birga, the port fixture
     (benches/fixture.spice: 100 ohm differential port behind 1 nF DC blocks, 100 fF per pad,
@@ -78,7 +78,7 @@ class BenchError(RuntimeError):
 class Setting:
     """The corner, sample and files of one run, from signoff's environment or from the command line."""
 
-    def __init__(self, bench, corner=None, seed=None, netlist=None):
+    def __init__(self, bench, corner=None, seed=None, netlist=None, folder=None):
         env = os.environ
         self.bench = bench
         if env.get("SIGNOFF_HEADER"):
@@ -95,7 +95,7 @@ class Setting:
             except RuntimeError as error:
                 raise BenchError(str(error)) from None
             self.corner, self.temp, self.vdd, self.seed = corner, float(table["temp"]), float(table["vdd"]), seed
-            self.folder = ROOT / "build" / "bench" / (f"{bench}-{corner}" + (f"-s{seed}" if seed else ""))
+            self.folder = Path(folder).resolve() if folder else ROOT / "build" / "bench" / (f"{bench}-{corner}" + (f"-s{seed}" if seed else ""))
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(kit.header(corner, seed))
@@ -400,10 +400,10 @@ def bench_sparam(setting):
     print(f"mu_min_at_ghz = {f_mu / 1e9:.4g}")
 
 
-def bench_noise(setting):
-    die, _ = prepare(setting)
-    die.corner_op()
-    die.run("noise at 1 GHz", f"noise v(outp,outn) vp1 lin 1 {F_TEST:g} {F_TEST:g} 1")
+def noise_contributions(die, step, device_prefix="xdut."):
+    """A .noise at 1 GHz on v(outp,outn): {device: output noise density}, checked to add up to the
+    total and to hold a device of the circuit (one whose name starts with device_prefix)."""
+    die.run(step, f"noise v(outp,outn) vp1 lin 1 {F_TEST:g} {F_TEST:g} 1")
     names = [name for name in die.sim.vectors() if name.lower().startswith("onoise_")]
     total = die.sim.value("onoise_spectrum")
     devices = {}
@@ -417,8 +417,21 @@ def bench_noise(setting):
     added = math.sqrt(sum(value ** 2 for value in devices.values()))
     if not abs(added - total) <= 0.01 * total:
         raise BenchError(f"the devices' noise adds up to {added:.4g} V/rtHz, not the total {total:.4g}: a device is missed")
-    if not any(name.startswith("xdut.") or ".xdut." in name for name in devices):
+    if not any(name.startswith(device_prefix) or f".{device_prefix}" in name for name in devices):
         raise BenchError("no device of the circuit makes noise: the noise run did not reach it")
+    return devices
+
+
+def noise_figure_here(die, step, device_prefix="xdut."):
+    """The noise figure at 1 GHz of the session's current circuit in the port fixture."""
+    nf, _ = measure.noise_figure(noise_contributions(die, step, device_prefix), ["rportp", "rportn"])
+    return nf
+
+
+def bench_noise(setting):
+    die, _ = prepare(setting)
+    die.corner_op()
+    devices = noise_contributions(die, "noise at 1 GHz")
     nf, shares = measure.noise_figure(devices, ["rportp", "rportn"])
     print(f"nf_db = {nf:.4f}")
     groups = {}
@@ -548,8 +561,21 @@ def bench_function(setting):
     print(f"gain_db = {measure.gain_db(out, pad):.4f}")
 
 
+def bench_model(setting):
+    from . import model            # the model bench (birga.model) builds on this module
+    model.bench_model(setting)
+
+
 BENCHES = {"function": bench_function, "sparam": bench_sparam, "ac": bench_ac, "noise": bench_noise,
-           "iip3": bench_iip3, "startup": bench_startup, "cmrr": bench_cmrr}
+           "iip3": bench_iip3, "startup": bench_startup, "cmrr": bench_cmrr, "model": bench_model}
+
+
+def _imported_errors():
+    """The same error classes as imported by birga.model: run as python -m birga.bench, this module
+    is __main__, and the model bench's import of birga.bench makes a second copy of each class."""
+    import birga.bench as imported
+    from birga import ngspice as imported_ngspice
+    return (imported.BenchError, imported_ngspice.SimulationError)
 
 
 def main(argv=None):
@@ -558,13 +584,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=None, help="a mismatch sample (by hand)")
     parser.add_argument("--netlist", help="leaf cells from this file (by hand)")
+    parser.add_argument("--folder", help="the run folder (by hand; default build/bench/BENCH-CORNER)")
     args = parser.parse_args(argv)
     try:
-        setting = Setting(args.bench, args.corner, args.seed, args.netlist)
+        setting = Setting(args.bench, args.corner, args.seed, args.netlist, args.folder)
         print(f"bench {args.bench}: corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V, "
               f"seed {setting.seed or 'none'}, {setting.view}, in {setting.folder}")
         BENCHES[args.bench](setting)
-    except (BenchError, SimulationError, measure.MeasureError, trim.TrimError) as error:
+    except (BenchError, SimulationError, measure.MeasureError, trim.TrimError, *_imported_errors()) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         print(f"bench {args.bench} failed: {error}")
         return 1

@@ -102,6 +102,9 @@ class Session:
         return temps
 
     def run(self, step, analysis, temp=None):
+        # Earlier results are read before the next analysis; dropping their plots first keeps a long
+        # session's memory flat (one AC point on the extracted core holds tens of MB).
+        self.command("destroy all")
         self.mark()
         self.command(analysis)
         return self.check(step, temp)

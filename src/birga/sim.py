@@ -1,80 +1,373 @@
-"""Run Birga's benches by hand at one corner and print a table of their figures (make sim).
+"""Run Birga's benches at one corner side by side and judge the specification's rows on them (make sim).
 
-    python3 -m birga.sim [--corner tt] [--bench ac --bench noise ...] [--out build/sim/tt.txt]
+    python3 -m birga.sim --corner tt --out build/sim/tt.md [--jobs N] [--bench ac --bench noise ...]
+                         [--seed N] [--netlist FILE]
 
-Each bench runs in its own process (one ngspice session each, one thread), one after another, on
-the leaf netlists in build/netlist. The table marks every figure 'schematic': these are the leaf
-schematics' netlists, not an extraction. A bench that fails is printed as failed with its reason,
-and the command exits non-zero. This is a design aid; sign-off is `signoff run signoff/birga.toml`.
+Every bench of birga.bench.BENCHES (or those named with --bench) runs as its own process,
+`python3 -m birga.bench BENCH --corner C`: one ngspice session of one thread, in its own run folder
+build/bench/BENCH-C. At most --jobs of them run at once (default: the machine's cores), and a line
+is printed as each one ends: bench, seconds, ok or failed with its reason.
+
+Then one table: each row of the specification (signoff/birga.limits.toml) and of the project's own
+rows (signoff/birga-cases.toml, marked "own") with its figure, limit, margin and view. A figure is a
+bench's line 'name = number'; the margin is in the row's unit and positive when met (the smaller of
+the two for a row with a min and a max); the view is what the bench says it simulated (its line
+'bench X: corner ..., VIEW, in FOLDER', or a line 'view = ...'): on the leaf netlists of
+build/netlist it is the schematic; --netlist FILE hands the benches other cells (an extraction).
+A row whose corners leave out this corner is not judged; a mismatch row (samples) is a sign-off
+row, run here on one sample only when --seed is given; a stretch row is shown and gates nothing.
+
+The command exits non-zero when a bench fails, a figure a row needs is missing or not a number, or
+a judged row that is not a stretch row is unmet. The table goes to --out (and the screen), every
+bench's whole output to the same name with .log. This is a design aid; sign-off is
+`signoff run signoff/birga.toml` and `signoff run signoff/birga-cases.toml`.
 """
 
 import argparse
+import concurrent.futures
 import datetime
+import math
+import os
 import re
+import shlex
 import subprocess
 import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import bench as benches
 from . import kit
 
-ORDER = ("function", "ac", "sparam", "noise", "iip3", "startup", "cmrr")
-# The figures the specification's rows read, first in the table; the rest follow.
-MAIN = {"function": ["gain_db"], "ac": ["gain_db", "gain_untrimmed_db", "m2_share", "gm2_ms"],
-        "sparam": ["s11_max_db", "k_min", "mu_min"], "noise": ["nf_db"], "iip3": ["iip3_dbm"],
-        "startup": ["settle_us", "idd_ma", "startup_branch_ua"], "cmrr": ["cmrr_db"]}
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+SPEC_FILES = (("spec", kit.LIMITS), ("own", kit.ROOT / "signoff" / "birga-cases.toml"))
+PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.+)$")
+BENCH_LINE = re.compile(r"^bench (\S+): corner .*, seed \S+, (.+), in (.+)$")
+FAILED_LINE = re.compile(r"^bench \S+ failed: (.+)$")
 
 
-def run(bench, corner, seed=None):
+class SimError(RuntimeError):
+    """The rows can't be read or the run can't start."""
+
+
+# ---------------------------------------------------------------------------------------------
+# The rows and their limits
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    source: str                 # "spec" (the locked limits) or "own" (the project's own rows)
+    bench: str
+    figure: str
+    min: float | None
+    max: float | None
+    unit: str = ""
+    corners: tuple | None = None
+    stretch: bool = False
+    samples: int = 0
+
+
+def _number(entry, key, where):
+    value = entry.get(key)
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SimError(f"{where}: {key} = {value!r} is not a number")
+    return float(value)
+
+
+def parse_rows(text, source):
+    """The [[spec]] rows of one limits file's text."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SimError(f"{source}: {error}") from None
+    rows = []
+    for entry in data.get("spec", []):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise SimError(f"{source}: a [[spec]] row has no name")
+        where = f"{source} row {name}"
+        bench, dot, figure = str(entry.get("figure", "")).partition(".")
+        if not (dot and bench and figure):
+            raise SimError(f"{where}: figure {entry.get('figure')!r} is not 'bench.name'")
+        low, high = _number(entry, "min", where), _number(entry, "max", where)
+        if low is None and high is None:
+            raise SimError(f"{where}: neither min nor max")
+        if low is not None and high is not None and low > high:
+            raise SimError(f"{where}: min {low:g} is above max {high:g}")
+        corners = entry.get("corners")
+        if corners is not None and not (isinstance(corners, list) and all(isinstance(c, str) for c in corners)):
+            raise SimError(f"{where}: corners {corners!r} is not a list of names")
+        samples = entry.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise SimError(f"{where}: samples {samples!r} is not a count")
+        rows.append(Row(name, source, bench, figure, low, high, str(entry.get("unit", "")),
+                        tuple(corners) if corners is not None else None, bool(entry.get("stretch", False)), samples))
+    if not rows:
+        raise SimError(f"{source}: no [[spec]] rows")
+    return rows
+
+
+def load_rows(files=SPEC_FILES):
+    rows = []
+    for source, path in files:
+        if not path.is_file():
+            raise SimError(f"{path} is missing")
+        rows += parse_rows(path.read_text(), source)
+    names = [row.name for row in rows]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SimError(f"rows named twice: {', '.join(twice)}")
+    return rows
+
+
+def margin(row, value):
+    """How far the value is inside the row's limits, in its unit: positive when met; the smaller of two."""
+    sides = []
+    if row.min is not None:
+        sides.append(value - row.min)
+    if row.max is not None:
+        sides.append(row.max - value)
+    return min(sides)
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.min is not None and row.max is not None:
+        return f"{row.min:g} to {row.max:g}{unit}"
+    if row.min is not None:
+        return f">= {row.min:g}{unit}"
+    return f"<= {row.max:g}{unit}"
+
+
+# ---------------------------------------------------------------------------------------------
+# One bench's run
+
+@dataclass
+class Result:
+    bench: str
+    seed: int | None = None
+    seconds: float = 0.0
+    ok: bool = False
+    reason: str = ""
+    figures: dict = field(default_factory=dict)    # name: number
+    texts: dict = field(default_factory=dict)      # name: text, for 'name = words' lines (view = ...)
+    view: str | None = None
+    folder: str = ""
+    command: list = field(default_factory=list)
+    log: str = ""
+
+    @property
+    def label(self):
+        return self.bench + (f" seed {self.seed}" if self.seed else "")
+
+
+def parse_output(result, stdout):
+    """Fill a result's figures, texts, view and folder from the bench's printed lines."""
+    for raw in stdout.splitlines():
+        line = raw.strip()
+        found = BENCH_LINE.match(line)
+        if found:
+            result.view, result.folder = found[2], found[3]
+            continue
+        found = PRINTED.match(line)
+        if not found:
+            continue
+        name, value = found[1], found[2].strip()
+        try:
+            result.figures[name] = float(value)
+        except ValueError:
+            result.texts[name] = value
+    if "view" in result.texts:
+        result.view = result.texts["view"]
+    return result
+
+
+def run_bench(bench, corner, seed=None, netlist=None):
+    """One bench as its own process; its result, failed with a reason when it did not finish cleanly."""
     command = [sys.executable, "-m", "birga.bench", bench, "--corner", corner]
     if seed:
         command += ["--seed", str(seed)]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=kit.ROOT)
-    figures = {}
-    for line in done.stdout.splitlines():
-        found = FIGURE.match(line.strip())
-        if found:
-            figures[found[1]] = float(found[2])
-    failure = None
+    if netlist:
+        command += ["--netlist", str(netlist)]
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join([str(kit.ROOT / "src")] + ([env["PYTHONPATH"]] if env.get("PYTHONPATH") else []))
+    result = Result(bench, seed, command=command)
+    start = time.monotonic()
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, cwd=kit.ROOT, env=env)
+    except OSError as error:
+        result.seconds, result.reason = time.monotonic() - start, f"could not start: {error}"
+        return result
+    result.seconds = time.monotonic() - start
+    result.log = done.stdout + (f"\n--- stderr\n{done.stderr}" if done.stderr.strip() else "")
+    parse_output(result, done.stdout)
     if done.returncode != 0:
-        failure = next((line for line in done.stdout.splitlines() if "failed" in line), done.stderr.strip()[-300:])
-    return figures, failure, done.stdout
+        said = [FAILED_LINE.match(line.strip()) for line in done.stdout.splitlines()]
+        said = [found[1] for found in said if found]
+        last = [line for line in done.stderr.splitlines() if line.strip()]
+        result.reason = said[-1] if said else (last[-1].strip() if last else f"exit {done.returncode}")
+    elif result.view is None:
+        result.reason = "printed no 'bench X: corner ..., VIEW, in FOLDER' line: its view is unknown"
+    else:
+        result.ok = True
+    return result
 
+
+# ---------------------------------------------------------------------------------------------
+# Judging the rows
+
+@dataclass
+class Verdict:
+    row: Row
+    state: str
+    value: float | None = None
+    margin: float | None = None
+    view: str = ""
+    fails: bool = False          # makes the command exit non-zero
+    judged: bool = False
+
+
+def judge(row, corner, results, ran, partial=False, seed=None):
+    """One row's verdict at a corner from {(bench, seed or None): Result}. ran: the benches run;
+    partial: only some were asked for (--bench), so a row on another bench is not run rather than failed."""
+    if row.corners is not None and corner not in row.corners:
+        return Verdict(row, "not judged at this corner")
+    if row.samples and not seed:
+        return Verdict(row, "mismatch row: signoff run only")
+    if row.bench not in ran:
+        if partial:
+            return Verdict(row, "not run (--bench)")
+        return Verdict(row, f"failed: birga.bench has no bench {row.bench}", fails=True)
+    result = results.get((row.bench, seed if row.samples else None))
+    if result is None:
+        return Verdict(row, f"failed: bench {row.bench} did not run", fails=True)
+    if not result.ok:
+        return Verdict(row, f"failed: bench {result.label} failed", view=result.view or "", fails=True)
+    view = result.view
+    if row.bench == "model" and view:
+        # the model bench's figures are the Verilog-A model's (or its difference from the transistors),
+        # with parameters from block benches on this view
+        view = f"model, parameters from blocks on the {view}"
+    value = result.figures.get(row.figure)
+    if value is None:
+        said = result.texts.get(row.figure)
+        why = f"{row.figure} = {said!r} is not a number" if said is not None else f"{row.bench}.{row.figure} missing"
+        return Verdict(row, f"failed: {why}", view=view, fails=True)
+    if not math.isfinite(value):
+        return Verdict(row, f"failed: {row.bench}.{row.figure} = {value}", view=view, fails=True)
+    left = margin(row, value)
+    met = left >= 0
+    state = "met" if met else "UNMET"
+    if row.stretch:
+        state += ", stretch"
+    if row.samples:
+        state += f", one sample (seed {seed}) of {row.samples}"
+    return Verdict(row, state, value, left, view, fails=not met and not row.stretch, judged=True)
+
+
+def table(verdicts):
+    lines = ["| row | figure | limit | value | margin | view | state |", "|---|---|---|---|---|---|---|"]
+    for verdict in verdicts:
+        row = verdict.row
+        unit = f" {row.unit}" if row.unit else ""
+        value = "" if verdict.value is None else f"{verdict.value:.4g}"
+        left = "" if verdict.margin is None else f"{verdict.margin:+.3g}{unit}"
+        name = row.name + (" (own)" if row.source == "own" else "")
+        cells = [name, f"{row.bench}.{row.figure}", limit_text(row), value, left, verdict.view, verdict.state]
+        lines.append("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
+    return lines
+
+
+# ---------------------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="birga.sim")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    known = list(benches.BENCHES)
+    parser = argparse.ArgumentParser(prog="birga.sim", description=__doc__.split("\n\n")[0])
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--bench", action="append", choices=ORDER)
-    parser.add_argument("--seed", type=int)
-    parser.add_argument("--out", type=Path, help="also write the table here")
+    parser.add_argument("--bench", action="append", choices=known, help="run only this bench (again for more)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="benches at once (default: the cores)")
+    parser.add_argument("--seed", type=int, help="also run the mismatch rows' benches on this one sample (1 or more)")
+    parser.add_argument("--netlist", type=Path, help="hand the benches these cells in place of build/netlist's leaves")
+    parser.add_argument("--out", type=Path, help="the table; the benches' output goes to the same name with .log "
+                                                  "(default build/sim/CORNER.md)")
     args = parser.parse_args(argv)
-    benches = args.bench or list(ORDER)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    if args.seed is not None and args.seed < 1:
+        parser.error("--seed must be 1 or more (0 is the nominal die)")
+    try:
+        setting = kit.corner(args.corner)
+        rows = load_rows()
+    except (RuntimeError, SimError) as error:
+        print(f"birga.sim: {error}", file=sys.stderr)
+        return 2
+    netlist = None
+    if args.netlist:
+        netlist = args.netlist.resolve()
+        if not netlist.is_file():
+            print(f"birga.sim: {args.netlist} is missing", file=sys.stderr)
+            return 2
+    out = args.out or kit.ROOT / "build" / "sim" / f"{args.corner}.md"
+    ran = [name for name in known if not args.bench or name in args.bench]
+    jobs = [(name, None) for name in ran]
+    if args.seed:
+        mismatch = [row.bench for row in rows if row.samples and row.bench in ran
+                    and (row.corners is None or args.corner in row.corners)]
+        jobs += [(name, args.seed) for name in ran if name in mismatch]
+
+    command = "python3 -m birga.sim " + shlex.join(argv)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [f"# Birga benches at {args.corner}" + (f", seed {args.seed}" if args.seed else "")
-             + f", schematic netlists, run by `python3 -m birga.sim` on {stamp}",
-             "", "| bench | figure | value | source |", "|---|---|---|---|"]
-    failed = False
-    logs = []
-    for bench in benches:
-        figures, failure, stdout = run(bench, args.corner, args.seed)
-        logs.append(stdout)
-        if failure:
-            failed = True
-            lines.append(f"| {bench} | FAILED | {failure.replace('|', '/')} | schematic |")
-        names = MAIN[bench] + sorted(name for name in figures if name not in MAIN[bench])
-        for name in names:
-            if name in figures:
-                lines.append(f"| {bench} | {name} | {figures[name]:.6g} | schematic |")
-            elif not failure:
-                failed = True
-                lines.append(f"| {bench} | {name} | MISSING | schematic |")
+    print(f"birga.sim: {len(jobs)} bench runs at {args.corner}, {min(args.jobs, len(jobs))} at once")
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        running = {pool.submit(run_bench, name, args.corner, seed, netlist): (name, seed) for name, seed in jobs}
+        for future in concurrent.futures.as_completed(running):
+            result = future.result()
+            results[running[future]] = result
+            state = "ok" if result.ok else f"failed: {result.reason}"
+            print(f"  {result.label:<14} {result.seconds:7.1f} s  {state}", flush=True)
+
+    verdicts = [judge(row, args.corner, results, ran, bool(args.bench), args.seed) for row in rows]
+    failed = [results[job] for job in jobs if not results[job].ok]
+    views = sorted({result.view for result in results.values() if result.view})
+    cells = str(netlist) if netlist else "build/netlist leaves"
+    judged = [verdict for verdict in verdicts if verdict.judged]
+    unmet = [verdict for verdict in judged if verdict.margin < 0]
+    broken = [verdict for verdict in verdicts if verdict.fails and not verdict.judged]
+    log = out.with_suffix(".log")
+    lines = [f"# Birga at {args.corner}: rows of the specification and own rows",
+             "",
+             f"Run `{command}` on {stamp}; corner {args.corner} ({setting['temp']} C, {setting['vdd']} V"
+             + (f", mismatch seed {args.seed}" if args.seed else "") + f"); cells: {cells}; "
+             f"view: {'; '.join(views) or 'none (no bench finished)'}. Output of each bench: {log}.",
+             "Benches: " + ", ".join(f"{results[job].label} {results[job].seconds:.0f} s "
+                                     f"{'ok' if results[job].ok else 'FAILED'}" for job in jobs) + ".",
+             "",
+             *table(verdicts),
+             ""]
+    for result in failed:
+        lines.append(f"Bench {result.label} failed: {result.reason}")
+    status = 1 if failed or any(verdict.fails for verdict in verdicts) else 0
+    lines.append(f"{len(judged)} rows judged: {len(judged) - len(unmet)} met, {len(unmet)} unmet "
+                 f"({sum(v.row.stretch for v in unmet)} of them stretch); {len(broken)} rows without a figure; "
+                 f"{len(failed)} of {len(jobs)} bench runs failed. Exit {status}.")
     text = "\n".join(lines) + "\n"
-    print(text)
-    if args.out:
-        args.out.parent.mkdir(parents=True, exist_ok=True)
-        args.out.write_text(text)
-        args.out.with_suffix(".log").write_text("\n".join(logs))
-    return 1 if failed else 0
+    print()
+    print(text, end="")
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    parts = []
+    for job in jobs:
+        result = results[job]
+        parts.append(f"===== {result.label} at {args.corner}: {shlex.join(result.command)}\n"
+                     f"===== {result.seconds:.1f} s, {'ok' if result.ok else 'failed: ' + result.reason}, "
+                     f"run folder {result.folder or '?'}\n{result.log}")
+    log.write_text(f"birga.sim output of each bench, run `{command}` on {stamp}\n\n" + "\n".join(parts))
+    return status
 
 
 if __name__ == "__main__":

@@ -1,0 +1,140 @@
+"""birga.sim's own parts that need no ngspice: reading the rows, margins, and judging a row at a corner."""
+
+import pytest
+
+from birga import sim
+from birga.sim import Result, Row, SimError
+
+ROWS = """
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 14.5
+max = 17.5
+unit = "dB"
+
+[[spec]]
+name = "idd"
+figure = "startup.idd_ma"
+max = 6.0
+unit = "mA"
+corners = ["tt"]
+
+[[spec]]
+name = "gain_mismatch"
+figure = "ac.gain_db"
+min = 14.5
+samples = 10
+
+[[spec]]
+name = "nf_typical"
+figure = "noise.nf_db"
+max = 3.5
+stretch = true
+"""
+
+
+def row(**given):
+    fields = dict(name="r", source="spec", bench="ac", figure="gain_db", min=None, max=None)
+    fields.update(given)
+    return Row(**fields)
+
+
+def done(bench, view="schematic core", **figures):
+    return Result(bench, ok=True, figures=figures, view=view)
+
+
+def test_rows_are_read():
+    gain, idd, mismatch, stretch = sim.parse_rows(ROWS, "test")
+    assert (gain.bench, gain.figure, gain.min, gain.max, gain.unit) == ("ac", "gain_db", 14.5, 17.5, "dB")
+    assert gain.corners is None and not gain.stretch and gain.samples == 0
+    assert idd.min is None and idd.max == 6.0 and idd.corners == ("tt",)
+    assert mismatch.samples == 10 and mismatch.unit == ""
+    assert stretch.stretch
+
+
+def test_project_files_are_read():
+    rows = sim.load_rows()
+    names = {r.name for r in rows}
+    assert {"gain", "nf", "model_gain", "headroom", "nf_mismatch"} <= names
+    assert all(r.source == "own" for r in rows if r.name == "headroom")
+
+
+@pytest.mark.parametrize("text", [
+    '[[spec]]\nname = "x"\nfigure = "gain_db"\nmin = 1\n',            # no bench in the figure
+    '[[spec]]\nname = "x"\nfigure = "ac.gain_db"\n',                  # no limit
+    '[[spec]]\nname = "x"\nfigure = "ac.gain_db"\nmin = "1"\n',       # a limit that is text
+    '[[spec]]\nname = "x"\nfigure = "ac.gain_db"\nmin = 2\nmax = 1\n',
+    'kind = "models"\n',                                               # no rows at all
+])
+def test_bad_rows_are_refused(text):
+    with pytest.raises(SimError):
+        sim.parse_rows(text, "test")
+
+
+def test_margin_min_max_both():
+    assert sim.margin(row(min=14.5), 16.0) == pytest.approx(1.5)
+    assert sim.margin(row(min=14.5), 14.0) == pytest.approx(-0.5)
+    assert sim.margin(row(max=5.0), 4.2) == pytest.approx(0.8)
+    assert sim.margin(row(max=-10.0), -9.0) == pytest.approx(-1.0)
+    both = row(min=14.5, max=17.5)
+    assert sim.margin(both, 17.0) == pytest.approx(0.5)      # the nearer limit
+    assert sim.margin(both, 15.0) == pytest.approx(0.5)
+    assert sim.margin(both, 18.0) == pytest.approx(-0.5)
+    assert sim.limit_text(row(min=14.5, max=17.5, unit="dB")) == "14.5 to 17.5 dB"
+    assert sim.limit_text(row(max=-10.0, unit="dB")) == "<= -10 dB"
+    assert sim.limit_text(row(min=1.0)) == ">= 1"
+
+
+def test_met_and_unmet():
+    results = {("ac", None): done("ac", gain_db=16.0)}
+    met = sim.judge(row(min=14.5, max=17.5), "tt", results, ["ac"])
+    assert met.judged and not met.fails and met.state == "met" and met.view == "schematic core"
+    unmet = sim.judge(row(max=15.0), "tt", results, ["ac"])
+    assert unmet.fails and unmet.margin == pytest.approx(-1.0)
+    stretch = sim.judge(row(max=15.0, stretch=True), "tt", results, ["ac"])
+    assert not stretch.fails and "stretch" in stretch.state
+
+
+def test_missing_figure_fails():
+    results = {("ac", None): done("ac", gain_db=16.0)}
+    verdict = sim.judge(row(figure="headroom_v", min=0.05), "tt", results, ["ac"])
+    assert verdict.fails and not verdict.judged and "missing" in verdict.state
+    # a figure printed as text ('view = ...' style) is not a number, and does not crash
+    results = {("model", None): Result("model", ok=True, texts={"gain_error_db": "n/a"}, view="model against schematic")}
+    verdict = sim.judge(row(bench="model", figure="gain_error_db", max=0.5), "tt", results, ["model"])
+    assert verdict.fails and "not a number" in verdict.state
+
+
+def test_failed_bench_and_absent_bench_fail():
+    failed = {("ac", None): Result("ac", ok=False, reason="ngspice error")}
+    assert sim.judge(row(min=1), "tt", failed, ["ac"]).fails
+    # a row on a bench birga.bench does not have fails a whole run, and is only 'not run' under --bench
+    assert sim.judge(row(bench="model", max=0.5), "tt", {}, ["ac"]).fails
+    assert not sim.judge(row(bench="model", max=0.5), "tt", {}, ["ac"], partial=True).fails
+
+
+def test_corner_exclusion_and_mismatch():
+    results = {("startup", None): done("startup", idd_ma=9.0)}
+    excluded = sim.judge(row(bench="startup", figure="idd_ma", max=6.0, corners=("tt",)), "ss_hot", results, ["startup"])
+    assert excluded.state == "not judged at this corner" and not excluded.fails
+    assert sim.judge(row(bench="startup", figure="idd_ma", max=6.0, corners=("tt",)), "tt", results, ["startup"]).fails
+    mismatch = row(min=14.5, samples=10)
+    verdict = sim.judge(mismatch, "tt", {("ac", None): done("ac", gain_db=16.0)}, ["ac"])
+    assert verdict.state == "mismatch row: signoff run only" and not verdict.fails
+    seeded = {("ac", None): done("ac", gain_db=10.0), ("ac", 3): done("ac", gain_db=16.0)}
+    verdict = sim.judge(mismatch, "tt", seeded, ["ac"], seed=3)
+    assert verdict.value == 16.0 and "seed 3" in verdict.state and not verdict.fails
+
+
+def test_bench_output_is_read():
+    result = sim.parse_output(Result("model"), "\n".join([
+        "bench model: corner tt, 27 C, 1.2 V, seed none, schematic core, in /x/build/bench/model-tt",
+        "trim: code 7 at 27 C and 1.2 V, 15.988 dB",
+        "gain_error_db = 0.12",
+        "view = model against schematic",
+    ]))
+    assert result.figures == {"gain_error_db": 0.12}
+    assert result.view == "model against schematic" and result.folder == "/x/build/bench/model-tt"
+    plain = sim.parse_output(Result("ac"), "bench ac: corner tt, 27 C, 1.2 V, seed none, extracted core, in /f\ngain_db = 16.03\n")
+    assert plain.view == "extracted core" and plain.figures["gain_db"] == 16.03

@@ -63,6 +63,7 @@ handed the benches is the extraction (build/signoff/birga/netlists/core.spice).
 | smallest K, 10 MHz to 10 GHz (at least 1) | 62.0 / 76.9 | 57.5 / 66.3 | 58.3 / 94.9 | 66.9 / 89.2 | 48.9 / 53.5 | met; mu at least 1.31 (schematic) |
 | least Vds - Vdsat, core, bias, buffer (at least 0.05 V, own row) | 0.069 / 0.069 | 0.065 / 0.065 | 0.073 / 0.073 | 0.069 / 0.069 | 0.057 / 0.057 | met (bias Mr2 at ff_hot) |
 | M2 current over M1's (at least 0.25, own row) | 0.45 | 0.45 | 0.43 | 0.45 | 0.47 | met |
+| Verilog-A model against the transistors, gain at 1 GHz at the trimmed code (at most 0.5 dB): model / transistors (extracted), make sweep's model benches; the signoff run's errors 0.0003 to 0.0123 dB | 16.029 / 16.030 | 14.962 / 14.974 | 15.856 / 15.849 | 16.619 / 16.623 | 14.936 / 14.943 | met |
 
 Under mismatch (signoff run, tt, 10 fixed seeds, each die trimmed in its own session, extracted
 core): gain 15.85 to 16.10 dB (gain_mismatch, met), start-up 0.078 to 0.100 us (startup_mismatch,
@@ -83,20 +84,26 @@ passives, extracted core, signoff run; the picked code in brackets):
 The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing. At the
 crossings outside the five corners (docs/crossings.md, make crossings, extracted core), two with
 low-resistance passives at 125 C and 1.08 V miss the noise figure (5.03 and 5.07 dB) and one the
-buffer sink's headroom; they are listed. What is not met, and every part not built yet (the
-Verilog-A model and its row model_gain, the datasheet, the model's planted fault), is listed in
-`signoff/pending`.
+buffer sink's headroom; they are listed. Across the band the noise figure rises over 5 dB toward
+both edges at the hot corners (the row is judged at 1 GHz; docs/datasheet.md, section 4). What is
+not met is listed in `signoff/pending`. The datasheet is docs/datasheet.md.
 
 ## Commands
 
-    make sim       # the typical-corner benches on the schematic leaves, with a table of their figures (build/sim/tt.md)
+    make sim       # every bench at tt side by side on the machine's cores (one ngspice thread each), a line
+                   # as each finishes, then one table: each row of the specification with its figure,
+                   # limit, margin and view (build/sim/tt.md; schematic leaves, the model on them)
     make test      # the test command: pytest, then signoff run on each configuration, then signoff/pending
 
 Both make a virtual environment under build/venv with the pinned packages of requirements.txt
-first, and work with an empty HOME. `make corners` runs the benches at every corner; `make layout`
-draws the core; `make extract` extracts it; `make crossings` runs the benches at the crossings on
-the extracted core; `make` alone builds the leaf netlists. `.ci/run` checks the tools and calls
-`make test`.
+first, and work with an empty HOME. `make sweep` runs the model at all 16 codes from 10 MHz to
+10 GHz at every corner, with the transistors (extracted core) at three codes at tt beside it, and
+records both, failures too, in docs/sweep.md (about 10 minutes on 8 cores); `make datasheet` runs
+the datasheet's curves and draws them into docs/figures (about 15 minutes; it runs make sweep first
+if its data is missing) and reruns the technique study (docs/technique.md). `make corners` runs the
+benches at every corner; `make layout` draws the core; `make extract` extracts it; `make crossings`
+runs the benches at the crossings on the extracted core; `make` alone builds the leaf netlists.
+`.ci/run` checks the tools and calls `make test`.
 
 The project needs `signoff`, the sign-off tool on this machine's PATH: `signoff run
 signoff/birga.toml` judges every row of the specification (the locked `signoff/birga.limits.toml`,
@@ -106,28 +113,37 @@ run signoff/birga-cases.toml` the project's own rows from the reviews. Its last 
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the
 pending list.
 
-It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), the IHP
-SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and Python 3.11 with
-venv (numpy, pytest and klayout come from requirements.txt).
+It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), OpenVAF
+(the model), the IHP SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and
+Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from requirements.txt).
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | design/xschem/{pair,boost,bias,buffer}.sch | the leaf schematics, sizes explained beside each device |
+| design/xschem/birga.sym | the macro's symbol, for an integrator's own xschem schematics (netlists to `x... birga`; include design/spice/birga.spice) |
 | design/spice/core.spice, birga.spice | the levels above: core (pair + boost, the drawn part) and the macro |
 | design/layout/core.tcl | the core's layout script for Magic (extblock.py adds EXTBlock; png.py draws the picture) |
+| design/model/birga.va | the Verilog-A model for OpenVAF: two cascaded two-ports, the code law, noise, third order |
 | benches/fixture.spice | the one port fixture: 100 ohm differential source, 1 nF DC blocks, 100 fF pads, 0.5 pF loads |
 | benches/core/core_gain.sp | the drawn core's own bench (signoff/core.toml) |
 | src/birga/bench.py | the command benches: trim, then the analysis, in one ngspice session |
+| src/birga/model.py | the model bench: block benches, the fit, the model against the transistors |
+| src/birga/sweep.py | make sweep: the model at every code over 10 MHz to 10 GHz, the transistors beside it |
+| src/birga/sim.py | make sim: the benches side by side and the table of rows, limits and margins |
+| src/birga/curves.py, plots.py | make datasheet: the curves' runs and their PNG plots (docs/figures) |
+| src/birga/technique.py | the study of what each gm-boost adds (docs/technique.md) |
 | src/birga/netlist.py | the MOS devices of a bench's netlist, found by their nets (schematic or extraction) |
 | src/birga/trim.py | the production trim procedure |
 | src/birga/measure.py | tone amplitude, IIP3, noise figure, settle time, K and mu |
 | src/birga/crossings.py | the crossings run (make crossings) |
 | benches/blocks/ | block benches and design studies (run with `python3 -m birga.run`) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
-| tests/ | tests of the trim, the measurements and the netlist reader; tests/cases their inputs; tests/faults the planted faults |
+| tests/ | tests of the trim, the measurements, the netlist reader, the model and the tools' scripts; tests/cases their inputs; tests/faults the planted faults |
+| docs/datasheet.md | the datasheet |
 | docs/review.md | each finding of the design reviews with the test or run that shows it |
 | docs/design-notes.md | design failures met, with cause and fix |
-| docs/crossings.md | the crossings' figures (generated by make crossings) |
-| doc/design_review.rst | cases from the second reading of the plan |
+| docs/crossings.md, sweep.md, technique.md | generated records: the crossings, the full band at every code, the technique study |
+| docs/figures/, docs/core-layout.png | the datasheet's plots and the core's layout (generated) |
+| docs/design_review.rst | cases from the second reading of the plan |

@@ -203,3 +203,29 @@ signoff/birga.limits.toml.
     and source in either order and marks shorted dummies, which the headroom check leaves out;
     the benches sum each finger's current and gm by magnitude (share 0.417 extracted against 0.417
     on the schematic at tt).
+42. **The model's code law missed the fast hot die by 0.34 dB.** The first fit took each of the
+    core's y parameters against the core current as a power law over codes 0, 4, 8, 12 and 15. At
+    ff_hot M1 nears the end of its saturation at the high codes, and its output conductance (y22)
+    and reverse transconductance (y12) rise faster than any power: the law missed them by 5.5% and
+    9%, and the model read 14.60 dB against the transistors' 14.94 dB (model bench by hand,
+    extracted core). The chain of the measured y parameters themselves gave 14.96 dB, so the fault
+    was the fit, not the form G + jwC. Fix: a quadratic in the current ratio, fitted over those
+    codes and the picked one: errors 0.005 to 0.014 dB at four corners (same runs).
+43. **The model's noise missed a fault in the buffer's gate bias.** The noise at the input was at
+    first the core's (three terminations, its load the buffer's input admittance) with the
+    buffer's en referred back, then en and in of the buffer carried through the core's chain
+    matrix as uncorrelated. With the buffer's gate resistors at a tenth of their value (the planted
+    fault tests/faults/buffer_rb_tenth.patch) the transistors read 5.09 dB at ss_hot and the model
+    4.98, then 4.90 dB: the resistors' noise reaches the follower's gate both as a voltage and as a
+    current, strongly correlated. Fix: the core block is loaded by its next stage, a buffer of its
+    own, and the three terminations give en, in and their correlation of the two together. The
+    model then reads 5.10 dB against 5.09 dB with the fault, and 4.93 against 4.95 dB without it.
+44. **The HD3 transient stalled at its first step.** The core's pads were driven through the 1 F
+    capacitors of the AC benches: at a 0.2 ps step their admittance is 10^13 S beside millisiemens,
+    and ngspice stopped with "timestep too small" at 0.2 ps. Fix: 100 nF there (0.016 ohm at
+    100 MHz).
+45. **The buffer's HD3 is under what the transient resolves.** At 0.2 and 0.4 V of drive the
+    buffer's HD3 read -85 and -79 dBc at tt, not 12 dB apart: a numerical floor, not a third-order
+    term. Fix: a reading under -70 dBc is a bound, not a figure; the model bench prints the bound
+    and takes the term as 0 (at tt it puts the buffer's share of 1/IIP3^2 under 2%), and takes the
+    larger drive's reading where only that one is resolved (ff_hot, -59 dBc).
