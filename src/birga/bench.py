@@ -452,25 +452,35 @@ def bench_noise(setting):
             print(f"share_{key} = {share:.4f}")
 
 
+TONES = (1.00e9, 1.05e9)                # the IIP3 tones
+TONE_WINDOW = (120e-9, 160e-9)          # two whole 20 ns periods of the common 50 MHz, after settling
+
+
+def two_tone(die, pin, f1=TONES[0], f2=TONES[1], window=TONE_WINDOW):
+    """One two-tone transient at pin dBm available per tone: ({f1, f2, 2f1-f2, 2f2-f1: output
+    amplitude}, the pad's amplitude at f1), read over the window."""
+    start, stop = window
+    emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (pin / 10))     # differential EMF amplitude per tone
+    half = emf / 2
+    die.sim.command(f"alter @vp1[sin]=[ 0 {half:.9g} {f1:g} 0 ]")
+    die.sim.command(f"alter @vn1[sin]=[ 0 {-half:.9g} {f1:g} 0 ]")
+    die.sim.command(f"alter @vp2[sin]=[ 0 {half:.9g} {f2:g} 0 ]")
+    die.sim.command(f"alter @vn2[sin]=[ 0 {-half:.9g} {f2:g} 0 ]")
+    die.run(f"two-tone transient at {pin:g} dBm", f"tran 2p {stop:g} 0 2p")
+    t = np.real(die.vec("time"))
+    out = np.real(die.vec("outp") - die.vec("outn"))
+    pad = np.real(die.vec("inp") - die.vec("inn"))
+    amp = {f: measure.tone(t, out, f, start, stop) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
+    return amp, measure.tone(t, pad, f1, start, stop)
+
+
 def bench_iip3(setting):
     die, _ = prepare(setting)
     die.corner_op()
-    f1, f2 = 1.00e9, 1.05e9
-    start, stop = 120e-9, 160e-9          # two whole 20 ns periods of the common 50 MHz, after settling
+    f1, f2 = TONES
     levels = []
     for pin in TONE_LEVELS_DBM:
-        emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (pin / 10))     # differential EMF amplitude per tone
-        half = emf / 2
-        die.sim.command(f"alter @vp1[sin]=[ 0 {half:.9g} {f1:g} 0 ]")
-        die.sim.command(f"alter @vn1[sin]=[ 0 {-half:.9g} {f1:g} 0 ]")
-        die.sim.command(f"alter @vp2[sin]=[ 0 {half:.9g} {f2:g} 0 ]")
-        die.sim.command(f"alter @vn2[sin]=[ 0 {-half:.9g} {f2:g} 0 ]")
-        die.run(f"two-tone transient at {pin:g} dBm", f"tran 2p {stop:g} 0 2p")
-        t = np.real(die.vec("time"))
-        out = np.real(die.vec("outp") - die.vec("outn"))
-        pad = np.real(die.vec("inp") - die.vec("inn"))
-        amp = {f: measure.tone(t, out, f, start, stop) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
-        pad1 = measure.tone(t, pad, f1, start, stop)
+        amp, pad1 = two_tone(die, pin)
         got = measure.available_power_dbm(2 * pad1)   # matched check: the pad carries about half the EMF
         print(f"iip3 level {pin:g} dBm: pad {pad1:.5g} V, out f1 {amp[f1]:.5g} f2 {amp[f2]:.5g} "
               f"im3 {amp[2 * f1 - f2]:.4g} {amp[2 * f2 - f1]:.4g} V ({got:.2f} dBm from the pad)")

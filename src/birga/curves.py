@@ -61,8 +61,8 @@ LEVELS_DBM = tuple(range(-40, -5, 5))  # IIP3: available power per tone
 # The levels the IIP3 lines are fitted over: the fundamental rises within 0.05 dB/dB of slope 1 up to
 # -30 dBm (schematic, tt, 2026-12-23); from -30 to -25 dBm it rises 0.965 dB/dB, compression beginning.
 FIT_LEVELS_DBM = (-40, -35, -30)
-F1, F2 = 1.00e9, 1.05e9
-WINDOW = (120e-9, 160e-9)              # bench iip3's two whole 20 ns periods
+F1, F2 = bench.TONES
+WINDOW = bench.TONE_WINDOW               # bench iip3's two whole 20 ns periods
 RAMP, AFTER = 10e-6, 3e-6              # bench startup's supply ramp and the record after it
 MAX_POINTS = 2000
 LOAD_OHM = 100.0                       # the output's dBm reference (see iip3 above)
@@ -242,18 +242,7 @@ def part_iip3(place, out):
     start, stop = WINDOW
     rows, levels = [], {}
     for pin in LEVELS_DBM:
-        emf = math.sqrt(8 * bench.Z0 * 1e-3 * 10 ** (pin / 10))     # differential EMF amplitude per tone
-        half = emf / 2
-        die.sim.command(f"alter @vp1[sin]=[ 0 {half:.9g} {F1:g} 0 ]")
-        die.sim.command(f"alter @vn1[sin]=[ 0 {-half:.9g} {F1:g} 0 ]")
-        die.sim.command(f"alter @vp2[sin]=[ 0 {half:.9g} {F2:g} 0 ]")
-        die.sim.command(f"alter @vn2[sin]=[ 0 {-half:.9g} {F2:g} 0 ]")
-        die.run(f"two-tone transient at {pin:g} dBm", f"tran 2p {stop:g} 0 2p")
-        t = np.real(die.vec("time"))
-        vout = np.real(die.vec("outp") - die.vec("outn"))
-        pad = np.real(die.vec("inp") - die.vec("inn"))
-        amp = {f: measure.tone(t, vout, f, start, stop) for f in (F1, F2, 2 * F1 - F2, 2 * F2 - F1)}
-        pad1 = measure.tone(t, pad, F1, start, stop)
+        amp, pad1 = bench.two_tone(die, pin, F1, F2, (start, stop))
         levels[pin] = {"pin_dbm": pin, "fund": (amp[F1], amp[F2]), "im3": (amp[2 * F1 - F2], amp[2 * F2 - F1])}
         rows.append([pin, measure.available_power_dbm(2 * pad1), dbm(amp[F1]), dbm(amp[F2]),
                      dbm(amp[2 * F1 - F2]), dbm(amp[2 * F2 - F1])])
