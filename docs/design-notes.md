@@ -208,7 +208,7 @@ signoff/birga.limits.toml.
     ff_hot M1 nears the end of its saturation at the high codes, and its output conductance (y22)
     and reverse transconductance (y12) rise faster than any power: the law missed them by 5.5% and
     9%, and the model read 14.60 dB against the transistors' 14.94 dB (model bench by hand,
-    extracted core). The chain of the measured y parameters themselves gave 14.96 dB, so the fault
+    extracted core, 2026-12-23). The chain of the measured y parameters themselves gave 14.96 dB, so the fault
     was the fit, not the form G + jwC. Fix: a quadratic in the current ratio, fitted over those
     codes and the picked one: errors 0.005 to 0.014 dB at four corners (same runs).
 43. **The model's noise missed a fault in the buffer's gate bias.** The noise at the input was at
@@ -216,7 +216,7 @@ signoff/birga.limits.toml.
     buffer's en referred back, then en and in of the buffer carried through the core's chain
     matrix as uncorrelated. With the buffer's gate resistors at a tenth of their value (the planted
     fault tests/faults/buffer_rb_tenth.patch) the transistors read 5.09 dB at ss_hot and the model
-    4.98, then 4.90 dB: the resistors' noise reaches the follower's gate both as a voltage and as a
+    4.98, then 4.90 dB (model bench by hand, extracted core, 2026-12-23): the resistors' noise reaches the follower's gate both as a voltage and as a
     current, strongly correlated. Fix: the core block is loaded by its next stage, a buffer of its
     own, and the three terminations give en, in and their correlation of the two together. The
     model then reads 5.10 dB against 5.09 dB with the fault, and 4.93 against 4.95 dB without it.
@@ -225,7 +225,16 @@ signoff/birga.limits.toml.
     and ngspice stopped with "timestep too small" at 0.2 ps. Fix: 100 nF there (0.016 ohm at
     100 MHz).
 45. **The buffer's HD3 is under what the transient resolves.** At 0.2 and 0.4 V of drive the
-    buffer's HD3 read -85 and -79 dBc at tt, not 12 dB apart: a numerical floor, not a third-order
+    buffer's HD3 read -85 and -79 dBc at tt (model bench by hand, schematic core, 2026-12-23), not 12 dB apart: a numerical floor, not a third-order
     term. Fix: a reading under -70 dBc is a bound, not a figure; the model bench prints the bound
     and takes the term as 0 (at tt it puts the buffer's share of 1/IIP3^2 under 2%), and takes the
     larger drive's reading where only that one is resolved (ff_hot, -59 dBc).
+46. **The planted buffer fault stopped the model bench instead of failing its row.** With the
+    buffer's gate resistors at a tenth, the model bench's deck (the whole circuit and two more
+    cores) found the operating point of one trim reading at tt (code 11) only after dynamic and
+    true gmin stepping had failed and source stepping completed; the benches refuse a failed
+    stepping, so signoff saw a crash at tt, not a failed model_nf (signoff run
+    signoff/birga-cases.toml, 2026-12-23). Fix: the model bench's deck starts the operating point
+    from gmin stepping (.option noopiter); the refusal stays. The fault then runs at all five
+    corners and fails model_nf at ss_hot and ff_hot; the nominal figures did not move (gain error
+    0.0003 to 0.0123 dB). Listed as op-convergence in signoff/pending: the cause is not studied.
