@@ -11,9 +11,9 @@ Et2 trim2 0 vdd 0 0
 Et1 trim1 0 vdd 0 0
 Et0 trim0 0 vdd 0 0
 Xbias trim3 trim2 trim1 trim0 vbs vg vbp vbb ispare vdd 0 bias
-* vbs: the gates of 40 sink units (two core sinks of 20 fingers 4u/0.3u over 25 ohm), drains at 0.35 V
-XLs1 ds1 vbs ss1 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=20 as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6
-XLs2 ds2 vbs ss2 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=20 as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6
+* vbs: the gates of 40 sink units (two core sinks of 20 fingers 4.4u/0.5u over 25 ohm), drains at 0.35 V
+XLs1 ds1 vbs ss1 0 sg13_lv_nmos w=4.4u l=0.5u ng=1 m=20 as=0.902e-12 ad=0.836e-12 ps=5.21e-6 pd=4.78e-6
+XLs2 ds2 vbs ss2 0 sg13_lv_nmos w=4.4u l=0.5u ng=1 m=20 as=0.902e-12 ad=0.836e-12 ps=5.21e-6 pd=4.78e-6
 XRs1 ss1 0 0 rppd w=1e-6 l=1.68e-6 m=20 b=0
 XRs2 ss2 0 0 rppd w=1e-6 l=1.68e-6 m=20 b=0
 * vg: M1's gate bias, which feeds only gates through 15 kohm: no DC load here

@@ -18,7 +18,7 @@ XR2b dn g2b vss rppd w=1e-6 l=57.8e-6 m=1 b=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Is vdd vbs {2.75u*20}
-XDs vbs vbs sds 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDs vbs vbs sds 0 sg13_lv_nmos w=4.4u l=0.5u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XRds sds 0 0 rppd w=1e-6 l=1.68e-6 m=1 b=0
 * M1's gate bias: a replica diode on the bias block's vrt level (110 uA into Rt || Rtop, about 0.35 V)
 Ig vdd vrt 110u

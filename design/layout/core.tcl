@@ -21,7 +21,7 @@
 # The schematic's sizes (design/xschem/pair.sch, boost.sch); lengths and widths in um.
 # RF MOS: each side is two arrays of nf fingers (schematic m = 2 nf, ng = 1), finger w x l
 set M1nf 6  ; set M1w 6.0 ; set M1l 0.13    ;# M1a/M1b, CG input pair (rfnmos)
-set MSnf 10 ; set MSw 4.0 ; set MSl 0.30    ;# Msa/Msb, core sinks on vbs (rfnmos)
+set MSnf 10 ; set MSw 4.4 ; set MSl 0.50    ;# Msa/Msb, core sinks on vbs (rfnmos)
 set M2nf 11 ; set M2w 2.0 ; set M2l 0.13    ;# M2a/M2b, PMOS boost (rfpmos)
 set DUMnf 2                                 ;# fingers of each row-end dummy
 # rppd, all 1 um wide, bar 0: segments in parallel per array (two arrays a side), length
@@ -259,7 +259,9 @@ foreach {n x} [list L [expr {-$XB}] R $XB] {
 }
 foreach {n s} {L -1 R 1} {
     mos DM1$n rfnmos [expr {$s*$dxM1}] $yM1 $DUMnf $M1w $M1l
-    mos DMS$n rfnmos [expr {$s*$dxMS}] $yMS $DUMnf $MSw $MSl
+    # the Ms dummies with the arrays' half-length Metal2 (dir 1): at w = 4.4 the generator's full
+    # strips end 0.15 short of its own gate straps (M2.b)
+    mos DMS$n rfnmos [expr {$s*$dxMS}] $yMS $DUMnf $MSw $MSl 1
     mos DM2$n rfpmos [expr {$s*$dxM2}] $yM2 $DUMnf $M2w $M2l
     dummy [expr {$s*$dxM1}] $yM1 $DUMnf $M1w $M1l
     dummy [expr {$s*$dxMS}] $yMS $DUMnf $MSw $MSl

@@ -5,7 +5,7 @@
 *        AC-coupled from the opposite pads, biased from vbp, sharing the pair's current, and its
 *        neutralising Cn2.
 * Ports: inp inn  pads (the CG sources, DC-coupled); dp dn  drains (to the buffer);
-*        vbs  sink bias (NMOS unit 4u/0.3u over 500 ohm); vg  M1's gate bias (the bias block's
+*        vbs  sink bias (NMOS unit 4.4u/0.5u over 500 ohm); vg  M1's gate bias (the bias block's
 *        replica chain); vbp  boost bias (PMOS unit 2u/0.13u over 3.96 kohm); vdd vss.
 .subckt core inp inn dp dn vbs vg vbp vdd vss
 xpair inp inn dp dn vbs vg vdd vss pair

@@ -155,16 +155,16 @@ C {devices/lab_pin.sym} 4660 -280 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4660 -220 0 1 {name=l56 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 4620 -250 0 0 {name=l57 sig_type=std_logic lab=gp3}
 C {devices/lab_pin.sym} 4660 -250 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Mbs l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Mbs l=0.5u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6}
+as=1.496e-12 ad=1.496e-12 ps=9.48e-6 pd=9.48e-6}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l59 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l60 sig_type=std_logic lab=sbs}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l61 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 2100 0 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {Mbs: the vbs unit diode, 4u/0.3u over Rbs, one unit of a core sink (a finger and its
+T {Mbs: the vbs unit diode, 4.4u/0.5u over Rbs, one unit of a core sink (a finger and its
 degeneration segment): Is = 2.75 uA x (12 + code), 55 uA at code 8. Its drain sits at its Vgs
-and the sinks' at the pad (0.3 to 0.4 V): l=0.3u keeps the mirror within a few %.} 2120 -20 0 0 0.2 0.2 {}
+and the sinks' at the pad (0.3 to 0.4 V): the mirror runs 6% under its ratio at ss_hot (block bench).} 2120 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2080 150 0 0 {name=Rbs w=1e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2080 120 0 0 {name=l239 sig_type=std_logic lab=sbs}
 C {devices/lab_pin.sym} 2080 180 0 0 {name=l240 sig_type=std_logic lab=vss}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 2100 530 0 1 {name=l84 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2060 500 0 0 {name=l85 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2100 500 0 1 {name=l86 sig_type=std_logic lab=vdd}
 T {Mbp: the vbp unit diode, 2u/0.13u over Rbp, one finger of the boost's M2 with
-20 times its source resistor: Ip = 1.15 uA x (12 + code), 23 uA at code 8.} 2120 480 0 0 0.2 0.2 {}
+its own source-resistor segment: Ip = 1.15 uA x (12 + code), 23 uA at code 8.} 2120 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 750 0 0 {name=Mnf l=8u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.16e-12 ad=4.56e-12 ps=33.16e-6 pd=28.56e-6}
@@ -561,7 +561,7 @@ C {sg13g2_pr/rppd.sym} 1900 350 0 0 {name=Rbp w=1e-6 l=15e-6 model=rppd body=vss
 C {devices/lab_pin.sym} 1900 320 0 0 {name=l273 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 380 0 0 {name=l274 sig_type=std_logic lab=sbp}
 T {Rbp: 3.9 kohm (1u x 15u rppd), one segment of the boost's source
-resistors (each 20 of them in parallel): the degenerated mirror
+resistors (each 22 of them in parallel): the degenerated mirror
 stays exact, 90 mV at 23 uA as on M2 at 0.46 mA.} 1920 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 350 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1800 320 0 0 {name=l275 sig_type=std_logic lab=sbp}
@@ -595,10 +595,11 @@ C {devices/lab_pin.sym} 7420 330 0 1 {name=l249 sig_type=std_logic lab=vrt}
 C {devices/lab_pin.sym} 7420 300 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {Mrep: M1's replica, 1u/0.13u, diode from vg to vrt, body at vss as M1's: at about 5 uA
 its Vgs is about 20 mV under M1's, which the pad's level takes in.} 7460 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7400 500 0 0 {name=Rt w=1e-6 l=13.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7400 500 0 0 {name=Rt w=1e-6 l=13.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7400 470 0 0 {name=l251 sig_type=std_logic lab=vrt}
 C {devices/lab_pin.sym} 7400 530 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {Rt: 3.50 kohm (1u x 13.2u rppd): (Rt || Rtop) I_pg = 0.36 V at tt.} 7420 470 0 0 0.2 0.2 {}
+T {Rt: 3.60 kohm (1u x 13.6u rppd): the pad at 0.364 V at tt. 13.6u rather than 13.2u: 10 mV more
+for the sinks (l=0.5u) at ss_hot; more takes M1's Vds and gain at ff_hot.} 7420 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7600 500 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 7600 470 0 0 {name=l253 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 7600 530 0 0 {name=l254 sig_type=std_logic lab=vss}

@@ -43,21 +43,22 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {M1b: as M1a, its own instance (own mismatch draw).} 540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 250 0 0 {name=Msa l=0.3u w=4u ng=1 m=20 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 250 0 0 {name=Msa l=0.5u w=4.4u ng=1 m=20 rfmode=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode as=@as ad=@ad ps=@ps pd=@pd"
-as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6}
+as=0.902e-12 ad=0.836e-12 ps=5.21e-6 pd=4.78e-6}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l9 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l11 sig_type=std_logic lab=ssa}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {Msa: core sink, 20 vbs units of 4u/0.3u over Rda (one unit a finger): 1.0 mA at code 8.
-Wide for a low Vdsat: the pad, its drain, sits at 0.33 to 0.37 V, and at ss_hot the sink
-keeps 55 mV over Vdsat with Rda's 25 mV under it. Its noise is the pad's largest after M1
-(0.3 of the noise factor at ss_hot): narrower would cost Vdsat, which 1.08 V lacks.
-Drain (the pad) on the inner strips.} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 250 0 0 {name=Msb l=0.3u w=4u ng=1 m=20 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+T {Msa: core sink, 20 vbs units of 4.4u/0.5u over Rda (one unit a finger): 1.0 mA at code 8.
+Its noise goes straight into the pad: l=0.5u (from 0.3u) lowers its gm per mA and its excess
+noise, 0.31 to 0.28 of the noise factor at ss_hot and 0.1 dB off the NF at every corner, for
+55 mV more Vdsat; w=4.4u and Rt's higher pad keep it 56 mV over Vdsat at ss_hot (pad 0.34 V,
+Rda's 26 mV under it). Longer still (0.8u) leaves it no margin at ss_hot. Drain (the pad) on
+the inner strips.} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 250 0 0 {name=Msb l=0.5u w=4.4u ng=1 m=20 rfmode=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode as=@as ad=@ad ps=@ps pd=@pd"
-as=0.82e-12 ad=0.76e-12 ps=4.81e-6 pd=4.38e-6}
+as=0.902e-12 ad=0.836e-12 ps=5.21e-6 pd=4.78e-6}
 C {devices/lab_pin.sym} 520 220 0 1 {name=l13 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 480 250 0 0 {name=l14 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l15 sig_type=std_logic lab=ssb}

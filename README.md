@@ -40,53 +40,55 @@ MSB, 1 = vdd), `vdd vss`.
 ## Results
 
 Every figure is after the production trim at 27 C and 1.2 V. "Extracted" is `signoff run
-signoff/birga.toml` on 2026-12-23: the core as extracted from its layout (Magic, parasitics c,
+signoff/birga.toml` on 2026-12-23 (finished 18:03 UTC): the core as extracted from its layout (Magic, parasitics c,
 RF devices finger by finger), the bias and buffer as schematics; the row IIP3 is judged on the
-core's schematic, as the specification asks. "Schematic" is `python3 -m birga.bench BENCH --corner
-C` on the leaf netlists (build/netlist, no estimated wire loads on the core) the same day. Each
+core's schematic, as the specification asks. "Schematic" is `python3 -m birga.sim --corner C` (the
+benches function, ac, sparam, noise and startup) on the leaf netlists (build/netlist, no estimated
+wire loads on the core) the same day, 18:33 UTC. Each
 cell reads extracted / schematic. signoff's own table (build/signoff/birga/spec/table.md) labels
 these figures "on the schematic": it takes a command bench's figures as printed; the netlist it
 handed the benches is the extraction (build/signoff/birga/netlists/core.spice).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 16.01 / 15.97 | 14.87 / 14.88 | 15.82 / 15.85 | 16.61 / 16.50 | 14.92 / 14.88 | met |
-| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.03 / 15.99 | 14.97 / 14.99 | 15.85 / 15.89 | 16.62 / 16.51 | 14.94 / 14.91 | met; the aim 16 +/- 1.0 dB is missed at ff_hot and ss_hot |
-| gain at code 8, untrimmed (reported) | 16.26 / 16.21 | 14.97 / 14.99 | 15.85 / 15.89 | 17.37 / 17.23 | 14.94 / 14.91 | |
+| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 16.10 / 16.06 | 14.92 / 14.93 | 16.00 / 16.04 | 16.68 / 16.58 | 14.86 / 14.83 | met |
+| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.12 / 16.08 | 15.02 / 15.04 | 16.03 / 16.07 | 16.69 / 16.59 | 14.89 / 14.86 | met; the aim 16 +/- 1.0 dB is missed at ff_hot |
+| gain at code 8, untrimmed (reported) | 16.34 / 16.30 | 15.02 / 15.04 | 16.03 / 16.07 | 17.43 / 17.29 | 14.89 / 14.86 | |
 | trim code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
-| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -14.72 / -13.62 | -12.81 / -12.54 | -14.79 / -14.45 | -15.72 / -13.83 | -12.09 / -11.62 | met (aim -12 dB met extracted) |
-| noise figure at 1 GHz (at most 5 dB) | 4.20 / 4.23 | 4.95 / 4.97 | 3.59 / 3.62 | 3.66 / 3.69 | 4.89 / 4.92 | met by 0.05 dB at ss_hot; the aim 4.6 dB is missed |
-| noise figure at tt, stretch (at most 3.5 dB) | 4.20 / 4.23 | | | | | unmet (stretch) |
-| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core | -4.55 | -5.91 | -5.71 | -4.54 | -6.83 | met |
-| start-up: settle after a 10 us ramp (at most 1 us) | 0.083 / 0.083 | 0.131 / 0.131 | 0.130 / 0.126 | 0.056 / 0.056 | 0.090 / 0.090 | met |
-| supply current (at most 6 mA, tt) | 4.90 / 4.90 | | | | | met |
-| smallest K, 10 MHz to 10 GHz (at least 1) | 62.0 / 76.9 | 57.5 / 66.3 | 58.3 / 94.9 | 66.9 / 89.2 | 48.9 / 53.5 | met; mu at least 1.31 (schematic) |
-| least Vds - Vdsat, core, bias, buffer (at least 0.05 V, own row) | 0.069 / 0.069 | 0.065 / 0.065 | 0.073 / 0.073 | 0.069 / 0.069 | 0.057 / 0.057 | met (bias Mr2 at ff_hot) |
-| M2 current over M1's (at least 0.25, own row) | 0.45 | 0.45 | 0.43 | 0.45 | 0.47 | met |
-| Verilog-A model against the transistors, gain at 1 GHz at the trimmed code (at most 0.5 dB): model / transistors (extracted), make sweep's model benches; the signoff run's errors 0.0003 to 0.0123 dB | 16.029 / 16.030 | 14.962 / 14.974 | 15.856 / 15.849 | 16.619 / 16.623 | 14.936 / 14.943 | met |
+| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -14.56 / -13.45 | -12.58 / -12.28 | -14.83 / -14.37 | -15.56 / -13.69 | -11.79 / -11.35 | met; the aim -12 dB is missed at ff_hot |
+| noise figure at 1 GHz (at most 5 dB) | 4.10 / 4.13 | 4.83 / 4.85 | 3.51 / 3.53 | 3.59 / 3.62 | 4.78 / 4.82 | met by 0.17 dB at ss_hot; the aim 4.6 dB is missed |
+| noise figure at tt, stretch (at most 3.5 dB) | 4.10 / 4.13 | | | | | unmet (stretch) |
+| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core | -4.30 | -6.07 | -5.32 | -4.23 | -7.21 | met |
+| start-up: settle after a 10 us ramp (at most 1 us) | 0.086 / 0.086 | 0.139 / 0.139 | 0.129 / 0.124 | 0.058 / 0.058 | 0.098 / 0.098 | met |
+| supply current (at most 6 mA, tt) | 4.93 / 4.93 | | | | | met |
+| smallest K, 10 MHz to 10 GHz (at least 1) | 61.2 / 74.4 | 56.0 / 63.4 | 58.0 / 91.3 | 66.5 / 86.7 | 47.5 / 51.6 | met; mu at least 1.31 |
+| least Vds - Vdsat, core, bias, buffer (at least 0.05 V, own row) | 0.079 / 0.079 | 0.056 / 0.056 | 0.088 / 0.088 | 0.076 / 0.076 | 0.057 / 0.057 | met (core sink at ss_hot, bias Mr2 at ff_hot) |
+| M2 current over M1's (at least 0.25, own row) | 0.44 | 0.45 | 0.42 | 0.44 | 0.46 | met |
+| Verilog-A model against the transistors, gain at 1 GHz at the trimmed code (at most 0.5 dB): model / transistors (extracted), the signoff run's model bench; errors 0.0010 to 0.0152 dB | 16.117 / 16.116 | 15.006 / 15.021 | 16.033 / 16.029 | 16.690 / 16.693 | 14.881 / 14.888 | met |
 
 Under mismatch (signoff run, tt, 10 fixed seeds, each die trimmed in its own session, extracted
-core): gain 15.85 to 16.10 dB (gain_mismatch, met), start-up 0.078 to 0.100 us (startup_mismatch,
-met), CMRR at 1 GHz 59.6 to 73.9 dB (stretch, met); S11 -15.25 to -14.52 dB and NF 4.18 to 4.33 dB
+core): gain 15.90 to 16.12 dB (gain_mismatch, met), start-up 0.082 to 0.102 us (startup_mismatch,
+met), CMRR at 1 GHz 65.0 to 76.4 dB (stretch, met); S11 -14.97 to -14.34 dB and NF 4.06 to 4.22 dB
 (own rows s11_mismatch and nf_mismatch of `signoff run signoff/birga-cases.toml`, met). The
-samples pick codes 5 to 15; at codes 12 to 15 M2 keeps only 27 to 33 mV over its Vdsat (listed).
+samples pick codes 5 to 14; at codes 10 to 14 three of them keep only 40 to 49 mV over Vdsat at M2
+(listed).
 
 The trim table (gain in dB at 27 C and 1.2 V for codes 0 to 15, each corner's process and
 passives, extracted core, signoff run; the picked code in brackets):
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (7) | 13.83 | 14.22 | 14.58 | 14.92 | 15.23 | 15.51 | 15.78 | 16.03 | 16.26 | 16.48 | 16.68 | 16.86 | 17.04 | 17.20 | 17.34 | 17.48 |
-| ss_hot, ss_cold (8) | 13.34 | 13.75 | 14.12 | 14.47 | 14.79 | 15.09 | 15.38 | 15.64 | 15.89 | 16.12 | 16.34 | 16.55 | 16.74 | 16.92 | 17.09 | 17.25 |
-| ff_cold (5) | 14.45 | 14.82 | 15.17 | 15.48 | 15.77 | 16.04 | 16.28 | 16.51 | 16.71 | 16.90 | 17.08 | 17.23 | 17.37 | 17.49 | 17.60 | 17.69 |
-| ff_hot (8) | 13.59 | 13.98 | 14.34 | 14.67 | 14.98 | 15.26 | 15.53 | 15.79 | 16.02 | 16.24 | 16.45 | 16.64 | 16.82 | 16.99 | 17.15 | 17.29 |
+| tt (7) | 13.92 | 14.31 | 14.67 | 15.01 | 15.32 | 15.60 | 15.87 | 16.12 | 16.34 | 16.56 | 16.75 | 16.93 | 17.10 | 17.25 | 17.39 | 17.51 |
+| ss_hot, ss_cold (8) | 13.49 | 13.89 | 14.26 | 14.61 | 14.93 | 15.23 | 15.52 | 15.78 | 16.02 | 16.25 | 16.47 | 16.67 | 16.86 | 17.03 | 17.20 | 17.35 |
+| ff_cold (5) | 14.48 | 14.86 | 15.20 | 15.52 | 15.81 | 16.08 | 16.32 | 16.54 | 16.75 | 16.93 | 17.10 | 17.24 | 17.37 | 17.49 | 17.58 | 17.65 |
+| ff_hot (8) | 13.63 | 14.02 | 14.38 | 14.71 | 15.03 | 15.32 | 15.59 | 15.84 | 16.07 | 16.30 | 16.50 | 16.69 | 16.87 | 17.03 | 17.18 | 17.32 |
 
 The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing. At the
-crossings outside the five corners (docs/crossings.md, make crossings, extracted core), two with
-low-resistance passives at 125 C and 1.08 V miss the noise figure (5.03 and 5.07 dB) and one the
-buffer sink's headroom; they are listed. Across the band the noise figure rises over 5 dB toward
-both edges at the hot corners (the row is judged at 1 GHz; docs/datasheet.md, section 4). What is
-not met is listed in `signoff/pending`. The datasheet is docs/datasheet.md.
+crossings outside the five corners (docs/crossings.md, make crossings, extracted core), every row
+holds; one crossing (ss, 1.08 V, 125 C, low-resistance passives) leaves the buffer's sink 30 mV
+over Vdsat against the own row's 50 mV, and is listed. Across the band the noise figure rises over
+5 dB toward both edges at the hot corners (the row is judged at 1 GHz; docs/datasheet.md, section
+4). What is not met is listed in `signoff/pending`. The datasheet is docs/datasheet.md.
 
 ## Commands
 
@@ -111,7 +113,10 @@ an equal copy of the specification's limits) with the drawn core extracted, `sig
 signoff/core.toml` the drawn core alone (DRC, LVS, one row, a planted layout fault), and `signoff
 run signoff/birga-cases.toml` the project's own rows from the reviews. Its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the
-pending list.
+pending list. On 2026-12-23 signoff/birga.toml and signoff/core.toml end SIGNOFF PASS, and
+signoff/birga-cases.toml ends SIGNOFF OPEN: one of its two planted model faults (the buffer's
+gate-bias resistors at a tenth) no longer fails a row since the core sinks were lengthened, and is
+listed in signoff/pending.
 
 It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), OpenVAF
 (the model), the IHP SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and

@@ -4,7 +4,7 @@ Datasheet of the hard macro `birga`. Every figure below says where it comes from
 
 - **extracted**: the core (pair and boost) as drawn (design/layout/core.tcl) and extracted by Magic
   with its capacitances, its 100 RF fingers each with the kit's RF model; the bias and buffer blocks
-  as schematics. Run: `signoff run signoff/birga.toml` on 2026-12-23 (finished 13:43 UTC), unless another
+  as schematics. Run: `signoff run signoff/birga.toml` on 2026-12-23 (finished 18:03 UTC), unless another
   run is named.
 - **schematic**: the leaf schematics of build/netlist, no extraction (the IIP3 row is judged on the
   core's schematic, as the specification asks).
@@ -30,14 +30,14 @@ bias with a 4-bit trim of the core current, and source followers for a 0.5 pF lo
 | supply | 1.08 to 1.32 V, one rail |
 | temperature | -40 to 125 C |
 | gain | 16 dB differential voltage gain (vout / vpad) after trim, 14.5 to 17.5 dB over every corner |
-| supply current | 4.90 mA at tt, 1.2 V, 27 C (extracted) |
+| supply current | 4.93 mA at tt, 1.2 V, 27 C (extracted) |
 | drawn core | 159.4 x 74.6 um (0.0119 mm2); the bias and buffer blocks are not drawn yet |
 
 ## 2. Pins
 
 | pin | direction | level | note |
 |---|---|---|---|
-| inp, inn | in | DC 0.36 V at tt (extracted), set by the circuit | the pads, DC-coupled to the common-gate sources: the off-chip balun or DC block must not ground them; 100 ohm differential match |
+| inp, inn | in | DC 0.36 V at tt (extracted, 0.364 V), set by the circuit | the pads, DC-coupled to the common-gate sources: the off-chip balun or DC block must not ground them; 100 ohm differential match |
 | outp, outn | out | DC 0.59 V at tt (model bench's buffer block) | source followers, specified into 0.5 pF each (the next mixer stage) |
 | trim3..trim0 | in | static CMOS, 1 = vdd | trim code, trim3 the MSB; set once at production test |
 | vdd | supply | 1.08 to 1.32 V | |
@@ -58,7 +58,7 @@ trim0 vdd vss birga`; include design/spice/birga.spice (and its leaf netlists) i
   inn ─pad──┘      M1a/M1b RF CG NMOS 12 x 6u/0.13u,    AC-coupled RF NMOS source
                    Cc 2.4 pF cross-coupling, Cn, Cx     followers, 1.3 mA each
                    neutralisation, gates at vg;
-                   sinks 20 x 4u/0.3u over 25 ohm
+                   sinks 20 x 4.4u/0.5u over 25 ohm
                         ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)   ▲ vbb (untrimmed)
   trim3..trim0 ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), start-up,
                   4-bit binary trim of the core sinks and the boost (12 + code units), M1's gate
@@ -74,35 +74,41 @@ high). Run: `signoff run signoff/birga.toml`, 2026-12-23; its verdict and the vi
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|---|---|
-| function at tt alone: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 16.0117 |  |  |  |  | extracted core | met |
-| function: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 16.0117 | 14.8674 | 15.8199 | 16.6121 | 14.915 | extracted core | met |
-| S11, worst 0.1 to 1.5 GHz | <= -10 dB | -14.7217 | -12.8134 | -14.7902 | -15.72 | -12.089 | extracted core | met |
-| gain at 1 GHz (.ac) | 14.5 to 17.5 dB | 16.0296 | 14.9743 | 15.8492 | 16.6227 | 14.943 | extracted core | met |
-| noise figure at 1 GHz | <= 5 dB | 4.2048 | 4.9453 | 3.5937 | 3.6622 | 4.8854 | extracted core | met |
-| IIP3, 1.00 and 1.05 GHz | >= -12 dBm | -4.5489 | -5.913 | -5.7106 | -4.535 | -6.8322 | schematic core | met |
-| start-up: settled after a 10 us ramp | <= 1 us | 0.08293 | 0.13149 | 0.12985 | 0.05587 | 0.09011 | extracted core | met |
-| supply current, 1.2 V, 27 C | <= 6 mA | 4.8958 |  |  |  |  | extracted core | met |
-| smallest K, 10 MHz to 10 GHz | >= 1 | 62.0313 | 57.4965 | 58.3181 | 66.8911 | 48.923 | extracted core | met |
-| model against transistors, gain at 1 GHz | <= 0.5 dB | 0.0003 | 0.0123 | 0.0066 | 0.0032 | 0.0072 | model vs extracted | met |
-| noise figure at tt (stretch) | <= 3.5 dB (stretch) | 4.2048 |  |  |  |  | extracted core | unmet (stretch) |
+| function at tt alone: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 16.0967 |  |  |  |  | extracted core | met |
+| function: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 16.0967 | 14.9178 | 16.0012 | 16.6828 | 14.8632 | extracted core | met |
+| S11, worst 0.1 to 1.5 GHz | <= -10 dB | -14.559 | -12.5768 | -14.8251 | -15.5593 | -11.7929 | extracted core | met |
+| gain at 1 GHz (.ac) | 14.5 to 17.5 dB | 16.1156 | 15.0213 | 16.0286 | 16.6931 | 14.8876 | extracted core | met |
+| noise figure at 1 GHz | <= 5 dB | 4.101 | 4.8253 | 3.506 | 3.5874 | 4.7815 | extracted core | met |
+| IIP3, 1.00 and 1.05 GHz | >= -12 dBm | -4.2965 | -6.0669 | -5.3215 | -4.2343 | -7.2145 | schematic core | met |
+| start-up: settled after a 10 us ramp | <= 1 us | 0.08638 | 0.13938 | 0.12871 | 0.05815 | 0.09812 | extracted core | met |
+| supply current, 1.2 V, 27 C | <= 6 mA | 4.9331 |  |  |  |  | extracted core | met |
+| smallest K, 10 MHz to 10 GHz | >= 1 | 61.1866 | 55.9525 | 58.0367 | 66.4855 | 47.4881 | extracted core | met |
+| model against transistors, gain at 1 GHz | <= 0.5 dB | 0.0010 | 0.0152 | 0.0046 | 0.0035 | 0.0066 | model vs extracted | met |
+| noise figure at tt (stretch) | <= 3.5 dB (stretch) | 4.101 |  |  |  |  | extracted core | unmet (stretch) |
 
-Under mismatch (same run, tt, 10 fixed seeds, each sample trimmed as a die is): gain 15.85 to 16.10 dB (gain_mismatch, met), start-up 0.078 to 0.100 us (startup_mismatch, met), CMRR at 1 GHz 59.6 to 73.9 dB (stretch, met).
+Under mismatch (same run, tt, 10 fixed seeds, each sample trimmed as a die is): gain 15.90 to 16.12 dB (gain_mismatch, met), start-up 0.082 to 0.102 us (startup_mismatch, met), CMRR at 1 GHz 65.0 to 76.4 dB (stretch, met).
 
-The project's own rows (`signoff run signoff/birga-cases.toml`, same day, extracted): the active boost
-carries 0.43 to 0.47 of M1's current; every MOS of core, bias and buffer that carries current keeps
-at least 0.057 V over its Vdsat (bias Mr2 at ff_hot); the trim's picked code lies within 0.11 dB of
-16 dB at 27 C; under mismatch S11 stays at or under -14.5 dB and NF at or under 4.33 dB; the model's
-own gain, S11 and NF at the trimmed code meet the limits at every corner.
+The project's own rows (`signoff run signoff/birga-cases.toml`, same day, finished 18:33 UTC,
+extracted): the active boost carries 0.42 to 0.46 of M1's current; every MOS of core, bias and
+buffer that carries current keeps at least 0.056 V over its Vdsat (the core sink at ss_hot); the
+trim's picked code lies within 0.12 dB of 16 dB at 27 C; under mismatch S11 stays at or under
+-14.3 dB and NF at or under 4.22 dB; the model's own gain, S11 and NF at the trimmed code meet the
+limits at every corner. That run ends SIGNOFF OPEN: of its two planted model faults, the bias
+block's vbp unit resistor at a tenth is caught (the model's gain at ff_hot 12.68 dB), and the
+buffer's gate-bias resistors at a tenth are not (the model's NF at ss_hot 4.997 dB, under 5 dB);
+the second is listed in signoff/pending.
 
-What is not met is listed in signoff/pending, with its figure: the noise figure at tt is 4.20 dB
+What is not met is listed in signoff/pending, with its figure: the noise figure at tt is 4.10 dB
 against the 3.5 dB stretch row; the plan's budgets (4.8 dB NF, -13 dB S11, +/-1.0 dB drift after
-trim) are missed at the hot corners though the limits hold; two crossings outside the five corners
-(low-resistance passives, 1.08 V, 125 C) miss NF by up to 0.07 dB (docs/crossings.md).
+trim) and the aims (-12 dB S11, 4.6 dB NF) are missed at the hot corners though the limits hold;
+at one crossing outside the five corners (ss, 1.08 V, 125 C, low-resistance passives) the buffer's
+sink keeps 30 mV over Vdsat (docs/crossings.md).
 
 **The noise figure across the band.** The row is judged at 1 GHz. Across the band (extracted, curves
-of section 8) NF rises toward both edges: at tt 4.61 dB at 0.1 GHz and 4.43 dB at 1.5 GHz; at
-ss_hot 5.21 and 5.25 dB, at ff_hot 5.16 and 5.18 dB, over 5 dB outside about 0.14 to 1.07 GHz at
-ss_hot. A receiver planned on 5 dB across the whole band at the hot corners should take these.
+of section 8, `python -m birga.curves` 2026-12-23 18:37 UTC) NF rises toward both edges: at tt 4.50 dB
+at 0.1 GHz and 4.33 dB at 1.5 GHz; at ss_hot 5.09 and 5.14 dB, at ff_hot 5.05 and 5.08 dB, over 5 dB
+outside about 0.12 to 1.17 GHz at ss_hot (0.12 to 1.30 GHz at ff_hot). A receiver planned on 5 dB
+across the whole band at the hot corners should take these.
 
 ## 5. Gain, trim and current
 
@@ -110,8 +116,8 @@ Untrimmed (code 8) and trimmed gain at 1 GHz (extracted, same run):
 
 | | tt | ss_hot | ss_cold | ff_cold | ff_hot | spread |
 |---|---|---|---|---|---|---|
-| untrimmed, code 8 (dB) | 16.26 | 14.97 | 15.85 | 17.37 | 14.94 | 2.43 dB |
-| trimmed (dB) | 16.03 | 14.97 | 15.85 | 16.62 | 14.94 | 1.68 dB |
+| untrimmed, code 8 (dB) | 16.34 | 15.02 | 16.03 | 17.43 | 14.89 | 2.54 dB |
+| trimmed (dB) | 16.12 | 15.02 | 16.03 | 16.69 | 14.89 | 1.80 dB |
 | code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
 
 The hot corners keep code 8 and drift after the 27 C trim: M1's output conductance rises hot
@@ -120,20 +126,20 @@ passives, extracted; the picked code in brackets):
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (7) | 13.83 | 14.22 | 14.58 | 14.92 | 15.23 | 15.51 | 15.78 | 16.03 | 16.26 | 16.48 | 16.68 | 16.86 | 17.04 | 17.20 | 17.34 | 17.48 |
-| ss_hot, ss_cold (8) | 13.34 | 13.75 | 14.12 | 14.47 | 14.79 | 15.09 | 15.38 | 15.64 | 15.89 | 16.12 | 16.34 | 16.55 | 16.74 | 16.92 | 17.09 | 17.25 |
-| ff_cold (5) | 14.45 | 14.82 | 15.17 | 15.48 | 15.77 | 16.04 | 16.28 | 16.51 | 16.71 | 16.90 | 17.08 | 17.23 | 17.37 | 17.49 | 17.60 | 17.69 |
-| ff_hot (8) | 13.59 | 13.98 | 14.34 | 14.67 | 14.98 | 15.26 | 15.53 | 15.79 | 16.02 | 16.24 | 16.45 | 16.64 | 16.82 | 16.99 | 17.15 | 17.29 |
+| tt (7) | 13.92 | 14.31 | 14.67 | 15.01 | 15.32 | 15.60 | 15.87 | 16.12 | 16.34 | 16.56 | 16.75 | 16.93 | 17.10 | 17.25 | 17.39 | 17.51 |
+| ss_hot, ss_cold (8) | 13.49 | 13.89 | 14.26 | 14.61 | 14.93 | 15.23 | 15.52 | 15.78 | 16.02 | 16.25 | 16.47 | 16.67 | 16.86 | 17.03 | 17.20 | 17.35 |
+| ff_cold (5) | 14.48 | 14.86 | 15.20 | 15.52 | 15.81 | 16.08 | 16.32 | 16.54 | 16.75 | 16.93 | 17.10 | 17.24 | 17.37 | 17.49 | 17.58 | 17.65 |
+| ff_hot (8) | 13.63 | 14.02 | 14.38 | 14.71 | 15.03 | 15.32 | 15.59 | 15.84 | 16.07 | 16.30 | 16.50 | 16.69 | 16.87 | 17.03 | 17.18 | 17.32 |
 
 **Trim procedure** (src/birga/trim.py): at 27 C and 1.2 V, for each of the 16 codes, read the pad
 and output amplitudes of a 1 GHz tone; gain = 20 log(out / pad) + the tester's load correction; pick
 the code closest to 16 dB, a tie to the lower code; refuse the die if even that code is over 0.5 dB
 from 16 dB, or if a reading is missing or not positive. The reading is defined on 0.5 pF per output:
-a tester reading into 50 ohm reads every code 2.80 dB low at tt (benches/blocks/tester_load.py,
-schematic) and passes that correction.
+a tester reading into 50 ohm reads every code 2.79 to 2.80 dB low at tt (benches/blocks/tester_load.py,
+schematic, 2026-12-23 19:04 UTC) and passes that correction.
 
-Supply current (extracted, the code each corner picks): 4.90 mA at tt (1.2 V), 4.70 mA at ss_hot,
-3.56 mA at ss_cold (1.08 V), 5.39 mA at ff_cold (1.32 V), 5.14 mA at ff_hot (1.08 V). The core
+Supply current (extracted, the code each corner picks): 4.93 mA at tt (1.2 V), 4.74 mA at ss_hot,
+3.61 mA at ss_cold (1.08 V), 5.42 mA at ff_cold (1.32 V), 5.16 mA at ff_hot (1.08 V). The core
 takes 12 + code units of its DAC (2.75 uA each in the bias block, mirrored), about 2.3 mA at code 8;
 the two followers 1.3 mA each, untrimmed.
 
@@ -158,29 +164,33 @@ Model against transistors at 1 GHz, at the trimmed code (the model_gain row; run
 
 | corner | code | transistors (extracted) | model | model - transistors | S11 transistors / model | NF transistors / model |
 |---|---|---|---|---|---|---|
-| tt | 7 | 16.030 dB | 16.029 dB | -0.000 dB | -17.25 / -17.25 dB | 4.20 / 4.19 dB |
-| ss_hot | 8 | 14.974 dB | 14.962 dB | -0.012 dB | -14.21 / -14.19 dB | 4.95 / 4.93 dB |
-| ss_cold | 8 | 15.849 dB | 15.856 dB | +0.007 dB | -17.45 / -17.44 dB | 3.59 / 3.58 dB |
-| ff_cold | 5 | 16.623 dB | 16.619 dB | -0.003 dB | -18.87 / -18.88 dB | 3.66 / 3.64 dB |
-| ff_hot | 8 | 14.943 dB | 14.936 dB | -0.007 dB | -13.27 / -13.27 dB | 4.89 / 4.87 dB |
+| tt | 7 | 16.116 dB | 16.117 dB | +0.001 dB | -17.06 / -17.05 dB | 4.10 / 4.08 dB |
+| ss_hot | 8 | 15.021 dB | 15.006 dB | -0.015 dB | -13.93 / -13.91 dB | 4.83 / 4.81 dB |
+| ss_cold | 8 | 16.029 dB | 16.033 dB | +0.005 dB | -17.54 / -17.54 dB | 3.51 / 3.49 dB |
+| ff_cold | 5 | 16.693 dB | 16.690 dB | -0.004 dB | -18.67 / -18.68 dB | 3.59 / 3.56 dB |
+| ff_hot | 8 | 14.888 dB | 14.881 dB | -0.007 dB | -12.90 / -12.89 dB | 4.78 / 4.77 dB |
 
-(The signed errors are from `make sweep`'s model benches, 2026-12-23 13:27 UTC, on the same cells;
-the sign-off run's model_gain row read 0.0003, 0.0123, 0.0066, 0.0032 and 0.0072 dB. S11 here is at
-1 GHz only.) The planted fault tests/faults/buffer_rb_tenth.patch (the buffer's gate-bias
-resistors at a tenth of their length) moves the model's buffer input and its noise: the model then
-reads NF 5.10 dB at ss_hot and 5.08 dB at ff_hot (the transistors 5.09 and 5.07 dB), and the row
-model_nf of `signoff run signoff/birga-cases.toml` fails, as its [[fault]] asks (caught,
-2026-12-23). With that fault the model's gain misses the transistors by 0.22 to 0.39 dB: its
-buffer-input admittance is no longer G + jwC over the band.
+(The model bench's figures in the sign-off run, gain_model_db, gain_transistors_db and the S11
+and NF pairs at 1 GHz; S11 here is at 1 GHz only.) Two planted faults move the model's parameters
+(`signoff run signoff/birga-cases.toml`, 2026-12-23, finished 18:33 UTC). tests/faults/bias_rbp_tenth.patch
+(the bias block's vbp unit resistor at a tenth of its length: the boost's current falls to 0.28 of
+M1's, and the hot dies lose gain though the 27 C trim still reads 16 dB) moves the core's y
+parameters, and the model's gain at the trimmed code falls to 12.68 dB at ff_hot: the row
+model_gain_limits fails, as its [[fault]] asks (caught). tests/faults/buffer_rb_tenth.patch (the
+buffer's gate-bias resistors at a tenth of their length) moves the model's buffer input and its
+noise: the model's NF at ss_hot rises from 4.81 to 4.997 dB, under the 5 dB limit, so no row fails
+and that fault is not caught; it is listed in signoff/pending (before the core sinks were
+lengthened it read 5.10 dB and was caught, docs/design-notes.md 49).
 
-The full band at every code, at every corner (`make sweep`, docs/sweep.md): the model agrees with the transistors at tt within
-0.06 dB of gain over 0.1 to 1.5 GHz at codes 0, 7 and 15, within 0.4 dB of S11 at codes 0 and 7 (2.9
-dB at code 15, at 0.1 GHz, where S11 is under -20 dB) and within 0.42 dB of NF (the model's noise is
-white; the transistors' rises toward the band's edges). Below 0.1 GHz and above 1.5 GHz the model
-carries neither the coupling networks nor the poles beyond its fit.
+The full band at every code, at every corner (`make sweep`, docs/sweep.md, 2026-12-23 18:50 UTC): the
+model agrees with the transistors at tt within 0.06 dB of gain over 0.1 to 1.5 GHz at codes 0, 7 and
+15, within 0.34 dB of S11 at codes 0 and 7 (3.3 dB at code 15, at 0.1 GHz, where S11 is under
+-30 dB) and within 0.41 dB of NF (the model's noise is white; the transistors' rises toward the
+band's edges). Below 0.1 GHz and above 1.5 GHz the model carries neither the coupling networks nor
+the poles beyond its fit.
 
-**The gain is not flat across the band.** At the picked code the gain falls from 18.02 dB at 0.1 GHz
-to 16.03 dB at 1 GHz and 13.85 dB at 1.5 GHz at tt, and from 17.22 to 14.96 and 12.55 dB at ss_hot
+**The gain is not flat across the band.** At the picked code the gain falls from 18.10 dB at 0.1 GHz
+to 16.12 dB at 1 GHz and 13.95 dB at 1.5 GHz at tt, and from 17.23 to 15.01 and 12.62 dB at ss_hot
 (model; the transistors at tt agree within 0.06 dB; docs/sweep.md). The specification judges gain at
 1 GHz only; a receiver that needs flat gain over the band must equalise 4 to 5 dB after Birga. The
 cause is the drains' pole (R1 with the core's output resistance, on the buffer's input and the
@@ -189,19 +199,19 @@ devices' capacitance) and the followers' pole on 0.5 pF. It is listed in signoff
 ## 7. What the technique gives
 
 From the study bench src/birga/technique.py (docs/technique.md; schematic, tt, at code 7 with every
-bias current unchanged; run 2026-12-23 12:28 UTC):
+bias current unchanged; run 2026-12-23 18:53 UTC):
 
 | variant | gain at 1 GHz | S11 worst in band | NF at 1 GHz |
 |---|---|---|---|
-| as built | 15.99 dB | -13.62 dB | 4.23 dB |
-| active boost's drive removed (Cac to ground) | 15.31 dB (-0.68) | -15.40 dB | 4.65 dB (+0.41) |
-| cross-coupling removed (Cc to ground) | 11.29 dB (-4.70) | -8.88 dB (fails the -10 dB row) | 5.87 dB (+1.63) |
+| as built | 16.08 dB | -13.45 dB | 4.13 dB |
+| active boost's drive removed (Cac to ground) | 15.40 dB (-0.68) | -15.20 dB | 4.54 dB (+0.41) |
+| cross-coupling removed (Cc to ground) | 11.37 dB (-4.70) | -8.79 dB (fails the -10 dB row) | 5.75 dB (+1.62) |
 
 The cross-coupling does most of the work: M1's gate swings 0.94 of the opposite pad's, and the pad
-conductance rises 1.79 times (the reference's (1 + A) gm1 with gmb1 unboosted predicts 1.86). The
+conductance rises 1.80 times (the reference's (1 + A) gm1 with gmb1 unboosted predicts 1.86). The
 active boost adds 0.68 dB of gain and takes 0.41 dB off the noise figure; through Cac it also adds
-218 fF at each pad, which costs 1.8 dB of the worst S11. Without the cross-coupling even code 15
-reaches only 12.65 dB: the trim could not recover it.
+219 fF at each pad, which costs 1.75 dB of the worst S11. Without the cross-coupling even code 15
+reaches only 12.69 dB: the trim could not recover it.
 
 ## 8. Curves
 
@@ -216,8 +226,8 @@ reaches only 12.65 dB: the trim could not recover it.
 
 The curves are drawn by `make datasheet` (src/birga/curves.py runs them, src/birga/plots.py draws
 them; each PNG names its source run in a footnote): S11 and NF from `python -m birga.curves` on
-2026-12-23 12:39 to 12:40 UTC, IIP3 and start-up 12:50 to 12:51 UTC, the gain curves from
-`make sweep` (2026-12-23 13:27 UTC).
+2026-12-23 18:37 to 18:39 UTC, start-up 18:39 UTC, IIP3 18:50 UTC, the gain curves from `make sweep`
+(2026-12-23 18:50 UTC).
 
 ## 9. Beside the reference design
 
@@ -231,33 +241,34 @@ power (mW)).
 | | reference, TT 27 C | reference, worst FoM corner (FF, -40 C) | Birga, tt (extracted; IIP3 schematic) | Birga, worst FoM corner (ff_hot) |
 |---|---|---|---|---|
 | band | 0.05 to 1.7 GHz | | 0.1 to 1.5 GHz | |
-| gain | 18.92 dB at 1 GHz (20.2 max) | 18.78 dB | 16.03 dB | 14.94 dB |
-| NF | 3.46 dB at 1 GHz | 2.17 dB | 4.20 dB | 4.89 dB |
-| IIP3 | -5.67 dBm | -14.6 dBm | -4.55 dBm | -6.83 dBm |
-| supply, current, power | 1.8 V, 1.82 mA, 3.28 mW | 3.97 mW | 1.2 V, 4.90 mA, 5.88 mW | 1.08 V, 5.14 mA, 5.56 mW |
+| gain | 18.92 dB at 1 GHz (20.2 max) | 18.78 dB | 16.12 dB | 14.89 dB |
+| NF | 3.46 dB at 1 GHz | 2.17 dB | 4.10 dB | 4.78 dB |
+| IIP3 | -5.67 dBm | -14.6 dBm | -4.30 dBm | -7.21 dBm |
+| supply, current, power | 1.8 V, 1.82 mA, 3.28 mW | 3.97 mW | 1.2 V, 4.93 mA, 5.92 mW | 1.08 V, 5.16 mA, 5.57 mW |
 | area | 217 x 194 um (active) | | 159.4 x 74.6 um (core only) | |
 | temperature | -40 to 85 C (tables) | | -40 to 125 C | |
-| gain spread over corners | 10 to 21.3 dB, untrimmed | | 14.94 to 16.62 dB trimmed (14.94 to 17.37 untrimmed) | |
-| FoM | 0.99 | 0.19 | 0.32 | 0.14 |
+| gain spread over corners | 10 to 21.3 dB, untrimmed | | 14.89 to 16.69 dB trimmed (14.89 to 17.43 untrimmed) | |
+| FoM | 0.99 | 0.19 | 0.36 | 0.13 |
 
 Birga gives up gain, noise figure and power against the reference at typical for a trimmed gain
-that holds 16 dB within 1.1 dB over process, supply and -40 to 125 C, and an IIP3 that stays
-above -7 dBm at every corner where the reference's falls to -14.6 dBm.
+that holds 16 dB within 1.2 dB over process, supply and -40 to 125 C, and an IIP3 that stays
+at or above -7.2 dBm at every corner where the reference's falls to -14.6 dBm.
 
 ## 10. Integration notes
 
-- **The pads are DC-coupled** to the common-gate sources (0.36 V at tt); an off-chip balun or
+- **The pads are DC-coupled** to the common-gate sources (0.364 V at tt, extracted); an off-chip balun or
   coupling capacitor must not short them to ground or to each other at DC. The port in every bench
   is 100 ohm differential behind 1 nF DC blocks with 100 fF per pad.
 - **The output load is 0.5 pF per side.** Gain, S11 and the trim are specified into it; a heavier
   load lowers the gain (into 50 ohm, 2.80 dB at tt, schematic) and must be corrected for at trim.
 - **Trim once**, at 27 C and 1.2 V; the code is static on trim3..trim0. The gain then drifts about
-  -1.06 dB at 125 C and 1.08 V on a fast die (still within the 14.5 dB limit).
+  -1.18 dB at 125 C and 1.08 V on a fast die (16.07 dB read at 27 C, 14.89 dB at ff_hot; still within
+  the 14.5 dB limit).
 - **Noise figure across the band**: see section 4; 5 dB holds at 1 GHz at every corner, not at the
   band's edges at 125 C.
-- **Gain across the band**: see section 6; about 2 dB above the 1 GHz figure at 0.1 GHz and 2.2 to
-  2.4 dB under it at 1.5 GHz.
-- **Stability**: the smallest K from 10 MHz to 10 GHz is 48.9 (ff_hot, extracted); unconditionally
+- **Gain across the band**: see section 6; 2.0 to 2.2 dB above the 1 GHz figure at 0.1 GHz and 2.2 to
+  2.4 dB under it at 1.5 GHz (tt and ss_hot, model).
+- **Stability**: the smallest K from 10 MHz to 10 GHz is 47.5 (ff_hot, extracted); unconditionally
   stable in the simulated two-port.
 - **The model** (design/model/birga.va) takes the same pins; give it the parameter card of the corner
   (model.params written by the model bench, or by make sweep under build/bench/model-CORNER/).

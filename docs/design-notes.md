@@ -238,3 +238,46 @@ signoff/birga.limits.toml.
     from gmin stepping (.option noopiter); the refusal stays. The fault then runs at all five
     corners and fails model_nf at ss_hot and ff_hot; the nominal figures did not move (gain error
     0.0003 to 0.0123 dB). Listed as op-convergence in signoff/pending: the cause is not studied.
+
+## Noise margin at the crossings
+
+Figures from `python3 -m birga.bench BENCH --corner C --netlist F` on edited copies of the leaf
+netlists (build/explore, not kept; schematic unless named), 2026-12-23, at ss_hot_lr (ss, 1.08 V,
+125 C, low-resistance passives) where the noise figure read 5.10 dB on the schematic and 5.07 dB
+extracted (make crossings, 09:43 UTC): noise factor shares there M2 0.41, M1 0.38, core sink 0.35,
+R1 0.35, buffer follower 0.26, Rs2 0.24, Rd 0.12, buffer sink 0.10.
+
+47. **Three attempts on the noise figure at the crossings, and the mend.**
+    (a) A wider buffer follower (80u to 100u or 120u) cut the follower's share: 5.05 dB at
+    ss_hot_lr, but its gate loads the drains: the gain at ff_hot fell 0.26 dB, the trim picked
+    higher codes and M1 kept 38 mV over Vdsat at ff_hot_lr. Not kept. More buffer current (32 sink
+    units) gave 5.07 dB for 0.7 mA and left the buffer sink 10 mV over Vdsat. Not kept.
+    (b) Rs2 bypassed by a MIM capacitor per side (1.0 to 5.4 pF, s2 to vdd): 5.24 to 5.54 dB. M2's
+    undegenerated noise current grows faster than its signal current; the degeneration stays.
+    (c) More sink degeneration (Rd from 1.68u to 3u and 4u, its bias unit alike): 5.04 and 5.01 dB.
+    (d) A longer sink (0.3u to 0.5u, its bias unit alike): 4.97 dB, and 4.94 dB with Rd at 3u; a
+    sink's noise current falls with its gm per mA and its short-channel excess noise, which the
+    length takes out at the cost of Vdsat. Per volt of headroom it gave more than (c), but at
+    0.5u with Rd at 3u the sink kept only 22 mV over Vdsat at ss_hot, and at 0.8u 4 mV at ss_hot_lr.
+    Kept: the sink at 4.4u/0.5u with Rd unchanged, the bias unit Mbs alike, and Rt 13.2u to 13.6u,
+    which lifts the pad 10 mV for the sinks; more lift (14.0u, 14.8u) took M1's Vds and the gain at
+    ff_hot (14.79 and 14.63 dB on the schematic). Extracted (bench by hand on build/extracted):
+    NF 4.10 dB at tt (4.20 before), 4.83 at ss_hot (4.95), 4.78 at ff_hot (4.89), 4.95 at
+    ss_hot_lr (5.07) and 4.92 at ff_hot_lr (5.03); the sink keeps 56 mV over Vdsat at ss_hot. The
+    cost: S11 at ff_hot -11.79 dB (-12.09 before; the longer sink's drain capacitance at the pad) and
+    0.05 dB of gain at ff_hot.
+48. **The kit's RF NMOS generator drew a DRC error in the longer sink's dummies.** With w = 4.4 and
+    l = 0.5 the row-end dummies, drawn with the generator's full source and drain Metal2, had strips
+    ending 0.15 um from the generator's own gate straps (M2.b, 12 places; signoff run
+    signoff/core.toml). The arrays, drawn with half-length Metal2 (viasrc/viadrn at 50%), were
+    clean. Fix: the Ms row's dummies are drawn as the arrays are (design/layout/core.tcl).
+49. **The planted buffer fault was no longer caught after the mend.** With the sinks at 0.5u, the
+    buffer's gate-bias resistors at a tenth (tests/faults/buffer_rb_tenth.patch) raise the model's
+    noise figure at ss_hot from 4.81 to 4.997 dB, under the 5 dB limit, and the [[fault]]
+    failed (signoff run signoff/birga-cases.toml, 2026-12-23). The slip still moves the model, but
+    no longer past a limit at 1 GHz; the design was not made weaker for it. It stays in, run and
+    printed, as a listed miss (signoff/pending), and a second slip that moves the model, the bias
+    block's vbp unit resistor at a tenth (tests/faults/bias_rbp_tenth.patch), is aimed at the
+    model's gain: with it the boost carries 0.28 of M1's current in place of 0.44, the 27 C trim
+    still reads 16 dB, and the extracted core gives 14.45 dB at ss_hot and 12.77 dB at ff_hot
+    (benches by hand).
