@@ -598,7 +598,7 @@ its Vgs is about 20 mV under M1's, which the pad's level takes in.} 7460 280 0 0
 C {sg13g2_pr/rppd.sym} 7400 500 0 0 {name=Rt w=1e-6 l=13.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7400 470 0 0 {name=l251 sig_type=std_logic lab=vrt}
 C {devices/lab_pin.sym} 7400 530 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {Rt: 3.60 kohm (1u x 13.6u rppd): the pad at 0.364 V at tt. 13.6u rather than 13.2u: 10 mV more
+T {Rt: 3.60 kohm (1u x 13.6u rppd): the pad at 0.364 V at tt. 13.6u rather than 13.2u: 8 mV more
 for the sinks (l=0.5u) at ss_hot; more takes M1's Vds and gain at ff_hot.} 7420 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7600 500 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 7600 470 0 0 {name=l253 sig_type=std_logic lab=vg}

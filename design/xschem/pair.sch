@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l11 sig_type=std_logic lab=ssa}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Msa: core sink, 20 vbs units of 4.4u/0.5u over Rda (one unit a finger): 1.0 mA at code 8.
-Its noise goes straight into the pad: l=0.5u (from 0.3u) lowers its gm per mA and its excess
-noise, 0.31 to 0.28 of the noise factor at ss_hot and 0.1 dB off the NF at every corner, for
-55 mV more Vdsat; w=4.4u and Rt's higher pad keep it 56 mV over Vdsat at ss_hot (pad 0.34 V,
-Rda's 26 mV under it). Longer still (0.8u) leaves it no margin at ss_hot. Drain (the pad) on
-the inner strips.} 40 230 0 0 0.2 0.2 {}
+Its noise goes straight into the pad: l=0.5u (from 4u/0.3u) lowers its gm per mA and its excess
+noise, 0.31 to 0.28 of the noise factor at ss_hot and 0.07 to 0.12 dB off the NF at the five
+corners, for 30 mV more Vdsat at ss_hot; w=4.4u and Rt's higher pad keep it 56 mV over Vdsat
+there (pad 0.34 V, Rda's 28 mV under it). Longer still (4u/0.8u) kept 4 mV at ss, 1.08 V, 125 C
+with low-resistance passives. Drain (the pad) on the inner strips.} 40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 250 0 0 {name=Msb l=0.5u w=4.4u ng=1 m=20 rfmode=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode as=@as ad=@ad ps=@ps pd=@pd"
 as=0.902e-12 ad=0.836e-12 ps=5.21e-6 pd=4.78e-6}

@@ -248,10 +248,11 @@ extracted (make crossings, 09:43 UTC): noise factor shares there M2 0.41, M1 0.3
 R1 0.35, buffer follower 0.26, Rs2 0.24, Rd 0.12, buffer sink 0.10.
 
 47. **Three attempts on the noise figure at the crossings, and the mend.**
-    (a) A wider buffer follower (80u to 100u or 120u) cut the follower's share: 5.05 dB at
-    ss_hot_lr, but its gate loads the drains: the gain at ff_hot fell 0.26 dB, the trim picked
-    higher codes and M1 kept 38 mV over Vdsat at ff_hot_lr. Not kept. More buffer current (32 sink
-    units) gave 5.07 dB for 0.7 mA and left the buffer sink 10 mV over Vdsat. Not kept.
+    (a) A wider buffer follower (80u to 120u) cut the follower's share: 5.05 dB at ss_hot_lr, but
+    its gate loads the drains: with the sinks of (d) it cost 0.14 dB (100u) and 0.21 dB (120u) of
+    gain at ff_hot, the trim picked higher codes and M1 kept 38 mV over Vdsat at ff_hot_lr (120u).
+    Not kept. More buffer current (32 sink units) gave 5.07 dB for 0.7 mA and left the buffer
+    sink 10 mV over Vdsat. Not kept.
     (b) Rs2 bypassed by a MIM capacitor per side (1.0 to 5.4 pF, s2 to vdd): 5.24 to 5.54 dB. M2's
     undegenerated noise current grows faster than its signal current; the degeneration stays.
     (c) More sink degeneration (Rd from 1.68u to 3u and 4u, its bias unit alike): 5.04 and 5.01 dB.
@@ -260,11 +261,12 @@ R1 0.35, buffer follower 0.26, Rs2 0.24, Rd 0.12, buffer sink 0.10.
     length takes out at the cost of Vdsat. Per volt of headroom it gave more than (c), but at
     0.5u with Rd at 3u the sink kept only 22 mV over Vdsat at ss_hot, and at 0.8u 4 mV at ss_hot_lr.
     Kept: the sink at 4.4u/0.5u with Rd unchanged, the bias unit Mbs alike, and Rt 13.2u to 13.6u,
-    which lifts the pad 10 mV for the sinks; more lift (14.0u, 14.8u) took M1's Vds and the gain at
-    ff_hot (14.79 and 14.63 dB on the schematic). Extracted (bench by hand on build/extracted):
+    which lifts the pad 8 mV for the sinks (ss_hot and tt); more lift (14.0u, 14.8u) took M1's
+    Vds and the gain at ff_hot (14.79 and 14.63 dB on the schematic, with sinks at 0.5u).
+    Extracted (bench by hand on build/extracted):
     NF 4.10 dB at tt (4.20 before), 4.83 at ss_hot (4.95), 4.78 at ff_hot (4.89), 4.95 at
     ss_hot_lr (5.07) and 4.92 at ff_hot_lr (5.03); the sink keeps 56 mV over Vdsat at ss_hot. The
-    cost: S11 at ff_hot -11.79 dB (-12.09 before; the longer sink's drain capacitance at the pad) and
+    cost: S11 at ff_hot -11.79 dB (-12.09 before; which of the sink's size and the higher pad moves it is not studied) and
     0.05 dB of gain at ff_hot.
 48. **The kit's RF NMOS generator drew a DRC error in the longer sink's dummies.** With w = 4.4 and
     l = 0.5 the row-end dummies, drawn with the generator's full source and drain Metal2, had strips
