@@ -3,10 +3,10 @@
 #   make sim        every bench at tt side by side, ending with each row's figure, limit and margin (build/sim/tt.md)
 #   make corners    the same at every corner of the specification (build/sim/CORNER.md)
 #   make layout     the core's layout (build/layout/core.gds); make extract its extracted netlist
-#   make crossings  the benches at the crossings outside the corners (docs/crossings.md)
+#   make crossings  the benches at the crossings outside the corners (doc/crossings.md)
 #   make sweep      the model at every code over 10 MHz to 10 GHz at every corner, beside the
-#                   transistors at tt (docs/sweep.md)
-#   make datasheet  the datasheet's curves (docs/figures/*.png) and the technique study (docs/technique.md)
+#                   transistors at tt (doc/sweep.md)
+#   make datasheet  the datasheet's curves (doc/figures/*.png) and the technique study (doc/technique.md)
 #   make test       the test command: pytest, then signoff run on each configuration, then the pending list
 SHELL := bash
 export PDK := ihp-sg13g2
@@ -45,7 +45,7 @@ build/netlist/core.spice: design/spice/core.spice build/netlist/pair.spice build
 # The core's layout: Magic draws it from the kit's generators (design/layout/core.tcl, in
 # build/layout), then design/layout/extblock.py adds EXTBlock over the rppd resistors, with the
 # klayout package of the project's venv (requirements.txt). layout-png draws
-# docs/core-layout.png from it.
+# doc/core-layout.png from it.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-png
 layout: venv build/layout/core.gds
@@ -59,7 +59,7 @@ build/layout/core.gds: design/layout/core.tcl design/layout/extblock.py | $(VENV
 	$(PYTHON) design/layout/extblock.py $(@D)/core_magic.gds $@
 
 layout-png: layout design/layout/png.py
-	$(PYTHON) design/layout/png.py build/layout/core.gds docs/core-layout.png
+	$(PYTHON) design/layout/png.py build/layout/core.gds doc/core-layout.png
 
 # The core's extracted netlist (build/extracted/core.spice), as signoff simulates it, for runs by hand.
 .PHONY: extract crossings sweep datasheet
@@ -67,15 +67,15 @@ extract: netlist layout
 	signoff extract signoff/core.toml core
 
 # The whole-circuit benches at the crossings outside the five corners, on the extracted core
-# (docs/crossings.md, failures too). Not part of make test: minutes, not a gate.
+# (doc/crossings.md, failures too). Not part of make test: minutes, not a gate.
 crossings: extract venv
-	$(PYTHON) -m birga.crossings --view extracted --out docs/crossings.md
+	$(PYTHON) -m birga.crossings --view extracted --out doc/crossings.md
 
 # The model (design/model/birga.va, parameters from the model bench at each corner, on the extracted
 # core) at all 16 codes from 10 MHz to 10 GHz, and the transistors at tt at three codes beside it.
-# Its record, failures too, is docs/sweep.md; its data build/sweep/*.csv. Not part of make test.
+# Its record, failures too, is doc/sweep.md; its data build/sweep/*.csv. Not part of make test.
 sweep: extract venv
-	$(PYTHON) -m birga.sweep --out docs/sweep.md
+	$(PYTHON) -m birga.sweep --out doc/sweep.md
 
 # The datasheet's curves, drawn from runs made here: S11 and NF against frequency (extracted core),
 # output and IM3 against input power and the start-up (schematic core), gain against frequency at
@@ -83,8 +83,8 @@ sweep: extract venv
 datasheet: extract venv
 	$(PYTHON) -m birga.curves --out build/datasheet
 	@test -f build/sweep/model_tt.csv || $(MAKE) sweep
-	$(PYTHON) -m birga.plots --data build/datasheet --sweep build/sweep --out docs/figures
-	$(PYTHON) -m birga.technique --out docs/technique.md
+	$(PYTHON) -m birga.plots --data build/datasheet --sweep build/sweep --out doc/figures
+	$(PYTHON) -m birga.technique --out doc/technique.md
 
 sim: netlist venv
 	$(PYTHON) -m birga.sim --corner tt --out build/sim/tt.md

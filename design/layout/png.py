@@ -1,6 +1,6 @@
-# png.py: draws docs/core-layout.png, the picture of the core's layout, from the GDS that
+# png.py: draws doc/core-layout.png, the picture of the core's layout, from the GDS that
 # `make layout` writes (run by `make layout-png`, with a Python that has the klayout module).
-#   python png.py build/layout/core.gds docs/core-layout.png [x1 y1 x2 y2]   (window in um)
+#   python png.py build/layout/core.gds doc/core-layout.png [x1 y1 x2 y2]   (window in um)
 # Layer colours and names come from the kit's KLayout layer properties (sg13g2.lyp).
 import os
 import sys

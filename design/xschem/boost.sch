@@ -41,7 +41,7 @@ C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=Caca model=cap_cmim w=25.8e-6 l=25
 C {devices/lab_pin.sym} -300 120 0 0 {name=l9 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} -300 180 0 0 {name=l10 sig_type=std_logic lab=inn}
 T {Caca: inn to M2a's gate, 1.0 pF (25.8u square):
-Cac/(Cac+Cgg2) near 0.8 (0.81 at 1 GHz, tt, docs/technique.md). Top plate on the gate,
+Cac/(Cac+Cgg2) near 0.8 (0.81 at 1 GHz, tt, doc/technique.md). Top plate on the gate,
 bottom plate on the pad.} -280 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cacb model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 120 0 0 {name=l11 sig_type=std_logic lab=g2b}

@@ -98,7 +98,7 @@ C {sg13g2_pr/cap_cmim.sym} -400 100 0 0 {name=Cca model=cap_cmim w=40e-6 l=40e-6
 C {devices/lab_pin.sym} -400 70 0 0 {name=l29 sig_type=std_logic lab=g1a}
 C {devices/lab_pin.sym} -400 130 0 0 {name=l30 sig_type=std_logic lab=inn}
 T {Cca: cross-coupling inn to M1a's gate, 2.4 pF (40u square):
-A = Cc/(Cc+Cg1) near 0.94 (0.938 at 1 GHz, tt, docs/technique.md). Top plate on the gate, bottom plate
+A = Cc/(Cc+Cg1) near 0.94 (0.938 at 1 GHz, tt, doc/technique.md). Top plate on the gate, bottom plate
 (its substrate capacitance) on the pad, a driven node.} -380 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Ccb model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 70 0 0 {name=l31 sig_type=std_logic lab=g1b}

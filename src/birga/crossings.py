@@ -1,7 +1,7 @@
 """Birga's crossings: the shortest whole-circuit benches at corners the specification's ranges allow
 but its five locked corners do not hold, run outside CI (make crossings).
 
-    python3 -m birga.crossings [--view extracted|schematic] [--out docs/crossings.md]
+    python3 -m birga.crossings [--view extracted|schematic] [--out doc/crossings.md]
 
 Each crossing is a process, a supply, a temperature and a passives corner (rppd and cap_cmim at
 bcs, typ or wcs): slow and cold at high supply, fast and hot at low and high supply, and passives
@@ -99,7 +99,7 @@ def misses(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="birga.crossings")
     parser.add_argument("--view", choices=("extracted", "schematic"), default="extracted")
-    parser.add_argument("--out", type=Path, default=ROOT / "docs" / "crossings.md")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.md")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     args = parser.parse_args(argv)
     netlist = cells(args.view)

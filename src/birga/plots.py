@@ -1,7 +1,7 @@
 """Birga's datasheet plots: small PNG files drawn from the CSV files of python -m birga.curves and
 of the model sweep.
 
-    python -m birga.plots --data build/datasheet --sweep build/sweep --out docs/figures [--figure s11 ...]
+    python -m birga.plots --data build/datasheet --sweep build/sweep --out doc/figures [--figure s11 ...]
 
   s11.png        S11 against frequency at tt and ff_hot (s11_nf_CORNER.csv), the band 0.1 to 1.5 GHz
                  shaded, the specification's limit drawn
@@ -346,7 +346,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="birga.plots", description=__doc__.split("\n\n")[0])
     parser.add_argument("--data", type=Path, help="the CSV files of python -m birga.curves (build/datasheet)")
     parser.add_argument("--sweep", type=Path, help="the model sweep's CSV files (build/sweep)")
-    parser.add_argument("--out", type=Path, required=True, help="where the PNG files go (docs/figures)")
+    parser.add_argument("--out", type=Path, required=True, help="where the PNG files go (doc/figures)")
     parser.add_argument("--figure", action="append", choices=FIGURES, help="only these figures (default all five)")
     args = parser.parse_args(argv)
     chosen = args.figure or list(FIGURES)

@@ -1,6 +1,6 @@
 """The full band at every trim code on the model, beside the transistors (make sweep).
 
-    python3 -m birga.sweep [--jobs N] [--out docs/sweep.md] [--data build/sweep]
+    python3 -m birga.sweep [--jobs N] [--out doc/sweep.md] [--data build/sweep]
 
 1. At every corner of the specification, the model bench (python3 -m birga.bench model) on the
    extracted core (build/extracted/core.spice, make extract) with the bias and buffer schematics:
@@ -15,7 +15,7 @@
 
 Each part is its own process (one ngspice session, one thread), up to --jobs at once. A part that
 fails is written into the record with its reason, and the command exits non-zero. The record
-(docs/sweep.md by default) is generated; it names the run and says which figures are model and
+(doc/sweep.md by default) is generated; it names the run and says which figures are model and
 which are extracted-core transistor figures.
 """
 
@@ -343,7 +343,7 @@ def main(argv=None):
         return _child(argv[1:])
     parser = argparse.ArgumentParser(prog="birga.sweep", description=__doc__.split("\n\n")[0])
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--out", type=Path, default=ROOT / "docs" / "sweep.md")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "sweep.md")
     parser.add_argument("--data", type=Path, default=ROOT / "build" / "sweep")
     parser.add_argument("--corner", action="append", help="only these corners (default: every corner)")
     parser.add_argument("--record-only", action="store_true",

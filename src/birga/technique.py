@@ -1,6 +1,6 @@
 """What each gm-boost adds: the whole circuit with each boost's RF drive taken away, at one trim code.
 
-    python3 -m birga.technique [--out docs/technique.md]
+    python3 -m birga.technique [--out doc/technique.md]
 
 A design study, not a sign-off bench. At the tt corner, on the leaf schematics (build/netlist),
 in the standard port fixture (benches/fixture.spice), three variants of the whole circuit:
@@ -470,7 +470,7 @@ def reading(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="birga.technique", description=__doc__.split("\n\n")[0])
-    parser.add_argument("--out", type=Path, default=ROOT / "docs" / "technique.md")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "technique.md")
     parser.add_argument("--variant", choices=sorted(VARIANTS), help="run this variant alone, in this process")
     parser.add_argument("--code", type=int, help="with --variant: the code to run at (default: its own trim)")
     parser.add_argument("--noopiter", action="store_true", help=f"with --variant: add '{NOOPITER}' to the deck")

@@ -4,7 +4,7 @@ Design review of the plan: cases from a second reading
 Cases found by reading the plan and the specification, each checked here with the shortest
 simulation that shows it, and the state of the circuit now. Figures are schematic; each names the
 run that made it. The first round of the review (R1 to R13) and the test or run that shows each
-finding is in ``docs/review.md``.
+finding is in ``doc/review.md``.
 
 Case 1: a self-biased boost runs almost off
 -------------------------------------------

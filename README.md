@@ -30,7 +30,7 @@ common-source stage stacked on it (active boost), both carrying one current.
 The core (pair and boost) is drawn by a Magic Tcl script (design/layout/core.tcl, `make layout`):
 159.4 x 74.6 um, each matched pair split into arrays placed A B B A about one axis with dummies,
 the capacitor pairs mirrored about it, taps between all RF arrays. Its picture, drawn by
-design/layout/png.py (`make layout-png`), is docs/core-layout.png.
+design/layout/png.py (`make layout-png`), is doc/core-layout.png.
 
 Ports of `birga` (design/spice/birga.spice): `inp inn` (pads, DC-coupled to the common-gate
 sources at about 0.36 V at tt, extracted core, signoff run 2026-12-23; the off-chip balun or DC
@@ -84,11 +84,11 @@ passives, extracted core, signoff run; the picked code in brackets):
 | ff_hot (8) | 13.63 | 14.02 | 14.38 | 14.71 | 15.03 | 15.32 | 15.59 | 15.84 | 16.07 | 16.30 | 16.50 | 16.69 | 16.87 | 17.03 | 17.18 | 17.32 |
 
 The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing. At the
-crossings outside the five corners (docs/crossings.md, make crossings, extracted core), every row
+crossings outside the five corners (doc/crossings.md, make crossings, extracted core), every row
 holds; one crossing (ss, 1.08 V, 125 C, low-resistance passives) leaves the buffer's sink 30 mV
 over Vdsat against the own row's 50 mV, and is listed. Across the band the noise figure rises over
-5 dB toward both edges at the hot corners (the row is judged at 1 GHz; docs/datasheet.md, section
-4). What is not met is listed in `signoff/pending`. The datasheet is docs/datasheet.md.
+5 dB toward both edges at the hot corners (the row is judged at 1 GHz; doc/datasheet.md, section
+4). What is not met is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
 
 ## Commands
 
@@ -100,9 +100,9 @@ over Vdsat against the own row's 50 mV, and is listed. Across the band the noise
 Both make a virtual environment under build/venv with the pinned packages of requirements.txt
 first, and work with an empty HOME. `make sweep` runs the model at all 16 codes from 10 MHz to
 10 GHz at every corner, with the transistors (extracted core) at three codes at tt beside it, and
-records both, failures too, in docs/sweep.md (about 10 minutes on 8 cores); `make datasheet` runs
-the datasheet's curves and draws them into docs/figures (about 15 minutes; it runs make sweep first
-if its data is missing) and reruns the technique study (docs/technique.md). `make corners` runs the
+records both, failures too, in doc/sweep.md (about 10 minutes on 8 cores); `make datasheet` runs
+the datasheet's curves and draws them into doc/figures (about 15 minutes; it runs make sweep first
+if its data is missing) and reruns the technique study (doc/technique.md). `make corners` runs the
 benches at every corner; `make layout` draws the core; `make extract` extracts it; `make crossings`
 runs the benches at the crossings on the extracted core; `make` alone builds the leaf netlists.
 `.ci/run` checks the tools and calls `make test`.
@@ -137,8 +137,8 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | src/birga/model.py | the model bench: block benches, the fit, the model against the transistors |
 | src/birga/sweep.py | make sweep: the model at every code over 10 MHz to 10 GHz, the transistors beside it |
 | src/birga/sim.py | make sim: the benches side by side and the table of rows, limits and margins |
-| src/birga/curves.py, plots.py | make datasheet: the curves' runs and their PNG plots (docs/figures) |
-| src/birga/technique.py | the study of what each gm-boost adds (docs/technique.md) |
+| src/birga/curves.py, plots.py | make datasheet: the curves' runs and their PNG plots (doc/figures) |
+| src/birga/technique.py | the study of what each gm-boost adds (doc/technique.md) |
 | src/birga/netlist.py | the MOS devices of a bench's netlist, found by their nets (schematic or extraction) |
 | src/birga/trim.py | the production trim procedure |
 | src/birga/measure.py | tone amplitude, IIP3, noise figure, settle time, K and mu |
@@ -146,9 +146,9 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | benches/blocks/ | block benches and design studies (run with `python3 -m birga.run`) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 | tests/ | tests of the trim, the measurements, the netlist reader, the model and the tools' scripts; tests/cases their inputs; tests/faults the planted faults |
-| docs/datasheet.md | the datasheet |
-| docs/review.md | each finding of the design reviews with the test or run that shows it |
-| docs/design-notes.md | design failures met, with cause and fix |
-| docs/crossings.md, sweep.md, technique.md | generated records: the crossings, the full band at every code, the technique study |
-| docs/figures/, docs/core-layout.png | the datasheet's plots and the core's layout (generated) |
-| docs/design_review.rst | cases from the second reading of the plan |
+| doc/datasheet.md | the datasheet |
+| doc/review.md | each finding of the design reviews with the test or run that shows it |
+| doc/design-notes.md | design failures met, with cause and fix |
+| doc/crossings.md, sweep.md, technique.md | generated records: the crossings, the full band at every code, the technique study |
+| doc/figures/, doc/core-layout.png | the datasheet's plots and the core's layout (generated) |
+| doc/design_review.rst | cases from the second reading of the plan |

@@ -102,7 +102,7 @@ What is not met is listed in signoff/pending, with its figure: the noise figure 
 against the 3.5 dB stretch row; the plan's budgets (4.8 dB NF, -13 dB S11, +/-1.0 dB drift after
 trim) and the aims (-12 dB S11, 4.6 dB NF) are missed at the hot corners though the limits hold;
 at one crossing outside the five corners (ss, 1.08 V, 125 C, low-resistance passives) the buffer's
-sink keeps 30 mV over Vdsat (docs/crossings.md).
+sink keeps 30 mV over Vdsat (doc/crossings.md).
 
 **The noise figure across the band.** The row is judged at 1 GHz. Across the band (extracted, curves
 of section 8, `python -m birga.curves` 2026-12-23 18:37 UTC) NF rises toward both edges: at tt 4.50 dB
@@ -121,7 +121,7 @@ Untrimmed (code 8) and trimmed gain at 1 GHz (extracted, same run):
 | code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
 
 The hot corners keep code 8 and drift after the 27 C trim: M1's output conductance rises hot
-(docs/design-notes.md 30). The trim table (gain in dB at 27 C and 1.2 V, the corner's process and
+(doc/design-notes.md 30). The trim table (gain in dB at 27 C and 1.2 V, the corner's process and
 passives, extracted; the picked code in brackets):
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
@@ -180,9 +180,9 @@ model_gain_limits fails, as its [[fault]] asks (caught). tests/faults/buffer_rb_
 buffer's gate-bias resistors at a tenth of their length) moves the model's buffer input and its
 noise: the model's NF at ss_hot rises from 4.81 to 4.997 dB, under the 5 dB limit, so no row fails
 and that fault is not caught; it is listed in signoff/pending (before the core sinks were
-lengthened it read 5.10 dB and was caught, docs/design-notes.md 49).
+lengthened it read 5.10 dB and was caught, doc/design-notes.md 49).
 
-The full band at every code, at every corner (`make sweep`, docs/sweep.md, 2026-12-23 18:50 UTC): the
+The full band at every code, at every corner (`make sweep`, doc/sweep.md, 2026-12-23 18:50 UTC): the
 model agrees with the transistors at tt within 0.06 dB of gain over 0.1 to 1.5 GHz at codes 0, 7 and
 15, within 0.34 dB of S11 at codes 0 and 7 (3.3 dB at code 15, at 0.1 GHz, where S11 is under
 -30 dB) and within 0.41 dB of NF (the model's noise is white; the transistors' rises toward the
@@ -191,14 +191,14 @@ the poles beyond its fit.
 
 **The gain is not flat across the band.** At the picked code the gain falls from 18.10 dB at 0.1 GHz
 to 16.12 dB at 1 GHz and 13.95 dB at 1.5 GHz at tt, and from 17.23 to 15.01 and 12.62 dB at ss_hot
-(model; the transistors at tt agree within 0.06 dB; docs/sweep.md). The specification judges gain at
+(model; the transistors at tt agree within 0.06 dB; doc/sweep.md). The specification judges gain at
 1 GHz only; a receiver that needs flat gain over the band must equalise 4 to 5 dB after Birga. The
 cause is the drains' pole (R1 with the core's output resistance, on the buffer's input and the
 devices' capacitance) and the followers' pole on 0.5 pF. It is listed in signoff/pending.
 
 ## 7. What the technique gives
 
-From the study bench src/birga/technique.py (docs/technique.md; schematic, tt, at code 7 with every
+From the study bench src/birga/technique.py (doc/technique.md; schematic, tt, at code 7 with every
 bias current unchanged; run 2026-12-23 18:53 UTC):
 
 | variant | gain at 1 GHz | S11 worst in band | NF at 1 GHz |

@@ -26,7 +26,7 @@ figures at tt, 27 C, 1.2 V unless a corner is named.
    factor, NF 3.89 dB (bench noise, stand-in bias, code 6).
 4. **Gain flattens at the top codes.** With the stand-in bias, gain rose 13.6 dB to 15.76 dB from
    code 0 to 13 and fell beyond: each code adds current, the R1 drop grows, and M1 loses Vds.
-   The trim's range is therefore one-sided above code 8 (R12): still open, see docs/review.md.
+   The trim's range is therefore one-sided above code 8 (R12): still open, see doc/review.md.
 5. **The gate divider squeezes the sink at ss_hot.** With fixed reference currents, the sink had
    0.006 V of margin at ss_hot code 8 with vg = 0.87 vdd; vg = 0.91 vdd keeps 0.03 V. To be
    re-checked with the constant-gm bias, whose current rises at 125 C (R4).

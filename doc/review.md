@@ -6,7 +6,7 @@ Unless another run is named, figures are from `signoff run signoff/birga.toml` o
 core extracted from its layout (parasitics c, build/extracted/core.spice), the bias and buffer
 blocks as schematics, after the production trim at 27 C and 1.2 V; "schematic leaves" is
 `python3 -m birga.bench BENCH --corner C` on build/netlist the same day. The cases of the second
-reading of the plan are in docs/design_review.rst.
+reading of the plan are in doc/design_review.rst.
 
 | id | finding | shown by | state |
 |---|---|---|---|
@@ -21,9 +21,9 @@ reading of the plan are in docs/design_review.rst.
 | R9 | noise figure read at the wrong source temperature | port resistors at 290 K by dtemp; tests/cases/pad_noise.sp, a 6 dB pad at 125 C, reads 7.09 dB | shown (pytest) |
 | R10 | IIP3 budgeted at tt only | bench iip3 at every corner (two levels 10 dB apart, slope checks), on the core's schematic as the specification asks | met: -7.21 dBm at ff_hot (worst) to -4.23 dBm |
 | R11 | the noise split did not add up | bench noise prints each device's share of the noise factor | NF 4.83 dB at ss_hot (limit 5.0, budget 4.8 unmet, listed), 4.10 dB at tt; the core sinks lengthened for it (design-notes 47) |
-| R12 | trim range and step don't hold together | bench ac prints the trim's steps over the picked code +/- 3; rows trim_rises (at least 0.05 dB), trim_step (at most 0.5 dB) and trim_error (within 0.3 dB) of signoff/birga-cases.toml; the trim table at every corner is in README.md and docs/datasheet.md; `make sweep` runs every code from 10 MHz to 10 GHz on the model at every corner and the transistors at three codes at tt (docs/sweep.md) | met: steps 0.19 to 0.32 dB, errors +0.02 to +0.12 dB; the range reaches the mismatch samples (codes 5 to 14, errors within 0.13 dB) |
+| R12 | trim range and step don't hold together | bench ac prints the trim's steps over the picked code +/- 3; rows trim_rises (at least 0.05 dB), trim_step (at most 0.5 dB) and trim_error (within 0.3 dB) of signoff/birga-cases.toml; the trim table at every corner is in README.md and doc/datasheet.md; `make sweep` runs every code from 10 MHz to 10 GHz on the model at every corner and the transistors at three codes at tt (doc/sweep.md) | met: steps 0.19 to 0.32 dB, errors +0.02 to +0.12 dB; the range reaches the mismatch samples (codes 5 to 14, errors within 0.13 dB) |
 | R13 | the drawn core would never be simulated | core is a listed cell of signoff/birga.toml with its layout key (parasitics c); the bench decks include design/spice/core.spice only where the cells hold no core (bench.sources), and birga.netlist refuses a second .subckt core; device probes find the core's devices by the nets the extraction keeps | shown: build/signoff/birga/netlists/core.spice is Magic's extraction, and S11 at ff_hot reads -11.79 dB there against -11.35 dB on the schematic leaves |
-| R14 | a hot fast die loses M1's headroom | the fifth corner ff_hot; M1's gate from the bias block's replica chain (pad = 0.05 (vdd - Vgs1) + (Rt \|\| Rtop) I, design-notes 31 to 33); headroom row; make crossings (docs/crossings.md) | met at ff_hot: M1 keeps Vds 0.29 V at code 8 (benches/core/core_gain.sp, signoff run signoff/core.toml), gain 14.89 dB, S11 -11.79 dB; every crossing meets NF (4.95 dB at most); one with low-resistance passives leaves the buffer sink 30 mV over Vdsat (listed) |
+| R14 | a hot fast die loses M1's headroom | the fifth corner ff_hot; M1's gate from the bias block's replica chain (pad = 0.05 (vdd - Vgs1) + (Rt \|\| Rtop) I, design-notes 31 to 33); headroom row; make crossings (doc/crossings.md) | met at ff_hot: M1 keeps Vds 0.29 V at code 8 (benches/core/core_gain.sp, signoff run signoff/core.toml), gain 14.89 dB, S11 -11.79 dB; every crossing meets NF (4.95 dB at most); one with low-resistance passives leaves the buffer sink 30 mV over Vdsat (listed) |
 | R15 | no margin left for the extraction | the aims S11 -12 dB, gain 16 +/- 1.0 dB, NF 4.6 dB, IIP3 -10 dBm on the extracted core | IIP3 -7.21 dBm met; S11 -11.79 dB, gain 14.89 dB (1.11 dB off) and NF 4.83 dB missed at the hot corners: listed (s11-budget, trim-drift, nf-budget) |
 | R16 | the trim is not monotonic | rows trim_rises and trim_step | met: the gain rises 0.19 to 0.32 dB a code around every corner's pick, and 13.5 to 17.7 dB over all codes |
 | R17 | the README's test command fails on a fresh machine | `make venv` (a dependency of sim, corners, pytest, signoff, layout) installs requirements.txt into build/venv; .ci/run installs nothing by pip | shown: .ci/run on a clean clone with an empty HOME |
