@@ -2,7 +2,8 @@
 #   make            netlists of the leaf schematics (build/netlist/*.spice)
 #   make sim        every bench at tt side by side, ending with each row's figure, limit and margin (build/sim/tt.md)
 #   make corners    the same at every corner of the specification (build/sim/CORNER.md)
-#   make layout     the core's layout (build/layout/core.gds); make extract its extracted netlist
+#   make layout     the core's layout (build/layout/core.gds); make extract its extracted netlist;
+#                   make wireloads the core schematic's wire loads from it (design/spice/core_wires.spice)
 #   make crossings  the benches at the crossings outside the corners (doc/crossings.md)
 #   make sweep      the model at every code over 10 MHz to 10 GHz at every corner, beside the
 #                   transistors at tt (doc/sweep.md)
@@ -65,6 +66,14 @@ layout-png: layout design/layout/png.py
 .PHONY: extract crossings sweep datasheet
 extract: netlist layout
 	signoff extract signoff/core.toml core
+
+# The core's wire loads for its schematic (design/spice/core_wires.spice, committed): the extraction's
+# wiring capacitance on the schematic's nets (design/layout/wireloads.py). The benches that simulate
+# the core's schematic in place of its extraction (iip3, the model's third-order runs) place it inside
+# core and refuse it once it was made from another extraction: rerun this after the layout changes.
+.PHONY: wireloads
+wireloads: extract venv
+	$(PYTHON) design/layout/wireloads.py build/extracted/core.spice build/netlist/core.spice --out design/spice/core_wires.spice
 
 # The whole-circuit benches at the crossings outside the five corners, on the extracted core
 # (doc/crossings.md, failures too). Not part of make test: minutes, not a gate.

@@ -721,3 +721,79 @@ def test_gain_db():
 def test_gain_db_refuses(out, inp):
     with pytest.raises(MeasureError):
         measure.gain_db(out, inp)
+
+
+# ---------------------------------------------------------------------------------------------
+# The band's gain, worst figure and the drain's shunt RC
+
+BAND = np.linspace(1e8, 1.5e9, 57)
+
+
+def test_gain_band_db_finds_least_and_most_in_both_orders():
+    # a one-pole response with 10x gain at DC and its pole at 1 GHz: known least and most
+    h = 10.0 / (1 + 1j * BAND / 1e9)
+    pad = np.full(BAND.size, 0.5 + 0j)
+    out = h * pad
+    least, f_least, most, f_most = measure.gain_band_db(BAND, out, pad, 1e8, 1.5e9)
+    assert least == pytest.approx(20 - 10 * math.log10(1 + 1.5 ** 2), abs=1e-9)
+    assert f_least == pytest.approx(1.5e9)
+    assert most == pytest.approx(20 - 10 * math.log10(1.01), abs=1e-9)
+    assert f_most == pytest.approx(1e8)
+    # reversed order, and a response that rises: the extremes swap ends
+    assert measure.gain_band_db(BAND[::-1], out[::-1], pad, 1e8, 1.5e9)[0] == pytest.approx(least)
+    rising = measure.gain_band_db(BAND, pad * 10 * (BAND / 1e9), pad, 1e8, 1.5e9)
+    assert rising[1] == pytest.approx(1e8) and rising[3] == pytest.approx(1.5e9)
+    # a factor of 2 shows as 6 dB
+    assert measure.gain_band_db(BAND, 2 * out, pad, 1e8, 1.5e9)[0] == pytest.approx(least + 20 * math.log10(2))
+
+
+def test_gain_band_db_refuses():
+    pad = np.ones(BAND.size)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_band_db(BAND[1:], pad[1:], pad[1:], 1e8, 1.5e9)        # no point at 0.1 GHz
+    with pytest.raises(measure.MeasureError):
+        measure.gain_band_db(BAND, pad, pad[:-1], 1e8, 1.5e9)               # unequal lengths
+    with pytest.raises(measure.MeasureError):
+        measure.gain_band_db(BAND, np.zeros(BAND.size), pad, 1e8, 1.5e9)    # no output
+    with pytest.raises(measure.MeasureError):
+        measure.gain_band_db(BAND, ["x"] * BAND.size, pad, 1e8, 1.5e9)      # garbled
+    with pytest.raises(measure.MeasureError):
+        measure.gain_band_db(BAND, None, pad, 1e8, 1.5e9)                   # missing
+
+
+def test_band_worst_in_both_orders_and_refuses():
+    freqs = np.linspace(1e8, 1.5e9, 15)
+    nf = np.full(15, 4.0)
+    nf[0], nf[-1] = 4.9, 5.1
+    assert measure.band_worst(freqs, nf, 1e8, 1.5e9) == (pytest.approx(5.1), pytest.approx(1.5e9))
+    nf2 = nf[::-1].copy()
+    assert measure.band_worst(freqs, nf2, 1e8, 1.5e9) == (pytest.approx(5.1), pytest.approx(1e8))
+    assert measure.band_worst(freqs[::-1], nf[::-1], 1e8, 1.5e9)[0] == pytest.approx(5.1)
+    with pytest.raises(measure.MeasureError):
+        measure.band_worst(freqs[:-1], nf[:-1], 1e8, 1.5e9)                 # no point at 1.5 GHz
+    with pytest.raises(measure.MeasureError):
+        measure.band_worst(freqs, np.append(nf[:-1], np.nan), 1e8, 1.5e9)   # not finite
+    with pytest.raises(measure.MeasureError):
+        measure.band_worst(freqs, [], 1e8, 1.5e9)                          # missing
+
+
+def test_shunt_rc_reads_a_known_rc():
+    # each side 470 ohm in parallel with 280 fF: a 1 A differential current gives v = 2 / Y
+    f = 1e9
+    y = 1 / 470 + 2j * math.pi * f * 280e-15
+    r, c = measure.shunt_rc(f, 2 / y)
+    assert r == pytest.approx(470, rel=1e-12) and c == pytest.approx(280e-15, rel=1e-12)
+    r2, c2 = measure.shunt_rc(f, 2 / y / 2, 0.5)           # half the current, half the voltage
+    assert r2 == pytest.approx(470) and c2 == pytest.approx(280e-15)
+    r3, c3 = measure.shunt_rc(f, 1 / y)                    # twice the admittance: a factor of 2 shows
+    assert r3 == pytest.approx(235) and c3 == pytest.approx(560e-15)
+
+
+def test_shunt_rc_refuses():
+    for bad in (None, "1+1j", 0, complex(float("nan"), 0), True):
+        with pytest.raises(measure.MeasureError):
+            measure.shunt_rc(1e9, bad)
+    with pytest.raises(measure.MeasureError):
+        measure.shunt_rc(1e9, -1 + 0j)                     # a negative resistance
+    with pytest.raises(measure.MeasureError):
+        measure.shunt_rc(0, 1 + 0j)

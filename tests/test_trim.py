@@ -206,3 +206,15 @@ def test_a_reading_with_an_underscore_is_unreadable():
     trim.pick(trim.read_log(log))
     with pytest.raises(trim.TrimError):
         trim.pick(trim.read_log(log.replace("0 0.1 ", "0 0.1_0 ", 1)))
+
+
+def test_a_die_beyond_the_tolerance_is_refused_as_such():
+    # every reading good, the best code 0.6 dB short: TrimRefused (a TrimError), not a garbled-input error
+    readings = {code: (1.0, 10 ** ((15.4 - 0.01 * (15 - code)) / 20)) for code in trim.CODES}
+    with pytest.raises(trim.TrimRefused):
+        trim.pick(readings)
+    garbled = dict(readings)
+    garbled[3] = ("x", 1.0)
+    with pytest.raises(trim.TrimError) as caught:
+        trim.pick(garbled)
+    assert not isinstance(caught.value, trim.TrimRefused)

@@ -165,10 +165,10 @@ C {devices/lab_pin.sym} 2100 0 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {Mbs: the vbs unit diode, 4.4u/0.5u over Rbs, one unit of a core sink (a finger and its
 degeneration segment): Is = 2.75 uA x (12 + code), 55 uA at code 8. Its drain sits at its Vgs
 and the sinks' at the pad (0.3 to 0.4 V): the mirror runs 6% under its ratio at ss_hot (block bench).} 2120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2080 150 0 0 {name=Rbs w=1e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2080 150 0 0 {name=Rbs w=1e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2080 120 0 0 {name=l239 sig_type=std_logic lab=sbs}
 C {devices/lab_pin.sym} 2080 180 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {Rbs: 500 ohm (1u x 1.68u rppd), the unit's segment of the sinks' 25 ohm degeneration.} 2100 150 0 0 0.2 0.2 {}
+T {Rbs: 420 ohm (1u x 1.4u rppd), the unit's segment of the sinks' 21 ohm degeneration.} 2100 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5440 -250 0 0 {name=Mpb l=1u w=144u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=29.76e-12 ad=27.36e-12 ps=167.44e-6 pd=150.84e-6}
@@ -595,11 +595,12 @@ C {devices/lab_pin.sym} 7420 330 0 1 {name=l249 sig_type=std_logic lab=vrt}
 C {devices/lab_pin.sym} 7420 300 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {Mrep: M1's replica, 1u/0.13u, diode from vg to vrt, body at vss as M1's: at about 5 uA
 its Vgs is about 20 mV under M1's, which the pad's level takes in.} 7460 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7400 500 0 0 {name=Rt w=1e-6 l=13.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7400 500 0 0 {name=Rt w=1e-6 l=14.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7400 470 0 0 {name=l251 sig_type=std_logic lab=vrt}
 C {devices/lab_pin.sym} 7400 530 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {Rt: 3.60 kohm (1u x 13.6u rppd): the pad at 0.364 V at tt. 13.6u rather than 13.2u: 8 mV more
-for the sinks (l=0.5u) at ss_hot; more takes M1's Vds and gain at ff_hot.} 7420 470 0 0 0.2 0.2 {}
+T {Rt: 3.7 kohm (1u x 14.0u rppd): the pad at about 0.36 V at tt. 13.6u rather than 13.2u gave 8 mV
+more for the sinks (l=0.5u) at ss_hot; 14.0u gives back what M1's 16 shorter fingers (4.5u,
+drawn as even arrays) took from the pad; more takes M1's Vds and gain at ff_hot.} 7420 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7600 500 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 7600 470 0 0 {name=l253 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 7600 530 0 0 {name=l254 sig_type=std_logic lab=vss}

@@ -47,13 +47,14 @@ C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cacb model=cap_cmim w=25.8e-6 l=25.
 C {devices/lab_pin.sym} 800 120 0 0 {name=l11 sig_type=std_logic lab=g2b}
 C {devices/lab_pin.sym} 800 180 0 0 {name=l12 sig_type=std_logic lab=inp}
 T {Cacb: as Caca, inp to M2b's gate.} 820 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -250 0 0 {name=R2a w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -250 0 0 {name=R2a w=1e-6 l=115.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 -280 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -300 -220 0 0 {name=l14 sig_type=std_logic lab=g2a}
-T {R2a: gate resistor from vbp, 15 kohm (1u x 57.8u rppd):
-no DC current, so M2a's gate is vbp; with Cac
-the high-pass corner is near 10 MHz.} -280 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R2b w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2a: gate resistor from vbp, 30 kohm (1u x 115.6u rppd, drawn as two
+57.8u segments in series): no DC current, so M2a's gate is vbp; with Cac
+the high-pass corner is near 5 MHz; at 15 kohm its noise was 0.09 of the
+noise factor at 0.1 GHz (ss_hot), at 30 kohm half.} -280 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R2b w=1e-6 l=115.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -280 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 800 -220 0 0 {name=l16 sig_type=std_logic lab=g2b}
 T {R2b: as R2a.} 820 -280 0 0 0.2 0.2 {}

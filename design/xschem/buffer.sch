@@ -17,11 +17,12 @@ so its gate is biased at vdd through RB and fed through CC, and its sink runs 0.
 Its loss (about 2 dB at 1 GHz: the body effect, the output pole, the CC divider) sets the drain gain the
 core must give; the sinks are fed from the untrimmed vbb leg. The followers and sinks are on the RF
 path: the kit's RF MOS. Estimated wire loads below (this block is not drawn).} -400 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 200 -330 0 0 {name=RBa w=1e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -330 0 0 {name=RBa w=1e-6 l=156e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -360 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 -300 0 0 {name=l2 sig_type=std_logic lab=ga}
-T {RBa: gate bias at vdd, 20 kohm (1u x 78u rppd): with CCa the high-pass corner is near 8 MHz;
-its noise current into ga is shunted by CCa to the low-impedance drain.} 220 -360 0 0 0.2 0.2 {}
+T {RBa: gate bias at vdd, 40 kohm (1u x 156u rppd): with CCa the high-pass corner is near 4 MHz;
+its noise current into ga is shunted by CCa to the drain; at 20 kohm it was 0.10 of the noise
+factor at 0.1 GHz (ss_hot), at 40 kohm half.} 220 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 60 -210 0 0 {name=CCa model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -240 0 0 {name=l3 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 60 -180 0 0 {name=l4 sig_type=std_logic lab=ga}
@@ -62,7 +63,7 @@ C {devices/lab_pin.sym} 120 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=CWOa model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1100 -330 0 0 {name=RBb w=1e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -330 0 0 {name=RBb w=1e-6 l=156e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -360 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -300 0 0 {name=l22 sig_type=std_logic lab=gb}
 C {sg13g2_pr/cap_cmim.sym} 960 -210 0 0 {name=CCb model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}

@@ -4,7 +4,7 @@
     python3 -m birga.bench BENCH --corner ss_hot   by hand: the corner's header from the locked limits,
                                                    the leaf netlists from build/netlist, in build/bench/
 
-BENCH is one of function, sparam, ac, noise, iip3, startup, cmrr, model (birga.model). Every bench
+BENCH is one of function, sparam, ac, noise, noise_array, iip3, startup, cmrr, model (birga.model). Every bench
 
  1. loads one deck: the corner's header, the leaf cells, core and birga, the port fixture
     (benches/fixture.spice: 100 ohm differential port behind 1 nF DC blocks, 100 fF per pad,
@@ -23,7 +23,11 @@ input (birga.measure). Figures are schematic figures while the netlists are sche
 """
 
 import argparse
+import contextlib
+import hashlib
+import copy
 import math
+import multiprocessing
 import os
 import re
 import sys
@@ -122,20 +126,101 @@ class Setting:
 CORE_SPICE = ROOT / "design" / "spice" / "core.spice"
 # The specification judges IIP3 on the schematic ("IIP3 ..., schematic"); its two-tone transients
 # are also far too slow on the extraction's finger-by-finger RF devices. Its bench takes the core's
-# schematic (build/netlist/pair.spice, boost.spice under core.spice) in place of an extracted core.
+# schematic (build/netlist/pair.spice, boost.spice under core.spice) in place of an extracted core,
+# with the wire loads read from the extraction (design/spice/core_wires.spice, make wireloads).
 SCHEMATIC_BENCHES = ("iip3",)
+CORE_WIRES = ROOT / "design" / "spice" / "core_wires.spice"
+WIRE_DIGEST = re.compile(r"^\*\s*extraction wiring digest:\s*([0-9a-f]{16})\s*$", re.M)
+WIRE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)[a-z]*$")
+WIRE_SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def wiring_digest(core_lines):
+    """The digest that design/layout/wireloads.py writes into the wire loads' header, of an extracted
+    core's wiring capacitance: each Cw element's two nets (in order) and value, sorted, names left out."""
+    rows = []
+    for line in core_lines:
+        words = line.split()
+        if not words or not words[0].lower().startswith("cw"):
+            continue
+        hit = WIRE_NUMBER.match(words[-1].lower()) if len(words) == 4 else None
+        if not hit:
+            raise BenchError(f"an unreadable wiring capacitance in the extracted core: {line!r}")
+        a, b = sorted(word.lower() for word in words[1:3])
+        rows.append(f"{a} {b} {float(hit.group(1)) * WIRE_SUFFIX.get(hit.group(2), 1.0):.6e}")
+    return hashlib.sha256("\n".join(sorted(rows)).encode()).hexdigest()[:16]
+
+
+def core_wires(core_text, leaves_text, wires_text):
+    """The wire loads' element lines, every node checked: a port of core, 0, or an inner node of one of
+    core's leaves as ngspice names it inside core (xpair.g1a). A misspelt or stale node would make a
+    new node of its own, silently unconnected, so it is an error."""
+    core = subcircuits(core_text).get("core")
+    leaves = subcircuits(leaves_text)
+    if core is None:
+        raise BenchError(f"{CORE_SPICE} holds no .subckt core")
+    ports, lines = core
+    nodes = set(ports) | {"0"}
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        cell = words[-1]
+        if cell not in leaves:
+            raise BenchError(f"core holds {cell}, and the leaves hold no .subckt {cell}")
+        inner_ports, inner_lines = leaves[cell]
+        for inner in inner_lines:
+            terms = [word for word in inner.split()[1:] if "=" not in word]
+            terms = terms[:-1] if inner.startswith("x") else terms[:2]
+            nodes |= {f"{words[0]}.{term}" for term in terms if term not in inner_ports and term != "0"}
+    elements = []
+    for raw in wires_text.split("\n"):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if len(words) != 4 or not words[0].lower().startswith("c") or not WIRE_NUMBER.match(words[3].lower()):
+            raise BenchError(f"{CORE_WIRES} holds a line that is not a capacitor 'Cname a b value': {line!r}")
+        for node in words[1:3]:
+            if node.lower() not in nodes:
+                raise BenchError(f"{CORE_WIRES} names node {node}, which is neither a port of core nor an inner "
+                                 f"node of its leaves: regenerate it (make wireloads)")
+        elements.append(line)
+    if not elements:
+        raise BenchError(f"{CORE_WIRES} holds no wire loads")
+    return elements
+
+
+def as_drawn(leaf_text):
+    """A leaf's netlist with its MOS at pre_layout=0, as the extraction writes them. The kit's default,
+    pre_layout=1, adds its own estimate of the layout to each MOS (a longer overlap lov and charge
+    length dlq, and fringe cfrw); the wire loads bring the drawn core's own wiring in its place, and
+    with both it would be counted twice."""
+    out = []
+    for line in leaf_text.split("\n"):
+        words = line.split()
+        if words[:1] and words[0].startswith("+") and "pre_layout" in line.lower():
+            raise BenchError(f"a continuation line sets pre_layout, which as_drawn does not read: {line!r}")
+        if words[:1] and words[0][0] in "xX" and any(word.lower() in netlist.MODELS for word in words):
+            line = " ".join([word for word in words if not word.lower().startswith("pre_layout=")] + ["pre_layout=0"])
+        out.append(line)
+    return "\n".join(out)
 
 
 def schematic_core(cells, folder):
-    """A cells file with the extracted core replaced by the core's schematic leaves."""
+    """A cells file with the extracted core replaced by the core's schematic: its leaves (pair, boost)
+    with their MOS as drawn (as_drawn), and core.spice's core with the wire loads of
+    design/spice/core_wires.spice inside it. Where the cells hold an extracted core, the wire loads
+    must have been made from its wiring (the digest in their header), or they belong to another
+    layout: run make wireloads."""
     text = cells.read_text()
-    kept, inside = [], False
+    kept, inside, extracted = [], False, []
     for line in text.split("\n"):
         words = line.split()
         if words[:2] == [".subckt", "core"]:
             inside = True
         if not inside:
             kept.append(line)
+        else:
+            extracted.append(line)
         if inside and words and words[0].lower() == ".ends":
             inside = False
     leaves = []
@@ -143,9 +228,29 @@ def schematic_core(cells, folder):
         path = ROOT / "build" / "netlist" / f"{cell}.spice"
         if not path.is_file():
             raise BenchError(f"{path} is missing: run make netlist")
-        leaves.append(path.read_text())
+        leaves.append(as_drawn(path.read_text()))
+    if not CORE_WIRES.is_file():
+        raise BenchError(f"{CORE_WIRES} is missing: run make wireloads")
+    wires_text = CORE_WIRES.read_text()
+    made_from = WIRE_DIGEST.search(wires_text)
+    if not made_from:
+        raise BenchError(f"{CORE_WIRES} does not say which extraction it was made from (its digest line)")
+    if extracted and wiring_digest(extracted) != made_from.group(1):
+        raise BenchError(f"{CORE_WIRES} was made from another extraction (wiring digest {made_from.group(1)}) than "
+                         f"the core this run was handed ({wiring_digest(extracted)}): run make wireloads")
+    core_text = CORE_SPICE.read_text()
+    wires = core_wires(core_text, "\n".join(leaves), wires_text)
+    core_lines = core_text.rstrip("\n").split("\n")
+    ends = [i for i, line in enumerate(core_lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
+    if len(ends) != 1:
+        raise BenchError(f"{CORE_SPICE} must hold one .subckt core with one .ends")
+    core_lines[ends[0]:ends[0]] = [f"* wire loads of the drawn core ({CORE_WIRES.relative_to(ROOT)}, "
+                                   f"digest {made_from.group(1)})", *wires]
+    print(f"schematic core: the core's schematic, MOS at pre_layout=0, with {len(wires)} wire loads from {CORE_WIRES.relative_to(ROOT)} "
+          f"(extraction wiring digest {made_from.group(1)}"
+          + (", this run's extraction)" if extracted else "; this run was handed no extracted core to compare)"))
     out = folder / "cells-schematic-core.spice"
-    out.write_text("\n".join(kept + leaves) + "\n")
+    out.write_text("\n".join(kept + leaves + core_lines) + "\n")
     return out
 
 
@@ -159,9 +264,10 @@ def sources(setting):
     return files
 
 
-def deck(setting, ramp=None, extra=()):
+def deck(setting, ramp=None, extra=(), name=None):
     """The bench's deck. With a ramp (seconds), vdd rises from 0 in a transient from all nodes at 0 V.
-    extra: more bench lines (a tester's load, say), for design studies; the sign-off benches add none."""
+    extra: more bench lines (a tester's load, the start-up bench's vst hold, the ac bench's drain probes, the model
+    bench's block fixtures); name: the deck's file name (default the bench's)."""
     supply = f"Vdd vdd 0 dc {{vdd}}" + (f" pwl(0 0 {ramp:g} {{vdd}})" if ramp else "")
     lines = [
         f"* Birga bench {setting.bench}, corner {setting.corner}",
@@ -179,7 +285,7 @@ def deck(setting, ramp=None, extra=()):
         *extra,
         ".end",
     ]
-    path = setting.folder / f"{setting.bench}.sp"
+    path = setting.folder / f"{name or setting.bench}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -236,9 +342,19 @@ class Die:
             found[code] = (abs(pad), abs(out))
         return found
 
-    def trim(self):
+    def trim(self, judge_refused=False):
+        """The production trim of this die. A die whose best code is beyond the trim's tolerance is
+        refused (trim.TrimError), as production refuses it; with judge_refused the bench goes on at the
+        closest code and says so (the start-up bench: the bias's start-up is judged on every die, and
+        the refusal shows in its trim_error_27c_db)."""
         readings = self.readings()
-        picked = trim.pick(readings)
+        try:
+            picked = trim.pick(readings)
+        except trim.TrimRefused as refused:
+            if not judge_refused:
+                raise
+            picked = trim.pick(readings, tolerance_db=1e9)
+            print(f"trim: refused as production refuses it ({refused}); this bench goes on at the closest code")
         for code in trim.CODES:
             print(f"trim reading: code {code:2d} pad {readings[code][0]:.6g} V out {readings[code][1]:.6g} V "
                   f"gain {picked.gains_db[code]:.3f} dB")
@@ -309,10 +425,10 @@ class Die:
         return margins[0][0], margins[0][1], margins
 
 
-def prepare(setting, ramp=None, extra=()):
-    """Trim the die and bring it to the corner with the picked code."""
+def prepare(setting, ramp=None, extra=(), judge_refused=False):
+    """Trim the die and bring it to the corner with the picked code (Die.trim for judge_refused)."""
     die = Die(setting, ramp, extra)
-    picked = die.trim()
+    picked = die.trim(judge_refused)
     die.at(setting.temp, setting.vdd)
     die.set_code(picked.code)
     return die, picked
@@ -321,8 +437,41 @@ def prepare(setting, ramp=None, extra=()):
 # ---------------------------------------------------------------------------------------------
 # The benches
 
+# The drain pair's shunt admittance (R1, the core's output and every capacitance on dp and dn): two
+# bench-side AC current sources reach the macro's drain nets by their hierarchical names, zero except
+# in that reading.
+DRAIN_PROBES = ("* drain probes: a differential AC current into xdut.dp and out of xdut.dn, zero unless read",
+                "Idpp 0 xdut.dp dc 0 ac 0", "Idnp 0 xdut.dn dc 0 ac 0")
+NF_BAND_POINTS = 8                      # the noise figure over the band: 0.2 GHz steps from 0.1 GHz, both edges
+BAND_POINTS = S11_POINTS                # the gain over the band on S11's grid: 25 MHz steps, both edges
+
+
+def band_phasors(die, step):
+    """(frequencies, pad phasors, output phasors) of an ac sweep over the band on BAND_POINTS points."""
+    die.run(step, f"ac lin {BAND_POINTS} {S11_BAND[0]:g} {S11_BAND[1]:g}")
+    return (np.real(die.vec("frequency")), die.vec("inp") - die.vec("inn"), die.vec("outp") - die.vec("outn"))
+
+
+def drain_shunt(die, freqs=(S11_BAND[0], F_TEST, S11_BAND[1])):
+    """{f: (R, C)} of each drain's shunt admittance, the port's sources quiet (their resistors stay)."""
+    kept = {source: die.device(f"@{source}", "acmag") for source in ("vp1", "vn1")}
+    for source in kept:
+        die.sim.command(f"alter @{source}[acmag]=0")
+    die.sim.command("alter @idpp[acmag]=1")
+    die.sim.command("alter @idnp[acmag]=-1")
+    found = {}
+    for freq in freqs:
+        die.run(f"drain admittance at {freq / 1e9:g} GHz", f"ac lin 1 {freq:g} {freq:g}")
+        found[freq] = measure.shunt_rc(freq, die.vec("xdut.dp")[0] - die.vec("xdut.dn")[0])
+    die.sim.command("alter @idpp[acmag]=0")
+    die.sim.command("alter @idnp[acmag]=0")
+    for source, value in kept.items():
+        die.sim.command(f"alter @{source}[acmag]={value:.12g}")
+    return found
+
+
 def bench_ac(setting):
-    die, picked = prepare(setting)
+    die, picked = prepare(setting, extra=DRAIN_PROBES)
     die.corner_op()
     # ids is drain current for the NMOS and source-to-drain current for the PMOS: both positive here
     i1, i2 = die.total(M1A_NETS, "ids"), die.total(M2A_NETS, "ids")
@@ -344,6 +493,22 @@ def bench_ac(setting):
                          f"with gm2 {gm2 * 1e3:.3f} mS (least {GM2_MIN_S * 1e3:g} mS)")
     pad, out = die.ac_at("ac at the trimmed code")
     print(f"gain_db = {measure.gain_db(abs(out), abs(pad)):.4f}")
+    # The band at the trimmed code (rows gain_band of signoff/birga-cases.toml): the least and most
+    # gain on a grid that holds both edges, and the gain at each edge.
+    freqs, pads, outs = band_phasors(die, "ac over the band at the trimmed code")
+    least, f_least, most, f_most = measure.gain_band_db(freqs, outs, pads, *S11_BAND)
+    for name, index in (("gain_0g1_db", int(np.argmin(freqs))), ("gain_1g5_db", int(np.argmax(freqs)))):
+        print(f"{name} = {measure.gain_db(abs(outs[index]), abs(pads[index])):.4f}")
+    print(f"gain_band_min_db = {least:.4f}")
+    print(f"gain_band_max_db = {most:.4f}")
+    print(f"gain band: least at {f_least / 1e9:.4g} GHz, most at {f_most / 1e9:.4g} GHz")
+    # The drain pole (R26): each drain's shunt R and C (C = Im(Y)/omega) at the band's edges and 1 GHz.
+    for freq, (r_drain, c_drain) in drain_shunt(die).items():
+        tag = f"{freq / 1e9:g}".replace(".", "g")
+        print(f"drain_r_{tag}ghz_ohm = {r_drain:.2f}")
+        print(f"drain_c_{tag}ghz_ff = {c_drain * 1e15:.2f}")
+        if freq == F_TEST:
+            print(f"drain_pole_ghz = {1 / (2 * math.pi * r_drain * c_drain) / 1e9:.4f}")
     die.set_code(8)
     pad, out = die.ac_at("ac at code 8")
     print(f"gain_untrimmed_db = {measure.gain_db(abs(out), abs(pad)):.4f}")
@@ -400,10 +565,10 @@ def bench_sparam(setting):
     print(f"mu_min_at_ghz = {f_mu / 1e9:.4g}")
 
 
-def noise_contributions(die, step, device_prefix="xdut."):
-    """A .noise at 1 GHz on v(outp,outn): {device: output noise density}, checked to add up to the
-    total and to hold a device of the circuit (one whose name starts with device_prefix)."""
-    die.run(step, f"noise v(outp,outn) vp1 lin 1 {F_TEST:g} {F_TEST:g} 1")
+def noise_contributions(die, step, device_prefix="xdut.", freq=F_TEST):
+    """A .noise at freq (1 GHz) on v(outp,outn): {device: output noise density}, checked to add up to
+    the total and to hold a device of the circuit (one whose name starts with device_prefix)."""
+    die.run(step, f"noise v(outp,outn) vp1 lin 1 {freq:g} {freq:g} 1")
     names = [name for name in die.sim.vectors() if name.lower().startswith("onoise_")]
     total = die.sim.value("onoise_spectrum")
     devices = {}
@@ -450,6 +615,177 @@ def bench_noise(setting):
     for key, share in sorted(groups.items(), key=lambda item: -item[1]):
         if share >= 1e-3:
             print(f"share_{key} = {share:.4f}")
+    # The band (row nf_band of signoff/birga-cases.toml, which runs this bench with --band): the noise
+    # figure at every 0.2 GHz from 0.1 to 1.5 GHz, both edges on the grid, and the worst of them. The
+    # row is judged at the corners; a mismatch sample (a seed) reads 1 GHz only, as nf_mismatch asks.
+    if not getattr(setting, "band", False) or setting.seed:
+        return
+    grid = np.linspace(S11_BAND[0], S11_BAND[1], NF_BAND_POINTS)
+    figures = []
+    for freq in grid:
+        nf_f, _ = measure.noise_figure(noise_contributions(die, f"noise at {freq / 1e9:g} GHz", freq=freq),
+                                       ["rportp", "rportn"])
+        figures.append(nf_f)
+        print(f"noise band: {freq / 1e9:.2f} GHz {nf_f:.4f} dB")
+    worst, f_worst = measure.band_worst(grid, figures, *S11_BAND)
+    print(f"nf_0g1_db = {figures[0]:.4f}")
+    print(f"nf_1g5_db = {figures[-1]:.4f}")
+    print(f"nf_band_max_db = {worst:.4f}")
+    print(f"noise band: worst at {f_worst / 1e9:.4g} GHz")
+
+
+# The noise figure with each drawn RF array as one kit instance (R21). The kit's RF MOS adds a fixed
+# gate resistance per instance (rgo: 40 ohm NMOS, 22 ohm PMOS), divided by m only: the schematic's
+# m single-finger instances share it out over every finger, while a drawn array with one gate ring
+# carries it whole. This bench takes the core's schematic (schematic_core), writes each RF MOS of
+# pair and boost as one kit instance per drawn array, the split read from the layout script's size
+# table (birga.netlist.as_arrays, which refuses fingers that differ between schematic and layout),
+# and runs the noise bench on it. Beside it the same bench runs on the finger-by-finger schematic
+# core, in a process of its own (one ngspice session a process), so the cost of the array model shows.
+CORE_TCL = ROOT / "design" / "layout" / "core.tcl"
+PORT_RESISTORS = ["rportp", "rportn"]
+
+
+def _without(text, names):
+    """The netlist text without the named .subckt blocks."""
+    kept, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            inside = True
+        if not inside:
+            kept.append(line)
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+    return "\n".join(kept)
+
+
+def array_cells(setting):
+    """(the schematic core's cells file, the same with the drawn arrays, [netlist.Rewrite])."""
+    cells = setting.netlist
+    if "core" not in subcircuits(cells.read_text()):
+        # leaf cells (by hand): schematic_core adds the core's leaves itself
+        bare = setting.folder / "cells-without-core-leaves.spice"
+        bare.write_text(_without(cells.read_text(), netlist.CORE_PARTS) + "\n")
+        cells = bare
+    fingers = schematic_core(cells, setting.folder)
+    if not CORE_TCL.is_file():
+        raise BenchError(f"{CORE_TCL} is missing: the drawn arrays can't be read")
+    try:
+        text, rewrites = netlist.as_arrays(fingers.read_text(), netlist.layout_arrays(CORE_TCL.read_text()))
+    except netlist.NetlistError as error:
+        raise BenchError(f"the drawn arrays of {os.path.relpath(CORE_TCL, ROOT)}: {error}") from None
+    arrays = setting.folder / "cells-arrays.spice"
+    arrays.write_text(text + "\n")
+    return fingers, arrays, rewrites
+
+
+def _variant(setting, name, cells, view):
+    """The setting of one of the two dies, in a folder of its own."""
+    run = copy.copy(setting)
+    run.bench = f"{setting.bench}-{name}"
+    run.folder = setting.folder / name
+    run.folder.mkdir(parents=True, exist_ok=True)
+    run.netlist, run.view = cells, view
+    return run
+
+
+def _noise_die(run, instances):
+    """Trim, the corner's operating point, the gate resistance of each RF instance named in
+    instances ({device: [(cell, instance)]}) and the noise at 1 GHz: a dict of the figures."""
+    die, picked = prepare(run)
+    v_inp, idd = die.corner_op()
+    rg = {}
+    for device, names in instances.items():
+        for cell, name in names:
+            path = f"{netlist.CORE_PARTS[cell]}.{name.lower()}"
+            found = [dev for dev in die.devices if dev.block == "core" and dev.name == path]
+            if len(found) != 1:
+                raise BenchError(f"the core holds {len(found)} devices {path}, not one")
+            value = die.device(f"@{found[0].path}", "rg")
+            if not (math.isfinite(value) and value > 0):
+                raise BenchError(f"{path}: the model gives a gate resistance of {value!r} ohm")
+            rg[(device, path)] = value
+    devices = noise_contributions(die, "noise at 1 GHz")
+    nf, shares = measure.noise_figure(devices, PORT_RESISTORS)
+    groups = {}
+    for name, share in shares.items():
+        key = netlist.array_group(name)
+        groups[key] = groups.get(key, 0.0) + share
+    return {"code": picked.code, "v_inp": v_inp, "idd": idd, "nf": nf, "groups": groups, "rg": rg}
+
+
+def _child(pipe, work, args):
+    """Run work(*args) in this forked process, its prints into its folder's noise.out; send back
+    ("ok", figures) or ("failed", the reason)."""
+    run = args[0]
+    try:
+        with open(run.folder / "noise.out", "w") as out, contextlib.redirect_stdout(out):
+            result = ("ok", work(*args))
+    except Exception as error:           # sent back whole: the parent fails the bench with it
+        result = ("failed", f"{type(error).__name__}: {error} (see {run.folder / 'noise.out'})")
+    pipe.send(result)
+    pipe.close()
+
+
+def _in_own_process(work, *args):
+    """work(*args) in a forked process of its own, which holds its own ngspice session."""
+    if Session._lib is not None:
+        raise BenchError("ngspice is already loaded in this process: the second die must start first")
+    context = multiprocessing.get_context("fork")
+    receive, send = context.Pipe(duplex=False)
+    sys.stdout.flush()
+    sys.stderr.flush()
+    process = context.Process(target=_child, args=(send, work, args))
+    process.start()
+    send.close()
+    try:
+        status, value = receive.recv()
+    except EOFError:
+        status, value = "failed", "the process ended without a result"
+    process.join()
+    if status != "ok" or process.exitcode != 0:
+        raise BenchError(f"the run in {args[0].folder} failed: {value if status != 'ok' else f'exit {process.exitcode}'}")
+    return value
+
+
+def _print_die(figures, prefix, rewrites, arrays):
+    for rewrite in rewrites:
+        names = rewrite.names if arrays else (rewrite.device,)
+        each = [figures["rg"][(rewrite.device, f"{netlist.CORE_PARTS[rewrite.cell]}.{name.lower()}")] for name in names]
+        for name, value in zip(names, each):
+            print(f"{prefix or 'arrays'}: {rewrite.cell}.{name} gate resistance {value:.4g} ohm (the model's rg)")
+        side = 1.0 / sum(1.0 / value for value in each)
+        print(f"{prefix}rg_{rewrite.device[1:]}_ohm = {side:.4f}")
+    for key, share in sorted(figures["groups"].items(), key=lambda item: -item[1]):
+        if share >= 1e-3:
+            print(f"{prefix}share_{key} = {share:.4f}")
+
+
+def bench_noise_array(setting):
+    fingers, arrays, rewrites = array_cells(setting)
+    for rewrite in rewrites:
+        array = rewrite.array
+        print(f"array {rewrite.cell}.{rewrite.device}: {rewrite.fingers} fingers as {array.arrays} arrays of "
+              f"{array.fingers} ({array.prefix}nf, {array.prefix}arr of {os.path.relpath(CORE_TCL, ROOT)}), each "
+              f"w {array.fingers * array.w * 1e6:.4g} um l {array.l * 1e6:.4g} um ng {array.fingers} m 1, "
+              "as {:.4g} ad {:.4g} m2 ps {:.4g} pd {:.4g} m".format(*rewrite.junctions))
+    # The finger-by-finger die first, in its own process (ngspice is not loaded here yet).
+    plain = {rewrite.device: [(rewrite.cell, rewrite.device)] for rewrite in rewrites}
+    drawn = {rewrite.device: [(rewrite.cell, name) for name in rewrite.names] for rewrite in rewrites}
+    one = _in_own_process(_noise_die, _variant(setting, "fingers", fingers, "schematic core, RF MOS finger by finger"), plain)
+    print(f"noise_array: the core's schematic with each drawn RF array one kit instance ({arrays})")
+    print("view = schematic core, each drawn RF array one kit instance")
+    many = _noise_die(_variant(setting, "arrays", arrays, "schematic core, each drawn RF array one kit instance"), drawn)
+    print(f"nf_db = {many['nf']:.4f}")
+    _print_die(many, "", rewrites, True)
+    print(f"noise_array: the same bench on the finger-by-finger schematic core ({fingers}), for comparison")
+    print(f"fingers_code = {one['code']}")
+    print(f"fingers_v_inp = {one['v_inp']:.6g}")
+    print(f"fingers_idd_ma = {one['idd'] * 1e3:.6g}")
+    print(f"fingers_nf_db = {one['nf']:.4f}")
+    _print_die(one, "fingers_", rewrites, False)
+    print(f"nf_array_cost_db = {many['nf'] - one['nf']:.4f}")
 
 
 TONES = (1.00e9, 1.05e9)                # the IIP3 tones
@@ -491,17 +827,77 @@ def bench_iip3(setting):
     print(f"iip3_high_dbm = {sides['high']:.4f}")
 
 
+# The start-up branch (R22). The start-up device Mst must let go once the reference runs: a sense
+# device that never pulls vst down leaves it injecting for good, the reference runs shifted and the
+# 27 C trim hides the shift in its code. So the design bias is taken at an operating point with vst
+# held low by a bench-side resistor from xdut.xbias.vst to 0 (Rhold at 1 ohm), which neither the
+# reference nor the bias outputs carry the start-up's current in; the trim, the corner's own
+# operating point and the transient run with Rhold at 1 Tohm, out of the way (1 pA at 1 V against
+# Msp's 1.7 uA). Mst's current at the end of the transient is judged against the reference current,
+# Mr2's (the leg through Rb), of that design point.
+VST = "xdut.xbias.vst"
+MR2 = "@n.xdut.xbias.xmr2.nsg13_lv_nmos"
+HOLD_ON_OHM, HOLD_OFF_OHM = 1.0, 1e12
+STARTUP_RAMP = 10e-6                   # the supply ramp from 0 V
+STARTUP_AFTER = 3e-6                   # the record after it
+BRANCH_TAIL = 1e-6                     # Mst's current: its largest over the record's last microsecond
+# A beta multiplier also has a state at zero current: a design point whose reference is under 1 uA
+# (13.7 uA at tt) is that state, not a design, and the bench refuses it.
+REF_ON_A = 1e-6
+
+
+def branch_fraction(t, i_branch, i_ref, tail=BRANCH_TAIL):
+    """(the largest |i_branch| over the record's last `tail` seconds, that over |i_ref|).
+
+    i_ref is the reference current the branch is judged against, a positive number. The window
+    [t_end - tail, t_end] must hold at least two samples and lie inside the record."""
+    t, i = measure._time_record(t, i_branch, "the start-up branch's record")
+    ref = measure._scalar(i_ref, "the reference current", positive=True)
+    tail = measure._scalar(tail, "the branch's window", positive=True)
+    if t[-1] - t[0] < tail:
+        raise measure.MeasureError(f"the record spans {t[-1] - t[0]:.4g} s, shorter than the branch's window {tail:.4g} s")
+    window = t >= t[-1] - tail
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"the branch's window of {tail:.4g} s holds fewer than two samples")
+    largest = float(np.max(np.abs(i[window])))
+    return largest, largest / ref
+
+
+def hold_vst(die, ohm):
+    die.sim.command(f"alter rhold r={ohm:g}")
+
+
 def bench_startup(setting):
-    ramp = 10e-6
-    die, _ = prepare(setting, ramp)
+    ramp = STARTUP_RAMP
+    die, picked = prepare(setting, ramp, ["* vst held low for the design point (1 ohm), out of the way otherwise (1 Tohm)",
+                                          f"Rhold {VST} 0 {HOLD_OFF_OHM:g}"], judge_refused=True)
     v_inp, idd = die.corner_op()
-    design = {"idd": idd, "vbs": die.sim.value("xdut.vbs"), "vbp": die.sim.value("xdut.vbp"),
-              "vbb": die.sim.value("xdut.vbb"), "inp": v_inp}
-    branch = abs(die.device(MST, "ids"))
-    print(f"startup_branch_ua = {branch * 1e6:.6g}")
-    stop = ramp + 3e-6
+    print(f"trim_error_27c_db = {picked.error_db:.4f}")
+    # The circuit's own operating point at the corner, the start-up as it is (Mst's current there)
+    print(f"startup_op_branch_ua = {abs(die.device(MST, 'ids')) * 1e6:.6g}")
+    hold_vst(die, HOLD_ON_OHM)
+    v_design, idd_design = die.op("design operating point, vst held low")
+    design = {"idd": idd_design, "vbs": die.sim.value("xdut.vbs"), "vbp": die.sim.value("xdut.vbp"),
+              "vbb": die.sim.value("xdut.vbb"), "inp": v_design}
+    i_ref = abs(die.device(MR2, "ids"))
+    vst_held = die.sim.value(VST)
+    hold_vst(die, HOLD_OFF_OHM)
+    print(f"design: vst held at {vst_held * 1e3:.4g} mV; idd {idd_design * 1e3:.6g} mA, V(inp) {v_design:.6g} V, "
+          f"vbs {design['vbs']:.6g} V, vbp {design['vbp']:.6g} V, vbb {design['vbb']:.6g} V")
+    print(f"ref_current_ua = {i_ref * 1e6:.6g}")
+    if not i_ref >= REF_ON_A:
+        raise BenchError(f"the design point's reference carries {i_ref * 1e6:.4g} uA (at least {REF_ON_A * 1e6:g} uA): "
+                         "with vst held low it found the reference off, not its design bias")
+    stop = ramp + STARTUP_AFTER
+    die.sim.command(f"save all {MST}[ids] {MR2}[ids]")
     die.run("start-up transient from 0 V", f"tran 2n {stop:g} 0 5n uic")
     t = die.dead_start("the start-up run")
+    branch, fraction = branch_fraction(t, np.real(die.vec(f"{MST}[ids]")), i_ref)
+    ref_end = abs(float(np.real(die.vec(f"{MR2}[ids]"))[-1]))
+    print(f"ref_current_end_ua = {ref_end * 1e6:.6g}")
+    print(f"startup_branch_ua = {branch * 1e6:.6g}")
+    print(f"startup_branch_frac = {fraction:.6g}")
+    print(f"startup: Mst's current, largest over the last {BRANCH_TAIL * 1e6:g} us of the record, over the design reference current")
     records = {"idd": (t, -np.real(die.vec("vdd#branch")), design["idd"], ramp)}
     for name in ("vbs", "vbp", "vbb"):
         records[name] = (t, np.real(die.vec(f"xdut.{name}")), design[name], ramp)
@@ -536,6 +932,61 @@ def bench_cmrr(setting):
         raise BenchError("the common-mode drive reached no pad or gave no differential output")
     cmrr = 20 * math.log10(abs(a_dm) / abs(out_cm / v_cm))
     print(f"cmrr_db = {cmrr:.4f}")
+
+
+# The supply current split by block, for the datasheet (python -m birga.curves, part supply_tt). The
+# core draws from vdd through R1 and the M2 branches (Rs2 into M2) only, and its drains have no other
+# DC path (the buffer's coupling capacitors), so R1's current is M1's drain current less M2's: every
+# device is found by its nets, on the schematic or the extraction alike. The buffer draws through its
+# followers' drains. The bias block is the rest, checked against its own elements on vdd: each MOS
+# with drain or source there, and each kit resistor there by its body current (r3_cmc's ibody is per
+# copy: R1a's, m=2, reads 0.286 mA where M1a less M2a is 0.571 mA, schematic, tt, code 7).
+SPLIT_AGREE = 0.01                     # the blocks add up to the supply current within 1%
+
+
+def supply_split(die):
+    """{"core", "buffer", "bias": current in A} at the die's operating point, taken here at its
+    present corner and code; BenchError unless core, buffer and the bias block's own elements on vdd
+    add up to the supply current within 1%."""
+    _, idd = die.op("operating point, supply split")
+    m1 = (die.total(M1A_NETS, "ids"), die.total({"d": "dn", "g": "xpair_g1b", "s": "inn"}, "ids"))
+    m2 = (die.total(M2A_NETS, "ids"), die.total({"d": "dn", "g": "xboost_g2b", "s": "xboost_s2b"}, "ids"))
+    buffer = die.total({"d": "vdd"}, "ids", block="buffer")
+    cells = subcircuits("\n".join(path.read_text() for path in sources(die.setting)))
+    if "bias" not in cells or "birga" not in cells:
+        raise BenchError("the bench's netlist holds no .subckt bias or birga")
+    ports = cells["bias"][0]
+    placed = [line.split() for line in cells["birga"][1] if line.split()[0] == "xbias"]
+    if len(placed) != 1 or len(placed[0]) != len(ports) + 2:
+        raise BenchError("birga holds no single xbias instance with the bias block's ports")
+    supply = {port for port, node in zip(ports, placed[0][1:]) if node == "vdd"}   # vdd, and the parked ispare
+    own = sum(abs(die.device(f"@{dev.path}", "ids")) for dev in die.devices
+              if dev.block == "bias" and supply & {dev.d, dev.s})
+    for line in cells["bias"][1]:
+        words = [word for word in line.split() if "=" not in word]
+        resistor = line[0] == "x" and words[-1] in ("rppd", "rsil")
+        if line[0] == "x" and words[-1] in netlist.MODELS or line[0] == "c" or words[-1] in ("cap_cmim", "cparasitic"):
+            continue                         # MOS counted above; capacitors carry no DC
+        if not supply & set(words[1:3] if resistor or line[0] != "x" else words[1:-1]):
+            continue                         # a resistor's bulk is no DC path
+        if not resistor:
+            raise BenchError(f"the bias block's {words[0]} sits on vdd and its current is not read: {line}")
+        m = float(dict(word.split("=", 1) for word in line.split() if "=" in word).get("m", 1))
+        own += m * abs(die.device(f"@n.xdut.xbias.{words[0]}.nr1", "ibody"))
+    if not all(math.isfinite(value) for value in (idd, *m1, *m2, buffer, own)) or not idd > 0:
+        raise BenchError("a current of the supply split is not a finite reading")
+    for side, i1, i2 in zip("ab", m1, m2):
+        if not 0 < i2 < i1:
+            raise BenchError(f"M2{side} carries {i2 * 1e3:.4g} mA and M1{side} {i1 * 1e3:.4g} mA: R1{side} would carry none or less")
+    m1, m2 = sum(m1), sum(m2)
+    split = {"core": m1, "buffer": buffer, "bias": idd - m1 - buffer}
+    print(f"supply split: core {m1 * 1e3:.4f} mA (R1 {(m1 - m2) * 1e3:.4f}, M2 branches {m2 * 1e3:.4f}), buffer "
+          f"{buffer * 1e3:.4f} mA, bias {split['bias'] * 1e3:.4f} mA (its own elements on vdd {own * 1e3:.4f} mA), "
+          f"supply {idd * 1e3:.4f} mA")
+    if not abs(m1 + buffer + own - idd) <= SPLIT_AGREE * idd:
+        raise BenchError(f"core, buffer and bias add up to {(m1 + buffer + own) * 1e3:.4f} mA, not the supply "
+                         f"current {idd * 1e3:.4f} mA within {SPLIT_AGREE:.0%}: a current is missed or counted twice")
+    return split
 
 
 def bench_function(setting):
@@ -577,7 +1028,7 @@ def bench_model(setting):
 
 
 BENCHES = {"function": bench_function, "sparam": bench_sparam, "ac": bench_ac, "noise": bench_noise,
-           "iip3": bench_iip3, "startup": bench_startup, "cmrr": bench_cmrr, "model": bench_model}
+           "noise_array": bench_noise_array, "iip3": bench_iip3, "startup": bench_startup, "cmrr": bench_cmrr, "model": bench_model}
 
 
 def _imported_errors():
@@ -595,9 +1046,12 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=None, help="a mismatch sample (by hand)")
     parser.add_argument("--netlist", help="leaf cells from this file (by hand)")
     parser.add_argument("--folder", help="the run folder (by hand; default build/bench/BENCH-CORNER)")
+    parser.add_argument("--band", action="store_true",
+                        help="noise: also the noise figure over the band (row nf_band), on a die with no mismatch draw")
     args = parser.parse_args(argv)
     try:
         setting = Setting(args.bench, args.corner, args.seed, args.netlist, args.folder)
+        setting.band = args.band
         print(f"bench {args.bench}: corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V, "
               f"seed {setting.seed or 'none'}, {setting.view}, in {setting.folder}")
         BENCHES[args.bench](setting)

@@ -7,10 +7,11 @@ Each part runs in its own process (one ngspice session, one thread), at most --j
 its own run folder OUT/run/PART/. Every die is trimmed as production trims it (birga.bench.prepare:
 at 27 C and 1.2 V, the code closest to 16 dB), then taken to the corner with the picked code.
 
-  s11_nf_tt, s11_nf_ss_hot, s11_nf_ff_hot -> s11_nf_CORNER.csv, extracted core
-      (build/extracted/core.spice with the bias and buffer schematics of build/netlist, as signoff
-      hands them to the benches). At each of about 40 frequencies from 50 MHz to 3 GHz, 0.1, 1.0
-      and 1.5 GHz among them, one analysis a frequency, as the benches run theirs:
+  s11_nf_CORNER -> s11_nf_CORNER.csv, one part at each corner of the specification (tt, ss_hot,
+      ss_cold, ff_cold, ff_hot: birga.kit.corners()), extracted core (build/extracted/core.spice
+      with the bias and buffer schematics of build/netlist, as signoff hands them to the benches).
+      At each of about 40 frequencies from 50 MHz to 3 GHz, 0.1, 1.0 and 1.5 GHz among them, one
+      analysis a frequency, as the benches run theirs:
         gain  20 log10 |v(outp,outn) / v(inp,inn)|, the trim's gain (bench ac);
         S11   the pads' differential reflection in 100 ohm with the outputs on their 0.5 pF loads:
               Z = v(inp,inn) for a differential unit current into the pads with the port resistors
@@ -18,8 +19,11 @@ at 27 C and 1.2 V, the code closest to 16 dB), then taken to the corner with the
         NF    .noise to v(outp,outn): the total output noise over the output noise of the port
               resistors rportp and rportn alone, held at 290 K (bench noise, birga.measure.noise_figure),
               after the same check that the devices' contributions add up to the total.
-      ss_hot is the corner with the worst noise figure at 1 GHz, ff_hot the one with the worst S11
-      (the README's results table, signoff run of 2026-12-23).
+  supply_tt -> supply_tt.csv, extracted core: the supply current split by block at the operating
+      point of one trimmed die at tt (birga.bench.supply_split): the core (pair and boost, what
+      enters it from vdd through R1 and the M2 branches), the buffer (its followers' drains) and the
+      bias block (the rest, checked against its own elements on vdd: the three add up to the supply
+      current within 1%). Columns block, current_ma.
   iip3_tt -> iip3_tt.csv, schematic core (build/netlist leaves, as bench iip3 judges the row): the
       two-tone transient of bench iip3 (1.00 and 1.05 GHz, whole 20 ns periods from 120 to 160 ns,
       birga.measure.tone) at available powers per tone from -40 to -10 dBm in 5 dB steps. Output
@@ -42,8 +46,10 @@ import concurrent.futures
 import datetime
 import math
 import os
+import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -68,11 +74,10 @@ MAX_POINTS = 2000
 LOAD_OHM = 100.0                       # the output's dBm reference (see iip3 above)
 
 PARTS = {
-    "s11_nf_tt": ("s11_nf", "tt", "extracted"),
-    "s11_nf_ss_hot": ("s11_nf", "ss_hot", "extracted"),
-    "s11_nf_ff_hot": ("s11_nf", "ff_hot", "extracted"),
+    **{f"s11_nf_{corner}": ("s11_nf", corner, "extracted") for corner in kit.corners()},
     "iip3_tt": ("iip3", "tt", "schematic"),
     "startup_tt": ("startup", "tt", "schematic"),
+    "supply_tt": ("supply", "tt", "extracted"),
 }
 VIEWS = {"extracted": "extracted core (build/extracted/core.spice) with the bias and buffer schematics",
          "schematic": "schematic core (build/netlist leaves pair, boost, bias, buffer)"}
@@ -135,11 +140,15 @@ def first_line(place, picked, when):
 
 
 def write_csv(path, comments, columns, rows):
-    """Write the CSV through a temporary file, so that a failure leaves none."""
+    """Write the CSV through a temporary file, so that a failure leaves none. A cell is a finite
+    number or a name (a block's, without commas)."""
+    def good(value):
+        return bool(re.fullmatch(r"[A-Za-z]\w*", value)) if isinstance(value, str) else math.isfinite(value)
     for row in rows:
-        if len(row) != len(columns) or not all(math.isfinite(value) for value in row):
-            raise CurveError(f"{path.name}: a row is short or not finite: {row}")
-    lines = list(comments) + [",".join(columns)] + [",".join(f"{value:.7g}" for value in row) for row in rows]
+        if len(row) != len(columns) or not all(good(value) for value in row):
+            raise CurveError(f"{path.name}: a row is short, not finite or not a name: {row}")
+    lines = list(comments) + [",".join(columns)] + [",".join(value if isinstance(value, str) else f"{value:.7g}"
+                                                             for value in row) for row in rows]
     temporary = path.with_suffix(".csv.part")
     temporary.write_text("\n".join(lines) + "\n")
     os.replace(temporary, path)
@@ -309,7 +318,22 @@ def part_startup(place, out):
     print(f"settle_us = {worst * 1e6:.5f} (slowest {which}); {len(rows)} points")
 
 
-RUNNERS = {"s11_nf": part_s11_nf, "iip3": part_iip3, "startup": part_startup}
+def part_supply(place, out):
+    die, picked = prepared(place)
+    die.corner_op()
+    split = bench.supply_split(die)
+    idd = sum(split.values())
+    comments = [first_line(place, picked, stamp()),
+                f"# current_ma: each block's share of the supply current {idd * 1e3:.4f} mA at the operating point "
+                "(birga.bench.supply_split)",
+                "# core: pair and boost, from vdd through R1 and the M2 branches; buffer: its two followers' drains; "
+                "bias: the rest, within 1% of its own elements on vdd"]
+    write_csv(out, comments, ("block", "current_ma"), [(block, current * 1e3) for block, current in split.items()])
+    print("supply_ma = " + ", ".join(f"{block} {current * 1e3:.4f}" for block, current in split.items())
+          + f", total {idd * 1e3:.4f}")
+
+
+RUNNERS = {"s11_nf": part_s11_nf, "iip3": part_iip3, "startup": part_startup, "supply": part_supply}
 
 
 def work(part, out_dir):
@@ -321,14 +345,16 @@ def work(part, out_dir):
 
 
 def spawn(part, out_dir):
-    """Run a part in a process of its own; (part, None) or (part, the reason it failed)."""
+    """Run a part in a process of its own; (part, None or the reason it failed, its summary lines)."""
     folder = out_dir / "run" / part
+    began = time.monotonic()
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", "birga.curves", "--out", str(out_dir), "--worker", part]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT,
                           env={**os.environ, "PYTHONPATH": str(ROOT / "src"), "PDK": "ihp-sg13g2"})
     (folder / "part.log").write_text(done.stdout + done.stderr)
-    summary = [line for line in done.stdout.splitlines() if line.startswith(("at 1 GHz", "iip3_dbm", "settle_us"))]
+    summary = [line for line in done.stdout.splitlines() if line.startswith(("at 1 GHz", "iip3_dbm", "settle_us", "supply_ma"))]
+    summary.append(f"{(time.monotonic() - began) / 60:.1f} min")
     if done.returncode != 0:
         reason = next((line for line in reversed(done.stderr.splitlines()) if line.strip()), f"exit {done.returncode}")
         return part, reason, summary

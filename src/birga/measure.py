@@ -479,16 +479,9 @@ def stability_worst(freqs, s):
     return float(k[ik]), float(freqs[ik]), float(mu[imu]), float(freqs[imu])
 
 
-def s11_max_db(freqs, s11, fmin, fmax):
-    """The largest |S11| in dB over fmin <= f <= fmax (both ends included).
-
-    s11 complex (or its magnitudes). The sweep must hold a frequency at each end of the band (to
-    1 ppm), since the worst match of a wideband input often sits on an edge: a sweep that passes
-    over an edge between two points would read the band's top short. An |S11| of 0 everywhere
-    has no dB value and is refused.
-    """
-    s11 = _array(s11, "S11", complex_ok=True)
-    freqs = _frequencies(freqs, s11.size)
+def _band(freqs, fmin, fmax):
+    """The mask of a sweep's points in fmin <= f <= fmax; the sweep must hold a point on each edge
+    (to 1 ppm), so that a band's worst figure on an edge is never passed over between two points."""
     fmin = _scalar(fmin, "the band's lower end", positive=True)
     fmax = _scalar(fmax, "the band's upper end", positive=True)
     if fmax < fmin:
@@ -501,6 +494,20 @@ def s11_max_db(freqs, s11, fmin, fmax):
     band = (freqs >= fmin * (1 - 1e-6)) & (freqs <= fmax * (1 + 1e-6))
     if not np.any(band):
         raise MeasureError(f"no frequency of the sweep lies in [{fmin:g}, {fmax:g}] Hz")
+    return band
+
+
+def s11_max_db(freqs, s11, fmin, fmax):
+    """The largest |S11| in dB over fmin <= f <= fmax (both ends included).
+
+    s11 complex (or its magnitudes). The sweep must hold a frequency at each end of the band (to
+    1 ppm), since the worst match of a wideband input often sits on an edge: a sweep that passes
+    over an edge between two points would read the band's top short. An |S11| of 0 everywhere
+    has no dB value and is refused.
+    """
+    s11 = _array(s11, "S11", complex_ok=True)
+    freqs = _frequencies(freqs, s11.size)
+    band = _band(freqs, fmin, fmax)
     largest = float(np.max(np.abs(s11[band])))
     if largest <= 0:
         raise MeasureError("|S11| is 0 throughout the band: no value in dB")
@@ -515,3 +522,54 @@ def gain_db(out_amp, in_amp):
     out = _scalar(out_amp, "the output amplitude", positive=True)
     inp = _scalar(in_amp, "the input amplitude", positive=True)
     return 20.0 * math.log10(out / inp)
+
+
+def gain_band_db(freqs, out, pad, fmin, fmax):
+    """The least and the most gain over fmin <= f <= fmax: (least dB, its frequency, most dB, its
+    frequency), with gain 20 log10 |out / pad| at each point (complex phasors or magnitudes).
+
+    The sweep must hold a point on each band edge (as s11_max_db). A zero pad or output amplitude
+    has no gain in dB and is refused."""
+    out = np.abs(_array(out, "the output", complex_ok=True))
+    pad = np.abs(_array(pad, "the pad", complex_ok=True))
+    if out.size != pad.size:
+        raise MeasureError(f"the output ({out.size} points) and the pad ({pad.size}) differ in length")
+    freqs = _frequencies(freqs, out.size)
+    band = _band(freqs, fmin, fmax)
+    if np.any(out[band] <= 0) or np.any(pad[band] <= 0):
+        raise MeasureError("a zero amplitude in the band: no gain in dB")
+    gains = 20.0 * np.log10(out[band] / pad[band])
+    where = freqs[band]
+    low, high = int(np.argmin(gains)), int(np.argmax(gains))
+    return float(gains[low]), float(where[low]), float(gains[high]), float(where[high])
+
+
+def band_worst(freqs, values, fmin, fmax):
+    """The largest of values over fmin <= f <= fmax and its frequency (a noise figure over the band,
+    say); the sweep must hold a point on each band edge."""
+    values = _array(values, "the values")
+    freqs = _frequencies(freqs, values.size)
+    band = _band(freqs, fmin, fmax)
+    index = int(np.argmax(values[band]))
+    return float(values[band][index]), float(freqs[band][index])
+
+
+def shunt_rc(freq, v_diff, i_amp=1.0):
+    """(R in ohm, C in F) of each side's shunt admittance at a differential node pair, from the
+    differential voltage v_diff (complex) that an AC current of i_amp into one node and out of the
+    other gives at freq: each side takes Y = 2 i_amp / v_diff = 1/R + j 2 pi f C. A non-positive
+    real part (no finite R) or a zero voltage is refused."""
+    freq = _scalar(freq, "the frequency", positive=True)
+    i_amp = _scalar(i_amp, "the current", positive=True)
+    if v_diff is None or isinstance(v_diff, (str, bytes, bool)):
+        raise MeasureError(f"the differential voltage is not a number: {v_diff!r}")
+    try:
+        v = complex(v_diff)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the differential voltage is not a number: {v_diff!r}") from None
+    if not (math.isfinite(v.real) and math.isfinite(v.imag)) or v == 0:
+        raise MeasureError(f"the differential voltage {v!r} is zero or not finite")
+    y = 2.0 * i_amp / v
+    if y.real <= 0:
+        raise MeasureError(f"the shunt admittance {y!r} S has no positive real part")
+    return 1.0 / y.real, y.imag / (2.0 * math.pi * freq)

@@ -505,18 +505,30 @@ def run_model(die, folder, corner, params, code, temp, vdd):
         die.sim.command(f"alter @rport{side}[dtemp]={16.85 - temp:g}")
     pad, out = die.ac_at("model, ac at 1 GHz")
     gain = measure.gain_db(abs(out), abs(pad))
+    band = bench.band_phasors(die, "model, ac over the band")
     s11 = whole_s11(die)
     nf = bench.noise_figure_here(die, "model, noise at 1 GHz", device_prefix="nbirga")
-    return gain, s11, nf
+    return gain, s11, nf, band
 
 
 def bench_model(setting):
-    die, picked = bench.prepare(setting, extra=BLOCK_LINES.split("\n"))
-    die.corner_op()
+    # The die is trimmed on the whole circuit alone; the block fixtures (three more cores) then join it
+    # in the same session, at the picked code, the corner's temperature and supply. A trim reading on
+    # the deck with the blocks cost 2.8 s against 0.5 s on the extracted core. The model bench judges
+    # corners, not mismatch samples: a new deck in the session would draw a sample anew.
+    if setting.seed:
+        raise bench.BenchError("the model bench runs at the corners, not on a mismatch sample")
+    die, picked = bench.prepare(setting)
     code = picked.code
+    blocks_deck = bench.deck(setting, extra=BLOCK_LINES.split("\n"), name=f"{setting.bench}-blocks")
+    die.sim.source(blocks_deck)
+    die.at(setting.temp, setting.vdd)
+    die.set_code(code)
+    die.corner_op()
     # 1. the transistors, whole circuit, at the corner and the picked code
     pad, out = die.ac_at("whole circuit, ac at 1 GHz")
     gain_tr = measure.gain_db(abs(out), abs(pad))
+    band_tr = bench.band_phasors(die, "whole circuit, ac over the band")
     s11_tr = whole_s11(die)
     nf_tr = bench.noise_figure_here(die, "whole circuit, noise at 1 GHz", device_prefix="xdut.")
     # 2. the block benches
@@ -542,7 +554,8 @@ def bench_model(setting):
     # 4. compile and run the model at the picked code
     osdi = compile_model(setting.folder)
     die.sim.command(f"osdi {osdi}")
-    gain_model, s11_model, nf_model = run_model(die, setting.folder, setting.corner, params, code, setting.temp, setting.vdd)
+    gain_model, s11_model, nf_model, band_model = run_model(die, setting.folder, setting.corner, params, code,
+                                                            setting.temp, setting.vdd)
     path = write_params(setting.folder, params, residuals, setting, code)
     raw = {"freqs": FIT_FREQS, **{f"buffer_{k}": v for k, v in buffer_y.items()},
            **{f"core_{c}_{k}": v for c in core_y for k, v in core_y[c].items()}}
@@ -554,6 +567,17 @@ def bench_model(setting):
     print(f"gain_model_db = {gain_model:.4f}")
     print(f"gain_error_signed_db = {gain_model - gain_tr:.4f}")
     print(f"gain_error_db = {abs(gain_model - gain_tr):.4f}")
+    # The band (row model_band of signoff/birga-cases.toml): the model's largest gain error against
+    # the transistors from 0.1 to 1.5 GHz at the picked code, both on the same grid.
+    if not np.allclose(band_tr[0], band_model[0], rtol=1e-9):
+        raise bench.BenchError("the model's band sweep and the transistors' are on different grids")
+    gains = [20 * np.log10(np.abs(out) / np.abs(pad)) for _, pad, out in (band_tr, band_model)]
+    errors = np.abs(gains[1] - gains[0])
+    worst, f_worst = measure.band_worst(band_tr[0], errors, *bench.S11_BAND)
+    for f, g_tr, g_mod in zip(band_tr[0][::8], gains[0][::8], gains[1][::8]):
+        print(f"model band: {f / 1e9:.3f} GHz transistors {g_tr:.3f} dB model {g_mod:.3f} dB")
+    print(f"model_band_error_db = {worst:.4f}")
+    print(f"model band: largest error at {f_worst / 1e9:.4g} GHz")
     print(f"s11_transistors_db = {s11_tr:.4f}")
     print(f"s11_model_db = {s11_model:.4f}")
     print(f"nf_transistors_db = {nf_tr:.4f}")

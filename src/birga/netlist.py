@@ -187,3 +187,228 @@ def find(found, block, **nets):
         wanted = ", ".join(f"{key} {value}" for key, value in nets.items())
         raise NetlistError(f"no MOS of {block} sits on {wanted}")
     return hits
+
+
+# ---------------------------------------------------------------------------------------------
+# The drawn RF arrays: the core's RF MOS as the layout script draws them
+#
+# The kit's RF MOS (rfmode=1) adds a fixed gate resistance per instance (rgo), divided by m only.
+# The schematic writes each RF device as m single-finger instances, as signoff simulates a drawn
+# device finger by finger; the layout draws each side as a few arrays of nf fingers, each with one
+# gate ring. These functions read that split from the layout script's size table and rewrite the
+# core's RF MOS as one kit instance per drawn array, so that a bench can judge the array model.
+#
+#     layout_arrays(tcl) -> {device: Array}        the RF arrays of design/layout/core.tcl
+#     array_junctions(nf, wf) -> (as, ad, ps, pd)  one array's junctions, diffusions shared
+#     as_arrays(text, arrays) -> (text, [Rewrite])  the core's RF MOS, one instance per drawn array
+
+# The layout script's size table: from its "sizes" heading to the next heading.
+SIZES_HEADING = re.compile(r"^#\s*-+\s*sizes\b")
+HEADING = re.compile(r"^#\s*-+")
+SET = re.compile(r"^set\s+([A-Za-z_]\w*)\s+(\S+)$")
+# One drawn RF array: `mos NAME$n rfnmos X Y $PREnf $PREw $PREl ...` (the side's arrays are the
+# loop's $n, any loop variable); dummies (DM1$n ... $DUMnf $M1w $M1l) are read alike and match no
+# schematic device.
+MOS_CALL = re.compile(r"^\s*mos\s+([A-Za-z]\w*)\$\w+\s+(rfnmos|rfpmos)\s.*?\$(\w+)nf\s+\$(\w+)w\s+\$(\w+)l\b", re.M)
+KINDS = {"rfnmos": "sg13_lv_nmos", "rfpmos": "sg13_lv_pmos"}
+# "each side is two arrays of nf fingers" (the size table's own words); a table may set PREarr.
+ARRAYS_DEFAULT = 2
+# Diffusion strips of the kit's RF MOS, across the fingers: an end strip 0.34 um, an inner one 0.38 um
+# (the kit model's z1 and z2; core.tcl's finger pitch is l + 0.38). The drains are the odd strips
+# (core.tcl: "The drains are the odd strips"): the schematic's drain on the inner strips.
+Z_END, Z_INNER = 0.34e-6, 0.38e-6
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+# Widths and lengths of schematic and layout agree to this (the table's um against xschem's u).
+SIZE_AGREE = 1e-6
+
+
+@dataclasses.dataclass(frozen=True)
+class Array:
+    device: str     # the schematic's instance, lower case (xm1a)
+    kind: str       # the kit's subcircuit (sg13_lv_nmos)
+    prefix: str     # the size table's name (M1: M1nf, M1w, M1l, M1arr)
+    fingers: int    # nf: fingers an array
+    arrays: int     # arrays a side
+    w: float        # finger width, m
+    l: float        # length, m
+
+
+@dataclasses.dataclass(frozen=True)
+class Rewrite:
+    device: str     # the schematic's instance (xm1a), its cell (pair)
+    cell: str
+    fingers: int    # the schematic's fingers (m x ng)
+    array: Array
+    names: tuple    # the instances written in its place
+    junctions: tuple  # (as, ad, ps, pd) of each of them
+
+
+def spice_number(text):
+    """A SPICE number: 6u, 0.13u, 1.29e-12, 2meg; a unit after the scale is refused."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
+    if not found:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def layout_sizes(text):
+    """{name: number} of the layout script's size table; a line there that is not `set NAME NUMBER`
+    (several on a line, `;`-separated, an end comment after `;#`) is an error."""
+    if not isinstance(text, str):
+        raise NetlistError(f"the layout script must be text, not {type(text).__name__}")
+    sizes, inside, seen = {}, False, False
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if SIZES_HEADING.match(line):
+            inside = seen = True
+            continue
+        if inside and HEADING.match(line):
+            break
+        if not inside or not line or line.startswith("#"):
+            continue
+        for command in line.split(";#", 1)[0].split(";"):
+            command = command.strip()
+            if not command:
+                continue
+            found = SET.match(command)
+            if not found:
+                raise NetlistError(f"the size table holds a line that is not `set NAME NUMBER`: {raw!r}")
+            try:
+                sizes[found[1]] = float(found[2])
+            except ValueError:
+                raise NetlistError(f"the size table sets {found[1]} to {found[2]!r}, not a number") from None
+    if not seen:
+        raise NetlistError("the layout script has no size table (a '# ---- sizes' heading)")
+    if not sizes:
+        raise NetlistError("the layout script's size table sets nothing")
+    return sizes
+
+
+def _whole(sizes, name, default=None):
+    if name not in sizes:
+        if default is None:
+            raise NetlistError(f"the size table does not set {name}")
+        return default
+    value = sizes[name]
+    if value != int(value) or value < 1:
+        raise NetlistError(f"the size table's {name} is {value:g}, not a whole number of at least 1")
+    return int(value)
+
+
+def layout_arrays(text):
+    """{schematic instance (xm1a): Array} of every RF array the layout script draws with `mos`."""
+    sizes = layout_sizes(text)
+    found = {}
+    for call in MOS_CALL.finditer(text):
+        name, kind, nf, w, l = call.groups()        # each size by its own name: DM1$n has $DUMnf $M1w $M1l
+        device = "x" + name.lower()
+        if device in found:
+            raise NetlistError(f"the layout draws {name} twice")
+        for key in (f"{w}w", f"{l}l"):
+            if key not in sizes:
+                raise NetlistError(f"the size table does not set {key}")
+        found[device] = Array(device, KINDS[kind], nf, _whole(sizes, f"{nf}nf"),
+                              _whole(sizes, f"{nf}arr", ARRAYS_DEFAULT), sizes[f"{w}w"] * 1e-6, sizes[f"{l}l"] * 1e-6)
+    if not found:
+        raise NetlistError("the layout script draws no RF MOS array (mos NAME$n rfnmos|rfpmos ...)")
+    return found
+
+
+def array_junctions(nf, wf):
+    """(as, ad, ps, pd) of one array of nf fingers of width wf (m): nf + 1 strips, the end ones
+    Z_END wide and the inner ones Z_INNER, sources on the even strips and drains on the odd ones,
+    each strip counted whole with its perimeter 2 (wf + strip width). Even nf: the sources hold both
+    ends, nf/2 + 1 strips; the drains nf/2 inner strips. Odd nf: (nf + 1)/2 strips each, one end
+    each. (The kit's own formulas for ng fingers give the same.)"""
+    if not (isinstance(nf, int) and nf >= 1) or not wf > 0:
+        raise NetlistError(f"an array of {nf!r} fingers of width {wf!r} m")
+    widths = [Z_END if i in (0, nf) else Z_INNER for i in range(nf + 1)]
+    source, drain = widths[0::2], widths[1::2]
+    return (wf * sum(source), wf * sum(drain),
+            sum(2 * (wf + z) for z in source), sum(2 * (wf + z) for z in drain))
+
+
+def _logical(text):
+    """The text's lines with continuations joined, case kept: [(line, comment or blank)]."""
+    out = []
+    for raw in text.split("\n"):
+        if raw.strip().startswith("+") and out and out[-1][1]:
+            out[-1] = (out[-1][0] + " " + raw.strip()[1:].strip(), True)
+        else:
+            out.append((raw, bool(raw.strip()) and not raw.strip().startswith("*")))
+    return [line for line, _ in out]
+
+
+def as_arrays(text, arrays, cells=tuple(CORE_PARTS)):
+    """The netlist with every RF MOS (rfmode=1) of the core's cells (pair, boost) written as one
+    kit instance per drawn array: NAME_1 .. NAME_k, each of ng = nf fingers, w = nf x the finger
+    width, m = 1, junctions from array_junctions, the device's other parameters kept. Refused: a
+    device the layout does not draw, or whose kind, finger width, length or fingers (m x ng against
+    arrays x nf) differ from the drawing's. Returns (text, [Rewrite])."""
+    if not isinstance(text, str):
+        raise NetlistError(f"the netlist must be text, not {type(text).__name__}")
+    held = subcircuits(text)
+    for cell in cells:
+        if cell not in held:
+            raise NetlistError(f"the netlist has no .subckt {cell}")
+    out, done, current = [], [], None
+    for line in _logical(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = words[1].lower()
+        elif head == ".ends":
+            current = None
+        if current not in cells or not head.startswith("x"):
+            out.append(line)
+            continue
+        body = line.split(";", 1)[0].split(" $ ", 1)[0]
+        name, nodes, cell, params = _instance(body)
+        params = {key.lower(): value for key, value in params.items()}
+        if cell.lower() not in MODELS or spice_number(params.get("rfmode", "0")) != 1:
+            out.append(line)
+            continue
+        device = name.lower()
+        if device not in arrays:
+            raise NetlistError(f"{current}'s RF MOS {name} is not drawn in the layout script")
+        array = arrays[device]
+        if array.kind != cell.lower():
+            raise NetlistError(f"{name} is {cell} in the schematic and {array.kind} in the layout")
+        ng, m = spice_number(params.get("ng", "1")), _multiplier(params, line)
+        if ng != int(ng) or ng < 1:
+            raise NetlistError(f"the ng of this device is not a whole number of fingers: {line!r}")
+        ng = int(ng)
+        wf, length = spice_number(params["w"]) / ng, spice_number(params["l"])
+        for what, mine, drawn in (("finger width", wf, array.w), ("length", length, array.l)):
+            if abs(mine - drawn) > SIZE_AGREE * drawn:
+                raise NetlistError(f"{name}'s {what} is {mine:.4g} m in the schematic and {drawn:.4g} m in the layout")
+        if m * ng != array.arrays * array.fingers:
+            raise NetlistError(f"{name} has {m * ng} fingers in the schematic (m={m}, ng={ng}) and "
+                               f"{array.arrays} arrays of {array.fingers} in the layout ({array.prefix}nf, {array.prefix}arr)")
+        junctions = array_junctions(array.fingers, wf)
+        kept = " ".join(f"{key}={value}" for key, value in params.items()
+                        if key not in ("w", "l", "ng", "m", "as", "ad", "ps", "pd"))
+        names = tuple(f"{name}_{k}" for k in range(1, array.arrays + 1))
+        area = "as={:.6g} ad={:.6g} ps={:.6g} pd={:.6g}".format(*junctions)
+        out.append(f"* {name}: {m * ng} fingers as {array.arrays} drawn arrays of {array.fingers} (layout {array.prefix}nf, "
+                   f"{array.prefix}arr), each one kit instance")
+        for each in names:
+            out.append(f"{each} {' '.join(nodes)} {cell} w={array.fingers * wf:.6g} l={length:.6g} "
+                       f"ng={array.fingers} m=1 {kept} {area}".replace("  ", " "))
+        done.append(Rewrite(device, current, m * ng, array, names, junctions))
+    if not done:
+        raise NetlistError(f"no RF MOS (rfmode=1) in {', '.join(cells)}: nothing to write as arrays")
+    return "\n".join(out), done
+
+
+def array_group(name):
+    """The device group of a noise source's name, sides and arrays together: n.xdut.xcore.xpair.xm1a_2.nsg13_lv_nmos
+    -> pair_m1, xdut.xbias.xrbs -> bias_rbs; a bench's own device (rportp) -> bench_rportp."""
+    parts = [part for part in name.lower().split(".") if part.startswith("x")]
+    if len(parts) < 2 or parts[0] != TOP:
+        return "bench_" + name.lower().replace(".", "_")
+    block = parts[-2][1:]
+    device = re.sub(r"_\d+$", "", parts[-1][1:])
+    if len(device) > 1 and device[-1] in "ab":
+        device = device[:-1]
+    return f"{block}_{device}"

@@ -32,6 +32,10 @@ class TrimError(ValueError):
     """The readings can't give a code, or the best code misses 16 dB by more than the tolerance."""
 
 
+class TrimRefused(TrimError):
+    """Every reading is good, but the best code lies beyond the tolerance: the die is refused."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Trim:
     code: int
@@ -99,7 +103,7 @@ def pick(readings, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOL
     # Ties are judged on a 1e-9 dB grid, so that equal gains computed in another order still tie.
     code = min(CODES, key=lambda one: (round(abs(table[one] - target_db), 9), one))
     if abs(table[code] - target_db) > tolerance_db:
-        raise TrimError(f"the best code {code} gives {table[code]:.3f} dB, {abs(table[code] - target_db):.3f} dB from "
+        raise TrimRefused(f"the best code {code} gives {table[code]:.3f} dB, {abs(table[code] - target_db):.3f} dB from "
                         f"{target_db:g} dB, beyond the {tolerance_db:g} dB tolerance: the trim range does not reach this die")
     return Trim(code, table[code], table, target_db)
 

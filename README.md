@@ -16,10 +16,10 @@ common-source stage stacked on it (active boost), both carrying one current.
                 │   0.45 of the branch current; Cn2 neutralises its Miller capacitance
                 │                  │ dp, dn  (R1 645 ohm to vdd, in parallel)
   inp ─pad──┬───┴──[ pair ]────────┴── dp, dn ──[ buffer ]── outp, outn (0.5 pF each)
-  inn ─pad──┘      M1a/M1b RF CG NMOS 12 x 6u/0.13u,    AC-coupled RF NMOS source
+  inn ─pad──┘      M1a/M1b RF CG NMOS 16 x 4.5u/0.13u,  AC-coupled RF NMOS source
                    Cc 2.4 pF cross-coupling, Cn, Cx     followers, 1.3 mA each
                    neutralisation, gates at vg;
-                   sinks 20 x 4u/0.3u over 25 ohm
+                   sinks 20 x 4.4u/0.5u over 21 ohm
                         ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)   ▲ vbb (untrimmed)
   trim3..trim0 ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), start-up,
                   4-bit binary trim of the core sinks and the boost (12 + code units), M1's gate
@@ -28,9 +28,14 @@ common-source stage stacked on it (active boost), both carrying one current.
 ```
 
 The core (pair and boost) is drawn by a Magic Tcl script (design/layout/core.tcl, `make layout`):
-159.4 x 74.6 um, each matched pair split into arrays placed A B B A about one axis with dummies,
-the capacitor pairs mirrored about it, taps between all RF arrays. Its picture, drawn by
-design/layout/png.py (`make layout-png`), is doc/core-layout.png.
+159.8 x 78.2 um (CORE_BBOX of build/layout/magic.log), M1 and the sinks each split into four arrays
+a side (M1 4 fingers, the sinks 5 fingers an array, each its own gate ring), placed a b b a a b b a
+about one axis with dummies at the row ends, M2 into two arrays a side (a b b a), the capacitor
+pairs mirrored about the axis, taps between all RF arrays. Its picture, drawn by
+design/layout/png.py (`make layout-png`), is doc/core-layout.png. `make wireloads` writes
+design/spice/core_wires.spice (generated, with its generator design/layout/wireloads.py) from the
+core's extraction: the wire loads that the core's schematic carries wherever it stands in for the
+extraction (the IIP3 row, the model's third-order block bench, the noise_array row).
 
 Ports of `birga` (design/spice/birga.spice): `inp inn` (pads, DC-coupled to the common-gate
 sources at about 0.36 V at tt, extracted core, signoff run 2026-12-23; the off-chip balun or DC

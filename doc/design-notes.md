@@ -283,3 +283,102 @@ R1 0.35, buffer follower 0.26, Rs2 0.24, Rd 0.12, buffer sink 0.10.
     model's gain: with it the boost carries 0.28 of M1's current in place of 0.44, the 27 C trim
     still reads 16 dB, and the extracted core gives 14.45 dB at ss_hot and 12.77 dB at ff_hot
     (benches by hand).
+
+## The whole band: study, attempts and the repairs of the release's review
+
+Figures here are from `python3 -m birga.bench BENCH --corner C --netlist F` on edited copies of the
+leaf netlists ("exploration copies", build/me, not kept; schematic, no wire loads, the kit's default
+pre_layout=1) or on the extracted core (build/extracted, "extracted"), 2026-12-23, after the
+production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.limits.toml.
+
+50. **The drain pole, element by element (R26).** Each drain's shunt admittance, read by a
+    differential AC current into dp and dn (bench ac now prints it), at tt, code 7, 1 GHz, on the
+    release's leaves: R = 474 ohm (R1's 645 ohm with the core's output resistance), C = 283 fF,
+    a pole at 1.19 GHz. Taking out one element at a time: the buffer 89 fF (its follower's overlap
+    and bootstrapped Cgs 41 fF; CC's bottom plate and the gate's wiring estimate 48 fF), Cx 12 fF,
+    Cn 18 fF, Cn2 10 fF, the drain wiring estimate 10 fF; from the model's operating point, M1
+    51 fF (overlap cgdol 35.1 fF at a Miller factor of about 1.1, junction 12.4 fF) and M2 46 fF
+    (cgdol 34.3 fF, junction 7.7 fF); the remaining 48 fF is the core's own feedback (M1's and
+    M2's intrinsic charge, the pads seen through M1's output conductance). A pole at 3.5 GHz with
+    this R allows 96 fF, less than M1's and M2's overlap alone; with R halved, 192 fF, about the
+    buffer and the two devices. Extracted (this drawing, tt): C 299 fF, pole 1.10 to 1.12 GHz.
+51. **Each corner's window (R26).** The band rows ask 14.5 to 17.5 dB from 0.1 to 1.5 GHz at the
+    trimmed code; from 1 GHz the fall to 1.5 GHz may be at most G(1 GHz) - 14.6 dB and the rise
+    to 0.1 GHz at most 17.4 dB - G(1 GHz). Release, extracted (signoff run, make sweep): tt
+    16.12 dB leaves a 1.52 dB fall and a 1.28 dB rise against 2.2 and 2.0 dB taken; ss_hot 15.02
+    dB leaves 0.42 and 2.38 dB against 2.4 and 2.2 dB; ff_hot 14.89 dB leaves 0.29 dB of fall;
+    ff_cold 16.69 dB leaves a 0.71 dB rise against 1.7 dB; ss_cold 16.03 dB a 1.37 dB rise against
+    2.6 dB. The hot corners' low side is set first by the drift after the trim (about -1.1 dB),
+    the cold corners' high side by the drain pole alone.
+52. **The hot drift after the 27 C trim is M1's output conductance.** ff die, code 8 (exploration
+    copy): the 1 GHz gain goes 16.06 dB (27 C, 1.2 V), 15.33 (125 C, 1.2 V), 15.81 (27 C, 1.08 V),
+    14.86 dB (125 C, 1.08 V); M1's gm stays 11.5 to 11.2 mS (the constant-gm bias holds it) while
+    its gds goes 0.83 to 1.29 mS and its Vds 0.46 to 0.29 V (Vdsat 0.21 V): the drain gain falls
+    as 1/(1 + gds1 R_L), and the same term raises Rin (58 to 74 ohm at 0.1 GHz, tt against
+    ff_hot). At 1.2 V and 125 C gds1 still rises 37%, so most of it is the device's own
+    temperature dependence, not only the shorter stack.
+53. **Attempts on the band and the drift (none kept, each over the five corners).**
+    (a) Current from the buffer to the core (follower 80u to 48u, its sink 1.3 to 1.0 mA): the
+    band's shape did not move (tt 17.76 / 15.93 / 14.07 dB at 0.1 / 1 / 1.5 GHz) and NF rose
+    0.1 dB at ss_hot; the follower's own pole on 0.5 pF and its noise need the current. The
+    reverse, 1.73 mA a side, gave 0.05 dB of NF and 0.13 dB at 1.5 GHz for 0.9 mA.
+    (b) More core current with a lower R1 (sinks 28 units, R1 3.3 to 3.8u): flatter (tt rise 1.2,
+    fall 1.3 dB) but the hot drift grew (ff_hot 14.33 to 14.45 dB at 1 GHz) and M1 lost headroom.
+    (c) Narrower M1 and M2 (10 and 9 fingers, M2 1.5u) with the neutralisation scaled: tt 17.14 /
+    15.98 / 14.68 dB, NF 5.03 dB at ss_hot at 1 GHz, sinks 0.044 V over Vdsat.
+    (d) R1 partly rsil (3100 ppm/K against rppd's 170) to cancel the drift: its drop rises hot
+    and takes M1's Vds, so ff_hot stayed at 14.84 dB while ss_cold fell to 15.66 dB.
+    (e) A floating rsil load between dp and dn (no DC drop, 0.35 of the load's conductance): the
+    hot gain did not rise (ss_hot 14.91 dB), the cold fell (15.68 dB); its 263 um of rsil added
+    drain capacitance.
+    (f) M1 at 0.18 and 0.25 um with its replica alike: the drift grew (ss_hot 14.67 and 13.30 dB).
+    (g) R1 between the drains with the drains' common mode held by a loop on M2's gate (an ideal
+    stand-in loop, to see whether it is worth building): M2 carrying the whole branch current
+    read NF 5.5 to 5.8 dB at ss_hot and went into triode hot. Not built.
+    (h) A random local search over eleven sizes (M1 fingers, M2 width and fingers, Rs2, sink units,
+    R1, neutralisation, follower and its sink, Rt; 180 evaluations of the five corners): the best
+    band shape at tt was 16.89 / 15.91 / 14.79 dB with NF 4.96 dB at ss_hot and S11 -11.2 dB at
+    ff_hot; the hot corners stayed at 14.8 to 14.9 dB at 1 GHz.
+    What stands: the band rows gain_band and gain_band_max are out of reach in this topology at
+    1.08 V. The low side needs the drift cut first, which needs M1's gm to rise hot against its
+    gds (a bias whose gm rises with temperature, a change of the bias block's reference, which the
+    plan gives to its next step) or more stack than 1.08 V leaves; the high side needs the drain
+    pole above 2 GHz, which (a) to (h) did not reach without breaking the noise figure or S11.
+54. **The noise figure at the band's bottom was the gate-bias resistors' noise.** At 0.1 GHz at
+    ss_hot (5.11 dB, exploration copy), Rg, R2 and the buffer's RB each took about 0.09 of the
+    noise factor: their noise current reaches the gates through Cc, Cac and CC, which no longer
+    shunt it at 0.1 GHz. Fix: each twice as long (Rg and R2 1u x 115.6u, drawn as two 57.8u
+    segments in series; RB 1u x 156u): 4.91 dB at 0.1 GHz at ss_hot, nothing changed at 1 GHz.
+    The planted buffer fault (RB's dropped digit) was rewritten for the new value (15.6u for 156u).
+55. **Gate resistance as drawn (R21).** With each drawn array one kit RF instance (bench
+    noise_array), M1 and the sinks at two arrays of 6 and 10 fingers a side read 5.08 dB at ss_hot
+    (schematic core with wire loads); four arrays a side read 4.96 dB. The core was redrawn so
+    (design/layout/core.tcl: arrays a b b a a b b a, each its own gate ring), the resistor rows of
+    the sinks under their arrays. Extracted with the 3-finger M1 arrays: noise_array 4.90 dB at
+    ss_hot (fingers 4.82 dB).
+56. **Odd-finger arrays coupled the drain to M1's gate.** With 3 fingers an array ends in a drain
+    strip beside its gate ring: dp-g1a 2.2 to 7.1 fF, and a first draft that ran both sides'
+    Metal4 lines along the whole drain bar put dp-dn at 8.7 fF (4.0 before). Shortened lines gave
+    6.2 fF; the extracted gain at code 8 was still about 0.2 dB under the release's (core_gain
+    signoff run signoff/core.toml), so the slow die's trim picked code 9 and left the sink 0.046 V
+    over Vdsat at ss_hot. Fix: M1 as 16 fingers of 4.5u (4 arrays of 4 a side), sources at both
+    ends of every array.
+57. **A start-up that never let go passed the start-up row (R22).** The bench took its design bias
+    from the corner's operating point, which with Msn's gate on vss already held Mst's injected
+    current, so the transient settled on a shifted bias. Fix: the design point is taken with vst
+    held low by a bench-side 1 ohm to ground (1 Tohm otherwise), and the row startup_branch judges
+    Mst's current over the last microsecond of the transient against the design reference
+    current: the planted fault reads 0.9% to 43% of it, the clean circuit 2e-10 at most.
+58. **The crossings table showed the last bench's trim code.** Each bench's figures overwrote the
+    last; at ss_cold_hv the iip3 bench's schematic die picked 11 and the extracted die 8. Fix: the
+    first bench's code is shown, a different pick noted beside it.
+59. **The schematic core's match with the extraction hid its missing wiring (R24).** Adding only the
+    extraction's wire loads put the schematic 0.56 dB under the extraction at tt: the kit's MOS
+    default, pre_layout=1, adds its own estimate of layout capacitance, which the wire loads then
+    counted twice. Fix: the core's schematic, wherever it stands in for the extraction, runs its MOS
+    at pre_layout=0 (as the extraction does) with design/spice/core_wires.spice; within 0.011 dB of
+    the extraction at every code at tt. IIP3 with them: -4.65 dBm at tt, -7.55 dBm at ff_hot.
+60. **A supply split checked on totals hid one bad side.** The first supply_split compared the sums
+    of both sides, so a made-up case with M2b larger than M1b passed. Fix: M2 < M1 on each side.
+    The rppd model reports its body current per copy, not times m (R1a, m=2, reads 0.286 mA where
+    M1a - M2a is 0.571 mA): the split multiplies by m.
