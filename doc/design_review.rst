@@ -1,46 +1,212 @@
-Design review of the plan: cases from a second reading
-======================================================
+Birga: the design review table
+==============================
 
-Cases found by reading the plan and the specification, each checked here with the shortest
-simulation that shows it, and the state of the circuit now. Figures are schematic; each names the
-run that made it. The first round of the review (R1 to R13) and the test or run that shows each
-finding is in ``doc/review.md``.
+Each finding of the design reviews (R1 to R13 of the plan, R14 to R20 of the first circuit, R21 to
+R25 of the first release, R26 to R30 of the third plan) and the two cases of a second reading of the
+plan (S1, S2): its failing case, its severity, the fix or the reason for none, and the test or run
+that covers it with its state. Unless another run is named, figures are from ``signoff run`` on
+2026-12-24 (00:08 to 00:36 UTC; ``make signoff``): signoff/birga.toml (every locked row) and
+signoff/birga-cases.toml (the project's own rows), on the core extracted from its layout (Magic,
+parasitics c), the bias and buffer blocks as schematics, after the production trim at 27 C and
+1.2 V. "Pending" names a row of signoff/pending, which gives its figures and reason. Severity:
+*high*, a row of the specification could pass on a false figure or fail in use; *medium*, a margin
+or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
 
-Case 1: a self-biased boost runs almost off
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
 
-*Held for the plan.* With M2's gate fed from its own drain through R2, M2's source-gate voltage is
-R1's drop, which the plan keeps small; R1 then takes most of the branch current, and gain, match and
-noise can all pass on M1 alone, so no row notices that the active boost is missing.
-
-Shown by ``benches/blocks/boost_selfbias.sp`` (the pair with the plan's self-biased boost beside the
-built one, stand-in reference currents at code 8; schematic, ``python3 -m birga.run`` on 2026-12-23,
-second circuit): M2 carries 0.19 of M1's current at tt and 0.13 at ss_cold self-biased, against 0.41
-for the built boost at both, with R1's drop at 0.51 to 0.59 V self-biased; gm2 falls to 2.3 mS at
-ss_cold, where the drain gain drops 1.9 dB.
-
-Fixed: M2 is mirror-biased from a trimmed, degenerated PMOS unit in the bias block (vbp), through
-R2; R1 in parallel sets the drain level, so no second device sets the branch current and no
-common-mode loop is needed. The ac bench prints ``m2_share`` and ``gm2_ms`` and exits non-zero
-below 0.25 and 2.5 mS; the project's configuration ``signoff/birga-cases.toml`` keeps both as rows
-(boost_share, boost_gm) at every corner, on the extracted core since the core is drawn.
-
-Case 2: the trim accepts a code far from 16 dB, and the tester's load is undefined
------------------------------------------------------------------------------------
-
-*Held for the plan.* A tester that reads into 50 ohm reads every code low; the closest code is then
-the top one on every die, and nothing refused it.
-
-Shown by ``benches/blocks/tester_load.py`` at tt (schematic, second circuit, 2026-12-23): into 50 ohm
-each code reads 2.79 to 2.82 dB below its reading on 0.5 pF (not the 9 dB the case estimated: the
-followers' output resistance is lower than the case's 100 ohm), so without a correction no code
-comes within the trim's tolerance and the die is refused; on 0.5 pF code 7 (15.99 dB) is right.
-In the first circuit (3.92 to 3.97 dB below) the best code read into 50 ohm would have been 12,
-16.6 dB back on 0.5 pF.
-
-Fixed in ``src/birga/trim.py``: the output reading is defined on 0.5 pF per output; a tester on
-another load passes its stated correction (``load_correction_db``; 2.80 dB for 50 ohm at tt, from
-that study), and a die whose best code is more than 0.5 dB from 16 dB is refused. Without the
-correction the 50 ohm readings are refused; with it they pick code 7, as on 0.5 pF. Tests in
-``tests/test_trim.py`` cover the tolerance and the correction; the project's configuration keeps
-the picked code's error at 27 C as the row trim_error.
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run, and state
+   * - R1
+     - the test port grounds the DC-coupled pads: 4 to 6 mA a side, every RF row at a false bias
+     - high
+     - one port fixture (benches/fixture.spice): 100 ohm differential behind 1 nF DC blocks, 100 fF
+       a pad, 0.5 pF an output
+     - ``Die.corner_op`` (src/birga/bench.py) stops when V(inp) or the supply current differs from
+       the undriven circuit by over 1%; every bench prints v_inp and idd_ma. Shown at every corner
+       (tt: 0.371 V, 4.83 mA)
+   * - R2
+     - gain fixes R1, not the headroom budget
+     - medium
+     - R1 645 ohm, M2 carrying 0.42 to 0.46 of M1's current, the buffer's loss in the drain gain
+     - bench ac: 15.88 dB at tt; boost_share 0.42 to 0.46 (birga-cases). Shown
+   * - R3
+     - two devices set one branch's current
+     - high
+     - M2 mirror-biased from a degenerated vbp unit, R1 in parallel takes the difference
+     - rows boost_share and boost_gm (3.80 to 4.86 mS), gain_mismatch (15.92 to 16.12 dB). Met
+   * - R4
+     - headroom budgeted at the wrong corner
+     - high
+     - headroom sized at the code each corner picks; bench ac prints the least Vds - Vdsat and its device
+     - row headroom (birga-cases, at least 0.05 V): 0.057 V (ff_hot, bias Mr2) to 0.088 V. Met;
+       under mismatch one tt sample is short (pending headroom-mismatch, R23)
+   * - R5
+     - mixed resistor types break gain over temperature
+     - medium
+     - every resistor rppd, 1 um wide (R1, R2, Rg, Rs2, Rd, the bias resistors, RB)
+     - by construction; a partial rsil R1 meant to cancel the hot drift was tried and not kept
+       (doc/design-notes.md 53 d, e)
+   * - R6
+     - the trim's input reading is not the row's
+     - high
+     - a pad and an output reading per code (src/birga/trim.py)
+     - tests/test_trim.py (pytest). Shown
+   * - R7
+     - the trim may run at the corner, or on another die
+     - high
+     - trim and analysis in one ngspice session (option temp, alter, never reset); each analysis
+       checked for its temperature and the transient fallback
+     - every bench at five corners; ss_hot and ss_cold pick the same code (8). Shown
+   * - R8
+     - a stuck start-up passes
+     - high
+     - settling judged against the design bias; a stuck record prints its span, a failing bound
+     - row startup: 0 to 0.155 us; fault startup_disabled (Mst's gate on vss) caught at ss_cold. Met
+   * - R9
+     - noise figure read at the wrong source temperature
+     - high
+     - port resistors at 290 K by dtemp
+     - tests/cases/pad_noise.sp, a 6 dB pad at 125 C reads 7.09 dB (pytest). Shown
+   * - R10
+     - IIP3 budgeted at tt only
+     - high
+     - bench iip3 at every corner, two levels 10 dB apart with slope checks
+     - row iip3: -7.15 dBm (ff_hot) to -4.47 dBm, on the core's schematic with the drawn core's wire
+       loads (R24). Met
+   * - R11
+     - the noise split did not add up
+     - medium
+     - bench noise prints each device's share
+     - NF 4.84 dB at ss_hot (limit 5.0; plan 4.8 unmet, pending nf-budget), 4.15 dB at tt
+   * - R12
+     - trim range and step don't hold together
+     - medium
+     - legs weighted for even dB steps; make sweep over every code
+     - rows trim_rises, trim_step, trim_error: steps 0.198 to 0.313 dB, errors -0.12 to +0.08 dB.
+       Met; the range under mismatch is R23's
+   * - R13
+     - the drawn core would never be simulated
+     - high
+     - core a listed cell with its layout key; core.spice included only where the cells hold no core
+     - build/signoff/birga/netlists/core.spice is Magic's extraction. Shown
+   * - R14
+     - a hot fast die loses M1's headroom
+     - high
+     - corner ff_hot; M1's gate from a replica chain; headroom row; make crossings
+     - ff_hot: gain 14.77 dB, S11 -11.26 dB, headroom 0.057 V. Met; crossings in doc/crossings.md
+   * - R15
+     - no margin left for the extraction
+     - medium
+     - aims S11 -12 dB, gain 16 +/- 1.0 dB, NF 4.6 dB, IIP3 -10 dBm
+     - IIP3 met; S11 -11.26 dB, gain 14.77 dB and NF 4.84 dB miss the aims at the hot corners
+       (pending s11-budget, trim-drift, nf-budget)
+   * - R16
+     - the trim is not monotonic
+     - medium
+     - gain rises with the code over the codes a die picks
+     - rows trim_rises and trim_step at every corner. Met; one mismatch sample's gain peaks at code 9
+       (pending s11_mismatch, R23)
+   * - R17
+     - the README's test command fails on a fresh machine
+     - medium
+     - the Makefile installs requirements.txt into build/venv
+     - .ci/run on a clean clone with an empty HOME. Shown
+   * - R18
+     - RF devices without their gate and substrate resistance
+     - high
+     - M1, M2, the core sinks and the buffer's devices are the kit's RF MOS
+     - every extracted finger carries rfmode=1. Shown
+   * - R19
+     - the S11 bench never reads the band's top
+     - high
+     - S11 on a 25 MHz grid from 0.1 to 1.5 GHz; measure refuses a sweep without both edges
+     - tests/test_measure.py; the worst S11 sits at 1.5 GHz. Shown
+   * - R20
+     - bias mirrors leave saturation where the stack is short
+     - high
+     - every MOS of bias, core and buffer 50 mV over Vdsat at its corner's code
+     - row headroom (see R4). Met
+   * - R21
+     - the noise figure's margin rests on the gate resistance model: one kit instance per drawn
+       array read 5.05 dB at ss_hot
+     - high
+     - M1 and the core sinks drawn as four arrays a side (M1 16 fingers of 4.5u, 4 an array; sinks
+       5 an array), each its own gate ring (design-notes 55, 56)
+     - row nf_array (birga-cases, bench noise_array: the core's schematic with its wire loads, each
+       drawn array one kit RF instance, split read from core.tcl): 4.96 dB at ss_hot, 4.92 dB at
+       ff_hot. Met
+   * - R22
+     - a start-up that never lets go passes every row
+     - high
+     - the design bias taken with vst held low; the start-up branch judged after settling
+     - row startup_branch: at most 2e-10 of the reference current (five corners); fault
+       startup_held_on (Msn's gate on vss) caught at every corner (0.9% to 43%). Met
+   * - R23
+     - the reference's minimum-size device sets the spread under mismatch (14% one sigma)
+     - high
+     - not built yet: the reference is sized with the power-down work (the bias block changes once)
+     - shown ahead of the fix by s11_mismatch (tt sample 6, -9.15 dB), headroom-mismatch and row
+       trim_error_mismatch_cold (met, worst -0.27 dB). Pending R23
+   * - R24
+     - IIP3 runs on a core schematic without wire loads
+     - medium
+     - design/spice/core_wires.spice, generated from the extraction (make wireloads,
+       design/layout/wireloads.py); the schematic core runs its MOS at pre_layout=0 with it
+       (design-notes 59); refused when made from another extraction
+     - rows iip3 and model_gain use it; tests/test_wireloads.py. IIP3 -7.15 dBm at ff_hot. Met
+   * - R25
+     - neither mismatch nor the crossings exercise the start-up device
+     - medium
+     - start-up under 10 seeds at ss_cold; make crossings runs startup and iip3 too
+     - rows startup_mismatch_cold and startup_branch_mismatch_cold: met; doc/crossings.md
+   * - R26
+     - the band's budget does not add up at the hot corners
+     - high
+     - budgeted each corner on its own, the drain capacitance element by element (design-notes
+       50 to 52); eight attempts on the pole and the drift (design-notes 53); none reached the
+       window in this topology at 1.08 V
+     - bench ac prints the band's gains and each drain's R and C; rows gain_band (12.96 dB at
+       ff_hot), gain_band_max (18.81 dB at ss_cold), nf_band (5.17 dB at ss_hot): unmet, pending;
+       model_band (at most 0.06 dB): met
+   * - R27
+     - the wake thresholds cannot hold over temperature and mismatch
+     - high
+     - planned: detect at -25 dBm, quiet at -40 dBm, threshold from the bias's spare leg
+     - rows wake_detect, wake_quiet, wake_noise, wake_current on the buffer and wake leaves: not
+       built (pending wake-detector)
+   * - R28
+     - power-down leaves 124 uA flowing in the bias
+     - high
+     - planned: en gates the start-up and opens Rtop
+     - rows idd_off, idd_off_hot, enable_settle, the fault of an ungated start-up: not built
+       (pending power-down)
+   * - R29
+     - the wake rows do not fit CI and outlast their bench
+     - medium
+     - planned: leaf benches of 3 us, timed with signoff sim before their rows are written
+     - not built (pending wake-detector)
+   * - R30
+     - a drawn top level and a drawn bias break the benches
+     - high
+     - planned: decks drop birga.spice and core.spice when the cells hold them; bias devices found
+       by their nets
+     - a test that each deck defines each subcircuit once: not built (pending birga-top-drawn)
+   * - S1
+     - a self-biased boost runs almost off (M2 at 0.13 to 0.19 of M1's current, gm2 2.3 mS at
+       ss_cold) while every RF row passes on M1 alone
+     - high
+     - M2 mirror-biased from a trimmed, degenerated vbp unit through R2
+     - benches/blocks/boost_selfbias.sp (schematic, 2026-12-23); bench ac stops under 0.25 and
+       2.5 mS; rows boost_share and boost_gm. Met
+   * - S2
+     - the trim accepts a code far from 16 dB, and the tester's load is undefined
+     - medium
+     - the output reading is defined on 0.5 pF; a tester on another load passes its correction;
+       a die more than 0.5 dB off is refused (trim.TrimRefused)
+     - benches/blocks/tester_load.py (2.79 to 2.82 dB into 50 ohm, tt, schematic, 2026-12-23);
+       tests/test_trim.py; row trim_error. Met

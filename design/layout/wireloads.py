@@ -37,6 +37,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+from birga import netlist  # noqa: E402  (the project's netlist reader)
+
 ROOT = Path(__file__).resolve().parents[2]
 FLOOR_FF = 0.5              # elements under this are left out (the header gives their total)
 GROUNDS = ("vss", "0")      # the core's ground: the substrate is tied to vss
@@ -53,43 +56,12 @@ class WireError(ValueError):
     """The extraction or the schematic can't give the wire loads."""
 
 
-def _lines(text):
-    """SPICE lines, continuations joined, comments and blank lines dropped, lower case."""
-    out = []
-    for raw in text.split("\n"):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise WireError(f"a continuation line with nothing before it: {raw!r}")
-            out[-1] += " " + line[1:].strip()
-            continue
-        out.append(line.split(";", 1)[0].strip().lower())
-    return out
-
-
 def subcircuits(text):
-    """{name: (ports, [element lines])}."""
-    found, current = {}, None
-    for line in _lines(text):
-        words = line.split()
-        if words[0] == ".subckt":
-            if current is not None or len(words) < 2:
-                raise WireError(f"a .subckt line out of place: {line!r}")
-            current = words[1]
-            if current in found:
-                raise WireError(f".subckt {current} is defined twice")
-            found[current] = ([w for w in words[2:] if "=" not in w], [])
-        elif words[0] == ".ends":
-            if current is None:
-                raise WireError(".ends without .subckt")
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    if current is not None:
-        raise WireError(f".subckt {current} has no .ends")
-    return found
+    """{name: (ports, [element lines])}: birga.netlist's reader, its refusals as WireError."""
+    try:
+        return netlist.subcircuits(text)
+    except netlist.NetlistError as error:
+        raise WireError(str(error)) from None
 
 
 def value_of(word, line):

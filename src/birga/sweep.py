@@ -39,6 +39,7 @@ from .ngspice import Session, SimulationError
 ROOT = kit.ROOT
 GRID = "dec 20 1e7 1e10"                   # 10 MHz to 10 GHz, 61 points
 BAND = (1e8, 1.5e9)
+BAND_POINTS = (1e8, 1e9, 1.5e9)              # the table's columns, read log-interpolated on GRID
 TRANSISTOR_CODES = ("low", "picked", "high")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 COLUMNS = ["code", "freq_hz", "gain_db", "s11_db", "nf_db"]
@@ -217,13 +218,6 @@ def _spawn(args):
 # ---------------------------------------------------------------------------------------------
 # The record
 
-def _at(rows, code, freq):
-    pick = [row for row in rows if row["code"] == code]
-    freqs = np.array([row["freq_hz"] for row in pick])
-    index = int(np.argmin(np.abs(np.log(freqs / freq))))
-    return pick[index]
-
-
 def _interp(rows, code, key, freqs):
     pick = sorted((row for row in rows if row["code"] == code), key=lambda row: row["freq_hz"])
     return np.interp(np.log(freqs), np.log([row["freq_hz"] for row in pick]), [row[key] for row in pick])
@@ -250,7 +244,8 @@ def record(stamp, corners, benches, failures, data, out, picked_tt):
                      f"{f['gain_error_signed_db']:+.3f} | {f['s11_transistors_db']:.2f} / {f['s11_model_db']:.2f} | "
                      f"{f['nf_transistors_db']:.2f} / {f['nf_model_db']:.2f} |")
     lines += ["", "## The model at every code (model figures)", "",
-              "Gain at 0.1, 1.0 and 1.5 GHz; the worst S11 from 0.1 to 1.5 GHz; NF at 0.1, 1.0 and 1.5 GHz; "
+              "Gain at 0.1, 1.0 and 1.5 GHz; the worst S11 from 0.1 to 1.5 GHz; NF at 0.1, 1.0 and 1.5 GHz (1.5 GHz "
+              "read log-interpolated between the grid's 1.41 and 1.58 GHz); "
               "the frequency where the gain has fallen 3 dB under its 1 GHz value (above 1 GHz).", ""]
     for corner in corners:
         path = data / f"model_{corner}.csv"
@@ -263,8 +258,10 @@ def record(stamp, corners, benches, failures, data, out, picked_tt):
                   "| code | gain 0.1 / 1.0 / 1.5 GHz dB | worst S11 in band dB | NF 0.1 / 1.0 / 1.5 GHz dB | -3 dB above 1 GHz |",
                   "|---|---|---|---|---|"]
         for code in trim.CODES:
-            g = [_at(rows, code, f)["gain_db"] for f in (1e8, 1e9, 1.5e9)]
-            n = [_at(rows, code, f)["nf_db"] for f in (1e8, 1e9, 1.5e9)]
+            # 0.1 and 1.0 GHz lie on the decade grid; 1.5 GHz does not (1.41 and 1.58 GHz do), so
+            # every column is read log-interpolated at its exact frequency, never at a nearest point.
+            g = [float(v) for v in _interp(rows, code, "gain_db", np.array(BAND_POINTS))]
+            n = [float(v) for v in _interp(rows, code, "nf_db", np.array(BAND_POINTS))]
             fine = np.geomspace(BAND[0], BAND[1], 200)
             s11 = float(np.max(_interp(rows, code, "s11_db", fine)))
             hi = np.geomspace(1e9, 1e10, 400)

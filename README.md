@@ -44,56 +44,66 @@ MSB, 1 = vdd), `vdd vss`.
 
 ## Results
 
-Every figure is after the production trim at 27 C and 1.2 V. "Extracted" is `signoff run
-signoff/birga.toml` on 2026-12-23 (finished 18:03 UTC): the core as extracted from its layout (Magic, parasitics c,
-RF devices finger by finger), the bias and buffer as schematics; the row IIP3 is judged on the
-core's schematic, as the specification asks. "Schematic" is `python3 -m birga.sim --corner C` (the
-benches function, ac, sparam, noise and startup) on the leaf netlists (build/netlist, no estimated
-wire loads on the core) the same day, 18:33 UTC. Each
-cell reads extracted / schematic. signoff's own table (build/signoff/birga/spec/table.md) labels
-these figures "on the schematic": it takes a command bench's figures as printed; the netlist it
-handed the benches is the extraction (build/signoff/birga/netlists/core.spice).
+Every figure is after the production trim at 27 C and 1.2 V. "Extracted" is `signoff run` on
+2026-12-24 (`make signoff`, 00:08 to 00:36 UTC) of signoff/birga.toml (the locked rows) and
+signoff/birga-cases.toml (the project's own rows): the core as extracted from its layout (Magic,
+parasitics c, RF devices finger by finger), the bias and buffer as schematics; the row IIP3 is judged
+on the core's schematic with the drawn core's wire loads (design/spice/core_wires.spice), as the
+specification asks. signoff's own table (build/signoff/birga/spec/table.md) labels these figures
+"on the schematic": it takes a command bench's figures as printed; the netlist it handed the benches
+is the extraction (build/signoff/birga/netlists/core.spice).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 16.10 / 16.06 | 14.92 / 14.93 | 16.00 / 16.04 | 16.68 / 16.58 | 14.86 / 14.83 | met |
-| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.12 / 16.08 | 15.02 / 15.04 | 16.03 / 16.07 | 16.69 / 16.59 | 14.89 / 14.86 | met; the aim 16 +/- 1.0 dB is missed at ff_hot |
-| gain at code 8, untrimmed (reported) | 16.34 / 16.30 | 15.02 / 15.04 | 16.03 / 16.07 | 17.43 / 17.29 | 14.89 / 14.86 | |
-| trim code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
-| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -14.56 / -13.45 | -12.58 / -12.28 | -14.83 / -14.37 | -15.56 / -13.69 | -11.79 / -11.35 | met; the aim -12 dB is missed at ff_hot |
-| noise figure at 1 GHz (at most 5 dB) | 4.10 / 4.13 | 4.83 / 4.85 | 3.51 / 3.53 | 3.59 / 3.62 | 4.78 / 4.82 | met by 0.17 dB at ss_hot; the aim 4.6 dB is missed |
-| noise figure at tt, stretch (at most 3.5 dB) | 4.10 / 4.13 | | | | | unmet (stretch) |
-| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core | -4.30 | -6.07 | -5.32 | -4.23 | -7.21 | met |
-| start-up: settle after a 10 us ramp (at most 1 us) | 0.086 / 0.086 | 0.139 / 0.139 | 0.129 / 0.124 | 0.058 / 0.058 | 0.098 / 0.098 | met |
-| supply current (at most 6 mA, tt) | 4.93 / 4.93 | | | | | met |
-| smallest K, 10 MHz to 10 GHz (at least 1) | 61.2 / 74.4 | 56.0 / 63.4 | 58.0 / 91.3 | 66.5 / 86.7 | 47.5 / 51.6 | met; mu at least 1.31 |
-| least Vds - Vdsat, core, bias, buffer (at least 0.05 V, own row) | 0.079 / 0.079 | 0.056 / 0.056 | 0.088 / 0.088 | 0.076 / 0.076 | 0.057 / 0.057 | met (core sink at ss_hot, bias Mr2 at ff_hot) |
-| M2 current over M1's (at least 0.25, own row) | 0.44 | 0.45 | 0.42 | 0.44 | 0.46 | met |
-| Verilog-A model against the transistors, gain at 1 GHz at the trimmed code (at most 0.5 dB): model / transistors (extracted), the signoff run's model bench; errors 0.0010 to 0.0152 dB | 16.117 / 16.116 | 15.006 / 15.021 | 16.033 / 16.029 | 16.690 / 16.693 | 14.881 / 14.888 | met |
+| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 15.81 | 14.89 | 16.26 | 16.67 | 14.69 | met |
+| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 15.88 | 15.05 | 16.08 | 16.67 | 14.77 | met; the aim 16 +/- 1.0 dB is missed at ff_hot |
+| gain at code 8, untrimmed (reported) | 16.35 | 15.05 | 16.08 | 17.40 | 14.88 | |
+| trim code picked at 27 C, 1.2 V | 6 | 8 | 8 | 5 | 7 | |
+| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -13.51 | -12.00 | -14.16 | -14.20 | -11.26 | met; the aim -12 dB is missed at ff_hot |
+| noise figure at 1 GHz (at most 5 dB) | 4.15 | 4.84 | 3.52 | 3.60 | 4.82 | met by 0.16 dB at ss_hot; the aim 4.6 dB is missed |
+| noise figure at tt, stretch (at most 3.5 dB) | 4.15 | | | | | unmet (stretch) |
+| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core with wire loads | -4.58 | -6.27 | -5.47 | -4.47 | -7.15 | met |
+| start-up: settle after a 10 us ramp (at most 1 us) | 0.098 | 0.155 | 0.000 | 0.064 | 0.110 | met |
+| supply current (at most 6 mA, tt) | 4.83 | | | | | met |
+| smallest K, 10 MHz to 10 GHz (at least 1) | 73.3 | 61.3 | 82.2 | 82.9 | 51.7 | met |
+| model against the transistors, gain at 1 GHz (at most 0.5 dB) | 0.012 | 0.003 | 0.024 | 0.008 | 0.037 | met |
+| own: least trimmed gain 0.1 to 1.5 GHz, gain_band (at least 14.5 dB) | 14.04 | 13.06 | 13.77 | 15.07 | 12.96 | unmet (pending) |
+| own: most trimmed gain 0.1 to 1.5 GHz, gain_band_max (at most 17.5 dB) | 17.83 | 17.19 | 18.81 | 18.33 | 16.66 | unmet (pending) |
+| own: worst NF 0.1 to 1.5 GHz, nf_band (at most 5 dB) | 4.41 | 5.17 | 3.80 | 3.87 | 5.15 | unmet at the hot corners (pending) |
+| own: model's largest gain error 0.1 to 1.5 GHz, model_band (at most 0.5 dB) | 0.044 | 0.049 | 0.063 | 0.041 | 0.058 | met |
+| own: NF with each drawn array one kit instance, nf_array (at most 5 dB) | | 4.96 | | | 4.92 | met |
+| own: start-up branch after settling over the reference, startup_branch (at most 0.001) | 2e-16 | 1e-13 | 6e-21 | 2e-19 | 2e-10 | met |
+| own: least Vds - Vdsat, headroom (at least 0.05 V) | 0.071 | 0.062 | 0.088 | 0.077 | 0.057 | met |
+| own: M2 current over M1's, boost_share (at least 0.25) | 0.44 | 0.44 | 0.42 | 0.44 | 0.46 | met |
+| own: trim error at 27 C, trim_error (within 0.3 dB) | -0.12 | +0.08 | +0.08 | +0.05 | -0.11 | met |
 
-Under mismatch (signoff run, tt, 10 fixed seeds, each die trimmed in its own session, extracted
-core): gain 15.90 to 16.12 dB (gain_mismatch, met), start-up 0.082 to 0.102 us (startup_mismatch,
-met), CMRR at 1 GHz 65.0 to 76.4 dB (stretch, met); S11 -14.97 to -14.34 dB and NF 4.06 to 4.22 dB
-(own rows s11_mismatch and nf_mismatch of `signoff run signoff/birga-cases.toml`, met). The
-samples pick codes 5 to 14; at codes 10 to 14 three of them keep only 40 to 49 mV over Vdsat at M2
-(listed).
+Under mismatch (10 fixed seeds, each die trimmed in its own session, extracted core): gain 15.92 to
+16.12 dB at tt (gain_mismatch, met), start-up 0.079 to 0.112 us at tt (met), CMRR at 1 GHz 57.9 to
+73.1 dB (stretch, met), NF 3.97 to 4.23 dB at tt (nf_mismatch, met), start-up 0.012 to 0.292 us and
+trim error -0.27 to +0.09 dB at ss_cold (startup_mismatch_cold, trim_error_mismatch_cold, met);
+S11 -13.88 to -9.15 dB at tt (s11_mismatch): one sample misses, its reference so far up that its
+gain peaks at code 9 and the closest code, 15, leaves M1 under Vdsat (pending, R23).
+
+Across the band the gain falls from 17.8 dB at 0.1 GHz to 14.0 dB at 1.5 GHz at tt (13.1 dB at
+ss_hot): the drain pole sits at 1.1 to 1.3 GHz (bench ac prints each drain's R and C: 276 to 291 fF
+on about 470 ohm), and after the 27 C trim the hot corners lose about 1.1 dB. The band rows stay
+unmet with eight recorded attempts (doc/design-notes.md 50 to 53); the noise figure at 0.1 GHz
+fell 0.2 dB at the hot corners with the gate-bias resistors doubled (note 54).
 
 The trim table (gain in dB at 27 C and 1.2 V for codes 0 to 15, each corner's process and
-passives, extracted core, signoff run; the picked code in brackets):
+passives, extracted core, the signoff run's bench ac; the picked code in brackets):
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (7) | 13.92 | 14.31 | 14.67 | 15.01 | 15.32 | 15.60 | 15.87 | 16.12 | 16.34 | 16.56 | 16.75 | 16.93 | 17.10 | 17.25 | 17.39 | 17.51 |
-| ss_hot, ss_cold (8) | 13.49 | 13.89 | 14.26 | 14.61 | 14.93 | 15.23 | 15.52 | 15.78 | 16.02 | 16.25 | 16.47 | 16.67 | 16.86 | 17.03 | 17.20 | 17.35 |
-| ff_cold (5) | 14.48 | 14.86 | 15.20 | 15.52 | 15.81 | 16.08 | 16.32 | 16.54 | 16.75 | 16.93 | 17.10 | 17.24 | 17.37 | 17.49 | 17.58 | 17.65 |
-| ff_hot (8) | 13.63 | 14.02 | 14.38 | 14.71 | 15.03 | 15.32 | 15.59 | 15.84 | 16.07 | 16.30 | 16.50 | 16.69 | 16.87 | 17.03 | 17.18 | 17.32 |
+| tt (6) | 13.95 | 14.34 | 14.69 | 15.03 | 15.33 | 15.62 | 15.88 | 16.12 | 16.35 | 16.56 | 16.75 | 16.93 | 17.09 | 17.24 | 17.37 | 17.49 |
+| ss_hot, ss_cold (8) | 13.56 | 13.96 | 14.33 | 14.68 | 15.00 | 15.30 | 15.57 | 15.83 | 16.08 | 16.30 | 16.51 | 16.71 | 16.90 | 17.07 | 17.23 | 17.38 |
+| ff_cold (5) | 14.47 | 14.84 | 15.19 | 15.50 | 15.79 | 16.05 | 16.29 | 16.51 | 16.71 | 16.89 | 17.05 | 17.19 | 17.31 | 17.42 | 17.51 | 17.57 |
+| ff_hot (7) | 13.70 | 14.09 | 14.45 | 14.78 | 15.09 | 15.37 | 15.64 | 15.89 | 16.12 | 16.34 | 16.54 | 16.73 | 16.90 | 17.06 | 17.21 | 17.34 |
 
-The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing. At the
-crossings outside the five corners (doc/crossings.md, make crossings, extracted core), every row
-holds; one crossing (ss, 1.08 V, 125 C, low-resistance passives) leaves the buffer's sink 30 mV
-over Vdsat against the own row's 50 mV, and is listed. Across the band the noise figure rises over
-5 dB toward both edges at the hot corners (the row is judged at 1 GHz; doc/datasheet.md, section
-4). What is not met is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
+At tt codes 6 and 7 lie 0.122 dB either side of 16 dB; the tie goes to the lower code. The
+supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing. The crossings
+outside the five corners are recorded in doc/crossings.md (make crossings, extracted core). What is
+not met or not built is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
 
 ## Commands
 
@@ -109,7 +119,8 @@ records both, failures too, in doc/sweep.md (about 10 minutes on 8 cores); `make
 the datasheet's curves and draws them into doc/figures (about 15 minutes; it runs make sweep first
 if its data is missing) and reruns the technique study (doc/technique.md). `make corners` runs the
 benches at every corner; `make layout` draws the core; `make extract` extracts it; `make crossings`
-runs the benches at the crossings on the extracted core; `make` alone builds the leaf netlists.
+runs the benches (ac, sparam, noise, startup, iip3) at the crossings on the extracted core; `make
+wireloads` writes the core's wire loads from its extraction; `make` alone builds the leaf netlists.
 `.ci/run` checks the tools and calls `make test`.
 
 The project needs `signoff`, the sign-off tool on this machine's PATH: `signoff run
@@ -118,10 +129,11 @@ an equal copy of the specification's limits) with the drawn core extracted, `sig
 signoff/core.toml` the drawn core alone (DRC, LVS, one row, a planted layout fault), and `signoff
 run signoff/birga-cases.toml` the project's own rows from the reviews. Its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the
-pending list. On 2026-12-23 signoff/birga.toml and signoff/core.toml end SIGNOFF PASS, and
-signoff/birga-cases.toml ends SIGNOFF OPEN: one of its two planted model faults (the buffer's
-gate-bias resistors at a tenth) no longer fails a row since the core sinks were lengthened, and is
-listed in signoff/pending.
+pending list. In the run of 2026-12-24 signoff/birga.toml and signoff/core.toml end SIGNOFF
+PASS; signoff/birga-cases.toml has its failing rows (the band rows, one mismatch sample of S11)
+and one uncaught planted fault (the buffer's gate-bias resistors at a tenth) on the pending list,
+each with its figure and reason, and so ends SIGNOFF OPEN. `make test` took 27 minutes on 8 cores
+for the three configurations (the issue's aim was 25).
 
 It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), OpenVAF
 (the model), the IHP SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and
@@ -135,6 +147,7 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | design/xschem/birga.sym | the macro's symbol, for an integrator's own xschem schematics (netlists to `x... birga`; include design/spice/birga.spice) |
 | design/spice/core.spice, birga.spice | the levels above: core (pair + boost, the drawn part) and the macro |
 | design/layout/core.tcl | the core's layout script for Magic (extblock.py adds EXTBlock; png.py draws the picture) |
+| design/layout/wireloads.py, design/spice/core_wires.spice | the generator of the core's wire loads from its extraction, and the generated file (make wireloads) |
 | design/model/birga.va | the Verilog-A model for OpenVAF: two cascaded two-ports, the code law, noise, third order |
 | benches/fixture.spice | the one port fixture: 100 ohm differential source, 1 nF DC blocks, 100 fF pads, 0.5 pF loads |
 | benches/core/core_gain.sp | the drawn core's own bench (signoff/core.toml) |
@@ -144,16 +157,15 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | src/birga/sim.py | make sim: the benches side by side and the table of rows, limits and margins |
 | src/birga/curves.py, plots.py | make datasheet: the curves' runs and their PNG plots (doc/figures) |
 | src/birga/technique.py | the study of what each gm-boost adds (doc/technique.md) |
-| src/birga/netlist.py | the MOS devices of a bench's netlist, found by their nets (schematic or extraction) |
+| src/birga/netlist.py | the MOS devices of a bench's netlist, found by their nets (schematic or extraction); the drawn arrays read from core.tcl's size table |
 | src/birga/trim.py | the production trim procedure |
-| src/birga/measure.py | tone amplitude, IIP3, noise figure, settle time, K and mu |
+| src/birga/measure.py | tone amplitude, IIP3, noise figure, settle time, K and mu, the band's extremes, a drain's shunt R and C |
 | src/birga/crossings.py | the crossings run (make crossings) |
 | benches/blocks/ | block benches and design studies (run with `python3 -m birga.run`) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 | tests/ | tests of the trim, the measurements, the netlist reader, the model and the tools' scripts; tests/cases their inputs; tests/faults the planted faults |
 | doc/datasheet.md | the datasheet |
-| doc/review.md | each finding of the design reviews with the test or run that shows it |
 | doc/design-notes.md | design failures met, with cause and fix |
 | doc/crossings.md, sweep.md, technique.md | generated records: the crossings, the full band at every code, the technique study |
 | doc/figures/, doc/core-layout.png | the datasheet's plots and the core's layout (generated) |
-| doc/design_review.rst | cases from the second reading of the plan |
+| doc/design_review.rst | the one review table: every finding of the design reviews (R1 to R30, S1, S2), its severity, fix and the test or run that covers it |

@@ -26,7 +26,7 @@ figures at tt, 27 C, 1.2 V unless a corner is named.
    factor, NF 3.89 dB (bench noise, stand-in bias, code 6).
 4. **Gain flattens at the top codes.** With the stand-in bias, gain rose 13.6 dB to 15.76 dB from
    code 0 to 13 and fell beyond: each code adds current, the R1 drop grows, and M1 loses Vds.
-   The trim's range is therefore one-sided above code 8 (R12): still open, see doc/review.md.
+   The trim's range is therefore one-sided above code 8 (R12): since closed, see doc/design_review.rst (R12, R16).
 5. **The gate divider squeezes the sink at ss_hot.** With fixed reference currents, the sink had
    0.006 V of margin at ss_hot code 8 with vg = 0.87 vdd; vg = 0.91 vdd keeps 0.03 V. To be
    re-checked with the constant-gm bias, whose current rises at 125 C (R4).
@@ -362,7 +362,13 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     6.2 fF; the extracted gain at code 8 was still about 0.2 dB under the release's (core_gain
     signoff run signoff/core.toml), so the slow die's trim picked code 9 and left the sink 0.046 V
     over Vdsat at ss_hot. Fix: M1 as 16 fingers of 4.5u (4 arrays of 4 a side), sources at both
-    ends of every array.
+    ends of every array: dp-g1a 3.0 fF, core_gain up 0.05 to 0.08 dB (signoff run
+    signoff/core.toml). The shorter fingers' junctions lowered the pad 11 mV at ss_hot and the sink
+    kept 0.040 V there (bench ac by hand, extracted): Rt 13.6u to 14.0u lifts the pad and Rd (and
+    the bias unit's Rbs) 1.68u to 1.4u takes 4 mV less from it: 0.052 V at code 9, ff_hot 14.75 dB.
+    In drawing the shorter row, Cn's plate shorted g1a to dn (LVS: 8 caps against 10) and a jog left
+    a TopMetal1 notch (TM1.b): Cn's height now follows the g1a line, 0.25 um clear, and the jog starts
+    on the plate where the gap would be under 1.64 um.
 57. **A start-up that never let go passed the start-up row (R22).** The bench took its design bias
     from the corner's operating point, which with Msn's gate on vss already held Mst's injected
     current, so the transient settled on a shifted bias. Fix: the design point is taken with vst
@@ -382,3 +388,33 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     of both sides, so a made-up case with M2b larger than M1b passed. Fix: M2 < M1 on each side.
     The rppd model reports its body current per copy, not times m (R1a, m=2, reads 0.286 mA where
     M1a - M2a is 0.571 mA): the split multiplies by m.
+61. **The drawn core carries its own Cx.** The redrawn core puts 15 fF between each drain bar and
+    its own pad (design/spice/core_wires.spice), the function of Cx, whose 30 fF then counted twice
+    in the drain's capacitance. Cx 4.47u to 2.6u (extracted, benches by hand): the gain at 1 GHz
+    0.1 dB higher at every corner at the same trim codes, the slow die back to code 8 (sink 0.062 V
+    over Vdsat at ss_hot), S11 -11.13 against -11.33 dB at ff_hot, NF +0.01 dB; 2.0u let the trim
+    pick lower codes but cost 0.03 dB of NF.
+62. **A mismatch sample trims onto the falling side of its gain.** tt sample 6 (signoff run
+    signoff/birga-cases.toml, 2026-12-24) has a reference current so far up that its 27 C gain
+    peaks at code 9 (17.07 dB) and falls to 15.97 dB at code 15, where M1 is 17 mV under Vdsat;
+    the closest-code rule takes code 15 (0.033 dB off) over code 3 (0.063 dB off), and S11 reads
+    -9.15 dB. Cause: the reference's spread (R23). Not mended here (the reference is sized in the
+    next step); listed as s11_mismatch in signoff/pending, with a trim rule that refuses codes past
+    the gain's peak named there as not built.
+63. **A refused die made the start-up fault a crash, not a catch.** With the start-up held on, the
+    fast hot die's trim found even code 0 0.51 dB over 16 dB and refused it, so the start-up bench
+    exited and signoff counted no catch at ff_hot (signoff run signoff/birga-cases.toml, 2026-12-24
+    23:36 UTC run). Fix: trim.TrimRefused tells a refused die from unreadable readings, and the
+    start-up bench alone judges a refused die at its closest code, printing trim_error_27c_db (row
+    trim_error_mismatch_cold reads it under mismatch at ss_cold); every other bench still stops.
+64. **The model bench trimmed on three cores.** Its deck held the whole circuit and the block
+    fixtures from the start, so each of the 16 trim readings solved four cores (45 s of the bench at
+    tt, extracted). Fix: the die is trimmed on the whole circuit alone and the block fixtures join it
+    in the same session at the picked code; the figures are the same to the last digit at tt
+    (gain 15.8905 dB model, 15.8785 dB transistors). The bench now refuses a mismatch sample.
+65. **The sweep's table read "1.5 GHz" at 1.58 GHz.** make sweep runs the model on a decade grid
+    (20 points a decade, 10 MHz to 10 GHz), which holds 1.41 and 1.58 GHz but not 1.5 GHz, and its
+    table took the nearest point in log: the tt model read 13.77 dB "at 1.5 GHz" where bench ac's
+    band grid reads 14.04 dB (the R19 trap, again, in a record). Fix: the table's columns are read
+    log-interpolated at their exact frequencies (14.08 dB); doc/sweep.md rewritten from the same
+    run's data (python -m birga.sweep --record-only).
