@@ -184,8 +184,9 @@ def held_at(die, picked):
     """birga.bench's benches on this die, at the corner and the study's code, in place of their own
     trim: each bench's call of prepare() gets the same die back, its code set again (bench_ac
     leaves it at code 8)."""
-    def prepare(setting, ramp=None, extra=()):
-        if ramp or extra:
+    def prepare(setting, ramp=None, extra=(), judge_refused=False):
+        # the study's die carries the ac bench's drain probes from the start (one()); no other lines
+        if ramp or (extra and tuple(extra) != tuple(bench.DRAIN_PROBES)):
             raise StudyError("the study runs no ramped or extended bench")
         die.at(setting.temp, setting.vdd)
         die.set_code(picked.code)
@@ -254,7 +255,7 @@ def one(variant, code=None, noopiter=False):
     run = setting(variant, folder, netlist)
     print(f"technique {variant}: corner {run.corner}, {run.temp:g} C, {run.vdd:g} V, {run.view}, "
           f"{NOOPITER if noopiter else 'the bench deck as is'}, in {run.folder}")
-    die = bench.Die(run, extra=[NOOPITER] if noopiter else [])
+    die = bench.Die(run, extra=([NOOPITER] if noopiter else []) + list(bench.DRAIN_PROBES))
     readings = die.readings()                       # the tester's readings at 27 C, 1.2 V
     gains = trim.gains(readings)
     for step in trim.CODES:

@@ -208,20 +208,20 @@ nor the poles beyond its fit.
 
 ## 7. What the technique gives
 
-From the study bench src/birga/technique.py (doc/technique.md; schematic, tt, at code 7 with every
-bias current unchanged; run 2026-12-23 18:53 UTC):
+From the study bench src/birga/technique.py (doc/technique.md; schematic, tt, at code 6 with every
+bias current unchanged; run 2026-12-24 01:17 UTC):
 
 | variant | gain at 1 GHz | S11 worst in band | NF at 1 GHz |
 |---|---|---|---|
-| as built | 16.08 dB | -13.45 dB | 4.13 dB |
-| active boost's drive removed (Cac to ground) | 15.40 dB (-0.68) | -15.20 dB | 4.54 dB (+0.41) |
-| cross-coupling removed (Cc to ground) | 11.37 dB (-4.70) | -8.79 dB (fails the -10 dB row) | 5.75 dB (+1.62) |
+| as built | 15.91 dB | -12.75 dB | 4.16 dB |
+| active boost's drive removed (Cac to ground) | 15.23 dB (-0.69) | -14.41 dB | 4.59 dB (+0.43) |
+| cross-coupling removed (Cc to ground) | 11.23 dB (-4.68) | -8.39 dB (fails the -10 dB row) | 5.82 dB (+1.66) |
 
-The cross-coupling does most of the work: M1's gate swings 0.94 of the opposite pad's, and the pad
-conductance rises 1.80 times (the reference's (1 + A) gm1 with gmb1 unboosted predicts 1.86). The
-active boost adds 0.68 dB of gain and takes 0.41 dB off the noise figure; through Cac it also adds
-219 fF at each pad, which costs 1.75 dB of the worst S11. Without the cross-coupling even code 15
-reaches only 12.69 dB: the trim could not recover it.
+The cross-coupling does most of the work: M1's gate swings 0.93 of the opposite pad's, and the pad
+conductance rises 1.80 times (the reference's (1 + A) gm1 with gmb1 unboosted predicts 1.85). The
+active boost adds 0.69 dB of gain and takes 0.43 dB off the noise figure; through Cac it also adds
+230 fF at each pad, which costs 1.66 dB of the worst S11. Without the cross-coupling even code 15
+reaches only 12.75 dB: the trim could not recover it.
 
 ## 8. Curves
 
