@@ -115,8 +115,8 @@ not met or not built is listed in `signoff/pending`. The datasheet is doc/datash
 Both make a virtual environment under build/venv with the pinned packages of requirements.txt
 first, and work with an empty HOME. `make sweep` runs the model at all 16 codes from 10 MHz to
 10 GHz at every corner, with the transistors (extracted core) at three codes at tt beside it, and
-records both, failures too, in doc/sweep.md (about 10 minutes on 8 cores); `make datasheet` runs
-the datasheet's curves and draws them into doc/figures (about 15 minutes; it runs make sweep first
+records both, failures too, in doc/sweep.md (7 minutes with --jobs 4 on 2026-12-24); `make datasheet` runs
+the datasheet's curves and draws them into doc/figures (18 minutes on 2026-12-24, the five corners' curves two at a time; it runs make sweep first
 if its data is missing) and reruns the technique study (doc/technique.md). `make corners` runs the
 benches at every corner; `make layout` draws the core; `make extract` extracts it; `make crossings`
 runs the benches (ac, sparam, noise, startup, iip3) at the crossings on the extracted core; `make
@@ -132,8 +132,9 @@ verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing i
 pending list. In the run of 2026-12-24 signoff/birga.toml and signoff/core.toml end SIGNOFF
 PASS; signoff/birga-cases.toml has its failing rows (the band rows, one mismatch sample of S11)
 and one uncaught planted fault (the buffer's gate-bias resistors at a tenth) on the pending list,
-each with its figure and reason, and so ends SIGNOFF OPEN. `make test` took 27 minutes on 8 cores
-for the three configurations (the issue's aim was 25).
+each with its figure and reason, and so ends SIGNOFF OPEN. `.ci/run` on a clean clone with an
+empty HOME took 24.5 minutes on 8 cores (2026-12-24, 01:20 to 01:44 UTC), with the same verdicts and
+figures as the run quoted above.
 
 It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), OpenVAF
 (the model), the IHP SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and
