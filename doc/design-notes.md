@@ -403,7 +403,7 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     the gain's peak named there as not built.
 63. **A refused die made the start-up fault a crash, not a catch.** With the start-up held on, the
     fast hot die's trim found even code 0 0.51 dB over 16 dB and refused it, so the start-up bench
-    exited and signoff counted no catch at ff_hot (signoff run signoff/birga-cases.toml, 2026-12-24
+    exited and signoff counted no catch at ff_hot (signoff run signoff/birga-cases.toml, 2026-12-23
     23:36 UTC run). Fix: trim.TrimRefused tells a refused die from unreadable readings, and the
     start-up bench alone judges a refused die at its closest code, printing trim_error_27c_db (row
     trim_error_mismatch_cold reads it under mismatch at ss_cold); every other bench still stops.
