@@ -309,7 +309,11 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     dB leaves 0.42 and 2.38 dB against 2.4 and 2.2 dB; ff_hot 14.89 dB leaves 0.29 dB of fall;
     ff_cold 16.69 dB leaves a 0.71 dB rise against 1.7 dB; ss_cold 16.03 dB a 1.37 dB rise against
     2.6 dB. The hot corners' low side is set first by the drift after the trim (about -1.1 dB),
-    the cold corners' high side by the drain pole alone.
+    the cold corners' high side by the drain pole alone. This circuit (signoff run signoff/birga-cases.toml,
+    2026-12-24, extracted; allowed / taken, dB): fall to 1.5 GHz tt 1.28 / 1.84, ss_hot 0.45 / 1.99,
+    ss_cold 1.48 / 2.31, ff_cold 2.07 / 1.61, ff_hot 0.17 / 1.81; rise to 0.1 GHz tt 1.52 / 1.95,
+    ss_hot 2.35 / 2.14, ss_cold 1.32 / 2.72, ff_cold 0.73 / 1.66, ff_hot 2.63 / 1.89: only ff_cold's
+    fall and the hot corners' rise fit their windows.
 52. **The hot drift after the 27 C trim is M1's output conductance.** ff die, code 8 (exploration
     copy): the 1 GHz gain goes 16.06 dB (27 C, 1.2 V), 15.33 (125 C, 1.2 V), 15.81 (27 C, 1.08 V),
     14.86 dB (125 C, 1.08 V); M1's gm stays 11.5 to 11.2 mS (the constant-gm bias holds it) while
