@@ -8,6 +8,7 @@
 #   make sweep      the model at every code over 10 MHz to 10 GHz at every corner, beside the
 #                   transistors at tt (doc/sweep.md)
 #   make datasheet  the datasheet's curves (doc/figures/*.png) and the technique study (doc/technique.md)
+#   make wakecurve  the wake-up detector's wake time against port power (doc/figures/wake.png, leaves)
 #   make test       the test command: pytest, then signoff run on each configuration, then the pending list
 SHELL := bash
 export PDK := ihp-sg13g2
@@ -19,11 +20,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON ?= python3
 LEAVES := pair boost bias buffer
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wake.spice build/netlist/core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all netlist venv sim corners test pytest signoff pending clean
+.PHONY: all netlist venv sim corners test pytest signoff pending clean wakecurve
 all: netlist
 netlist: $(NETLISTS)
 
@@ -94,6 +95,11 @@ datasheet: extract venv
 	@test -f build/sweep/model_tt.csv || $(MAKE) sweep
 	$(PYTHON) -m birga.plots --data build/datasheet --sweep build/sweep --out doc/figures
 	$(PYTHON) -m birga.technique --out doc/technique.md
+
+# The wake-up detector's wake time against port power at tt, ss_hot and ff_hot, from the leaf deck
+# benches/blocks/wake_detect.sp scaled in amplitude (schematic leaves). Not part of make test.
+wakecurve: netlist venv
+	$(PYTHON) -m birga.wakecurve --out doc/figures/wake.png
 
 sim: netlist venv
 	$(PYTHON) -m birga.sim --corner tt --out build/sim/tt.md

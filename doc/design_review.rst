@@ -149,9 +149,13 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
    * - R23
      - the reference's minimum-size device sets the spread under mismatch (14% one sigma)
      - high
-     - not built yet: the reference is sized with the power-down work (the bias block changes once)
-     - shown ahead of the fix by s11_mismatch (tt sample 6, -9.15 dB), headroom-mismatch and row
-       trim_error_mismatch_cold (met, worst -0.27 dB). Pending R23
+     - the whole reference as 16 copies (Mr1 to Mr4, Mc1, Mc2, Rb; 0.41 mA): 13.2% to 4.4% one
+       sigma (30 seeds, bias block alone), every node and the corners' currents kept; longer or
+       wider devices lost the pair's tracking (design-notes 66). The plan's 3% is not reached
+       (pending reference-spread)
+     - rows gain_mismatch_hot (10 seeds at ss_hot and ff_hot: 14.42 to 15.05 dB, one sample under
+       14.5 dB, pending) and trim_error_mismatch (-0.12 to +0.11 dB, met); s11_mismatch now met
+       (-13.27 dB worst), headroom at tt under mismatch 0.063 V or more (met)
    * - R24
      - IIP3 runs on a core schematic without wire loads
      - medium
@@ -176,20 +180,28 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
    * - R27
      - the wake thresholds cannot hold over temperature and mismatch
      - high
-     - planned: detect at -25 dBm, quiet at -40 dBm, threshold from the bias's spare leg
-     - rows wake_detect, wake_quiet, wake_noise, wake_current on the buffer and wake leaves: not
-       built (pending wake-detector)
+     - leaf wake (design/xschem/wake.sch): weak-inversion PMOS detector pair AC-coupled to the
+       outputs, a replica with the threshold (23 to 24% of the pair's current, like devices biased
+       from the spare leg), 40 ns low-pass, comparator with hysteresis; detect at -25 dBm, quiet at
+       -40 dBm; its 54 fF an output in every gain row's load (design-notes 69 to 71)
+     - rows wake_detect (0.04 to 0.15 us), wake_quiet (at most 2.6e-5 of vdd) and
+       wake_quiet_mismatch (10 seeds at ff_cold), wake_noise (116 or more), wake_current (26.4 uA),
+       wake_macro_detect (0.041 us) and wake_macro_quiet (5e-6 of vdd) on the whole macro: met
    * - R28
      - power-down leaves 124 uA flowing in the bias
      - high
-     - planned: en gates the start-up and opens Rtop
-     - rows idd_off, idd_off_hot, enable_settle, the fault of an ungated start-up: not built
-       (pending power-down)
+     - pin en: Msp's gate on enb and vst held low, Rtop opened at vdd (Mtop), every bias line to its
+       off rail, the detector's nodes held (bias and wake schematics)
+     - bench powerdown: idd_off 0.050 uA at tt and 5.6 uA at ff_hot (met); fault startup_ungated
+       (96 uA at tt) caught by idd_off; enable_settle 0.70 to 1.28 us, unmet at three corners
+       (pending: the pads' DC blocks, design-notes 67)
    * - R29
      - the wake rows do not fit CI and outlast their bench
      - medium
-     - planned: leaf benches of 3 us, timed with signoff sim before their rows are written
-     - not built (pending wake-detector)
+     - leaf decks of 3 us (benches/blocks/wake_*.sp, trap at 100 ps), timed with signoff sim before
+       their rows were written (wake_detect 80 s; wake_quiet at ff_cold with 10 samples 135 s);
+       the whole macro at tt only, the detect record stopped at wake's rise (design-notes 72)
+     - the wake rows of signoff/birga-cases.toml; make signoff's time in design-notes 73
    * - R30
      - a drawn top level and a drawn bias break the benches
      - high

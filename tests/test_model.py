@@ -141,3 +141,33 @@ def test_model_noise_figure_follows_en_in_and_correlation(tmp_path):
 def test_model_supply_current_follows_the_code(tmp_path):
     got = _run(tmp_path, 5, ["op", "let idd = -i(vdd)", "print idd"])
     assert got["idd"] == pytest.approx(PARAMS["idd_0"] + 5 * PARAMS["idd_step"], rel=1e-6)
+
+
+def test_model_off_has_no_gain_and_draws_idd_off(tmp_path):
+    """en = 0: the model passes no signal (only g_off's leak), keeps its outputs at v_out_dc and
+    draws idd_off; en = 1 gives the gain of its equations (a swapped sense of en fails both)."""
+    code = 8
+    gain, _, _ = _chain(PARAMS, code)
+    on = _run(tmp_path, code, ["ac lin 1 1e9 1e9", "let g = v(outp,outn)/v(inp,inn)", "let gr = real(g)",
+                               "let gi = imag(g)", "print gr gi"])
+    assert complex(on["gr"], on["gi"]) == pytest.approx(gain, rel=1e-4)
+    deck = (tmp_path / "model_fixture.sp").read_text()
+    off_line = "Nbirga inp inn outp outn trim3 trim2 trim1 trim0 0 wake_m vdd vss birga_corner"
+    assert "Nbirga inp inn outp outn trim3 trim2 trim1 trim0 vdd wake_m vdd vss birga_corner" in deck
+    osdi = tmp_path / "birga.osdi"
+    off_deck = deck.replace("trim0 vdd wake_m", "trim0 0 wake_m").replace(".end\n", "")
+    assert off_line in off_deck
+    control = [".control", f"pre_osdi {osdi}", "op", "let idd = -i(vdd)", "print idd", "print v(outp)",
+               "ac lin 1 1e9 1e9", "let g = v(outp,outn)/v(inp,inn)", "let gr = real(g)", "let gi = imag(g)",
+               "print gr gi", ".endc", ".end"]
+    (tmp_path / "off.sp").write_text(off_deck + "\n".join(control) + "\n")
+    done = subprocess.run(["ngspice", "-b", "off.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = {}
+    for line in done.stdout.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 2 and words[0] in ("gr", "gi", "idd", "v(outp)"):
+            values[words[0]] = float(words[1].rstrip(","))
+    assert abs(complex(values["gr"], values["gi"])) < 1e-3 * abs(gain)
+    assert values["idd"] == pytest.approx(40e-9, rel=0.05)
+    assert values["v(outp)"] == pytest.approx(PARAMS["v_out_dc"], abs=1e-3)

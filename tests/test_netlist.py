@@ -29,6 +29,9 @@ XMbs vbs vbs sbs vss sg13_lv_nmos w=3u l=0.3u
 .subckt buffer dp outp vdd vss
 XMFa vdd ga outp vss sg13_lv_nmos w=5u l=0.13u ng=12
 .ends
+.subckt wake outp ispare wake vdd vss
+XMb ispare ispare vss vss sg13_lv_nmos w=8u l=2u ng=4
+.ends
 """
 
 EXTRACTED = """
@@ -45,6 +48,9 @@ XMbs vbs vbs sbs vss sg13_lv_nmos w=3u l=0.3u
 .subckt buffer dp outp vdd vss
 XMFa vdd ga outp vss sg13_lv_nmos w=5u l=0.13u ng=12
 .ends
+.subckt wake outp ispare wake vdd vss
+XMb ispare ispare vss vss sg13_lv_nmos w=8u l=2u ng=4
+.ends
 """
 
 
@@ -60,7 +66,8 @@ def test_schematic_core_is_flattened_with_extraction_names():
     assert m2a[0].s == "xboost_s2a" and m2a[0].b == "vdd"               # a port keeps its name
     assert netlist.find(found, "bias", d="vbs")[0].path == "n.xdut.xbias.xmbs.nsg13_lv_nmos"
     assert netlist.find(found, "buffer", g="ga")[0].path == "n.xdut.xbuf.xmfa.nsg13_lv_nmos"
-    assert len(found) == 5      # M1b is there too; resistors are not MOS
+    assert netlist.find(found, "wake", d="ispare")[0].path == "n.xdut.xwake.xmb.nsg13_lv_nmos"
+    assert len(found) == 6      # M1b is there too; resistors are not MOS
 
 
 def test_extracted_core_is_found_by_its_nets():
@@ -78,6 +85,8 @@ def test_extracted_core_is_found_by_its_nets():
 def test_refuses_what_it_cannot_read():
     with pytest.raises(NetlistError, match="no .subckt bias"):
         netlist.devices(SCHEMATIC.replace(".subckt bias", ".subckt biass"))
+    with pytest.raises(NetlistError, match="no .subckt wake"):
+        netlist.devices(SCHEMATIC.replace(".subckt wake", ".subckt waken"))
     with pytest.raises(NetlistError, match="no .subckt pair"):
         netlist.devices(SCHEMATIC.replace(".subckt pair", ".subckt pears"))
     with pytest.raises(NetlistError, match="defined twice"):
@@ -88,7 +97,7 @@ def test_refuses_what_it_cannot_read():
         netlist.devices(SCHEMATIC.replace("m=10", "m=ten"))
     with pytest.raises(NetlistError, match="opens inside .subckt core"):
         netlist.devices(SCHEMATIC.replace(".ends core", ""))
-    with pytest.raises(NetlistError, match="buffer has no .ends"):
+    with pytest.raises(NetlistError, match="wake has no .ends"):
         netlist.devices(SCHEMATIC.rstrip().rsplit(".ends", 1)[0])
     with pytest.raises(NetlistError):
         netlist.devices(None)

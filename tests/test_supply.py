@@ -10,7 +10,7 @@ import pytest
 from birga import bench, netlist
 
 CELLS = Path(__file__).parent / "cases" / "split_cells.spice"
-CORE, BIAS, BUF = "@n.xdut.xcore", "@n.xdut.xbias", "@n.xdut.xbuf"
+CORE, BIAS, BUF, WAKE = "@n.xdut.xcore", "@n.xdut.xbias", "@n.xdut.xbuf", "@n.xdut.xwake"
 NMOS, PMOS, RES = "nsg13_lv_nmos", "nsg13_lv_pmos", "nr1"
 # Made-up readings (A). ids of a PMOS may come signed either way; ibody is per resistor copy.
 READINGS = {
@@ -23,10 +23,11 @@ READINGS = {
     (f"{BIAS}.xmpx.{PMOS}", "ids"): 60e-6,
     (f"{BIAS}.xrtop.{RES}", "ibody"): -4e-6,
     (f"{BIAS}.xrbp.{RES}", "ibody"): -80e-6,        # m=2: 160 uA, so that dropping m fails the 1% check
-    (f"{BIAS}.xrsp.{RES}", "ibody"): 70e-6,         # on ispare alone: missing that port fails it
+    (f"{WAKE}.xmq.{PMOS}", "ids"): -30e-6,          # the detector's load on vdd
+    (f"{WAKE}.xmb.{NMOS}", "ids"): 60e-6,           # the spare leg's current, already the bias block's
 }
-CORE_A, BUFFER_A, BIAS_A = 2.05e-3, 2.59e-3, 304e-6
-SUPPLY_A = CORE_A + BUFFER_A + BIAS_A               # 4.944 mA
+CORE_A, BUFFER_A, WAKE_A, BIAS_A = 2.05e-3, 2.59e-3, 30e-6, 234e-6
+SUPPLY_A = CORE_A + BUFFER_A + WAKE_A + BIAS_A      # 4.904 mA
 
 
 class Readings(bench.Die):
@@ -46,9 +47,10 @@ class Readings(bench.Die):
 
 def test_the_split_of_made_up_readings():
     split = bench.supply_split(Readings())
-    assert list(split) == ["core", "buffer", "bias"]
+    assert list(split) == ["core", "buffer", "wake", "bias"]
     assert split["core"] == pytest.approx(CORE_A, rel=1e-9)        # M1 (= R1 + M2) on both sides
     assert split["buffer"] == pytest.approx(BUFFER_A, rel=1e-9)    # the followers, not the sinks
+    assert split["wake"] == pytest.approx(WAKE_A, rel=1e-9)        # its devices on vdd only
     assert split["bias"] == pytest.approx(BIAS_A, rel=1e-9)        # the rest
     assert sum(split.values()) == pytest.approx(SUPPLY_A, rel=1e-12)
 

@@ -9,7 +9,7 @@ from birga import trim
 from birga.trim import TrimError
 
 CASES = Path(__file__).parent / "cases"
-EMF = 0.2   # differential source EMF of the tester, V
+EMF = 0.2   # differential source EMF of the reader, V
 
 
 def rin_falling(code):
@@ -67,7 +67,7 @@ def test_pad_that_moves_with_the_code_changes_the_pick():
     # True gain over the pad: 14.0 + 0.4 code, 16.0 dB at code 5; Rin falls with the code.
     truth = response(14.0, 0.4, rin_falling)
     assert trim.pick(truth).code == 5
-    # A tester that assumes a fixed, matched input (pad = EMF/2 at every code) sees
+    # A reader that assumes a fixed, matched input (pad = EMF/2 at every code) sees
     # gain + 20 log10(2 Rin / (Rin + 50)): code 4 (Rin 54.4) 15.6 + 0.359 = 15.959 dB,
     # code 5 (Rin 52.5) 16.0 + 0.209 = 16.209 dB: it picks code 4, whose true gain is 15.6 dB.
     fixed_input = {code: (EMF / 2, out) for code, (pad, out) in truth.items()}
@@ -168,7 +168,7 @@ def test_read_log_refuses_what_is_not_text():
 def test_command_line(capsys):
     assert trim.main([str(CASES / "trim_good.log")]) == 0
     assert "code = 5" in capsys.readouterr().out
-    # +0.8 dB from the tester's load to 0.5 pF: code 3.
+    # +0.8 dB from the reader's load to 0.5 pF: code 3.
     assert trim.main([str(CASES / "trim_good.log"), "--load-correction", "0.8"]) == 0
     assert "code = 3" in capsys.readouterr().out
     assert trim.main([str(CASES / "no_such.log")]) == 1
@@ -218,3 +218,55 @@ def test_a_die_beyond_the_tolerance_is_refused_as_such():
     with pytest.raises(trim.TrimError) as caught:
         trim.pick(garbled)
     assert not isinstance(caught.value, trim.TrimRefused)
+
+
+class Reader:
+    """A reader that reads a table code by code and counts its readings."""
+
+    def __init__(self, readings):
+        self.readings, self.read = readings, []
+
+    def __call__(self, code):
+        self.read.append(code)
+        return self.readings[code]
+
+
+@pytest.mark.parametrize("a, b", [(14.0, 0.4), (14.15, 0.4), (13.85, 0.4), (14.25, 0.4), (13.8, 0.4),
+                                  (20.0, -0.4), (18.2, -0.4), (14.3, 0.37), (12.5, 0.25), (15.9, 0.01)])
+def test_search_picks_what_the_full_read_picks_in_six_readings(a, b):
+    readings = response(a, b, rin_falling)
+    reader = Reader(readings)
+    found = trim.search(reader)
+    full = trim.pick(readings)
+    assert (found.code, found.gain_db) == (full.code, pytest.approx(full.gain_db, abs=1e-12))
+    assert len(reader.read) == len(set(reader.read)) <= 6            # no code read twice
+    assert found.code in reader.read and set(found.gains_db) == set(reader.read)
+
+
+def test_search_refuses_as_the_full_read_and_stops_at_an_end():
+    # 10 + 0.3 code tops out at 14.5 dB at code 15: beyond the tolerance, refused after two readings
+    reader = Reader(response(10.0, 0.3))
+    with pytest.raises(trim.TrimRefused, match="best code 15"):
+        trim.search(reader)
+    assert sorted(reader.read) == [0, 15]
+    # 16.1 + 0.3 code: code 0 already gives 16.1 dB, past 16 dB: code 0 from the ends alone
+    found = trim.search(Reader(response(16.1, 0.3)))
+    assert found.code == 0 and set(found.gains_db) == {0, 15}
+
+
+def test_search_reads_all_codes_where_the_gain_is_not_monotonic():
+    # rises to code 9 and falls after: the bracket's readings disagree with monotonic order
+    table = {code: (0.1, 0.1 * 10 ** ((14.0 + 0.5 * min(code, 9) - 0.4 * max(code - 9, 0)) / 20)) for code in trim.CODES}
+    reader = Reader(table)
+    found = trim.search(reader)
+    assert sorted(set(reader.read)) == list(trim.CODES)
+    assert found.code == trim.pick(table).code
+
+
+def test_search_refuses_a_bad_reading():
+    table = response(14.0, 0.4)
+    table[7] = (0.1, -1.0)
+    with pytest.raises(TrimError, match="code 7"):
+        trim.search(Reader(table))
+    with pytest.raises(TrimError, match="load correction"):
+        trim.search(Reader(response(14.0, 0.4)), load_correction_db=float("nan"))

@@ -10,7 +10,7 @@ Et3 trim3 0 vdd 0 1
 Et2 trim2 0 vdd 0 0
 Et1 trim1 0 vdd 0 0
 Et0 trim0 0 vdd 0 0
-Xbias trim3 trim2 trim1 trim0 vbs vg vbp vbb ispare vdd 0 bias
+Xbias trim3 trim2 trim1 trim0 vdd vbs vg vbp vbb ispare vdd 0 bias
 * vbs: the gates of 40 sink units (two core sinks of 20 fingers 4.4u/0.5u over 25 ohm), drains at 0.35 V
 XLs1 ds1 vbs ss1 0 sg13_lv_nmos w=4.4u l=0.5u ng=1 m=20 as=0.902e-12 ad=0.836e-12 ps=5.21e-6 pd=4.78e-6
 XLs2 ds2 vbs ss2 0 sg13_lv_nmos w=4.4u l=0.5u ng=1 m=20 as=0.902e-12 ad=0.836e-12 ps=5.21e-6 pd=4.78e-6

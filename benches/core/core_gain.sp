@@ -17,7 +17,7 @@ Vt3 trim3 0 {vdd*floor(code/8)}
 Vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt0 trim0 0 {vdd*(code-2*floor(code/2))}
-Xbias trim3 trim2 trim1 trim0 vbs vg vbp vbb vdd vdd vss bias
+Xbias trim3 trim2 trim1 trim0 vdd vbs vg vbp vbb vdd vdd vss bias
 Xcore inp inn dp dn vbs vg vbp vdd vss core
 Cbufp dp 0 60f
 Cbufn dn 0 60f

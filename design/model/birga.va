@@ -22,13 +22,16 @@
 //   k3 = 4 / (3 A^2) for a stage whose input-referred IIP3 is a differential peak A per tone;
 //   positive where the stage compresses
 //   noise:  en (V^2/Hz), in (A^2/Hz) at the pads, correlation c; en and in follow u as the Y do
-//   supply: I(vdd) = idd_0 + idd_step * code
+//   supply: I(vdd) = on (idd_0 + idd_step * code) + (1 - on) idd_off
+//   power-down: on = 1 / (1 + exp(-(V(en)/V(vdd) - 0.5) / code_soft)); every y and noise term of
+//   core and buffer is taken times on, so en = 0 leaves no gain and the outputs at v_out_dc
+//   wake: held low through r_wake (the detector is judged on its transistor-level benches)
 
 `include "disciplines.vams"
 
-module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss);
-    inout inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss;
-    electrical inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss;
+module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, en, wake, vdd, vss);
+    inout inp, inn, outp, outn, trim3, trim2, trim1, trim0, en, wake, vdd, vss;
+    electrical inp, inn, outp, outn, trim3, trim2, trim1, trim0, en, wake, vdd, vss;
     electrical dp, dn;          // the core's drains (the buffer's inputs)
     electrical ne, nu;          // unit noise nodes: ne drives en and the correlated part of in
 
@@ -41,6 +44,12 @@ module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss);
     parameter real icore_ref = 480e-6;          // A, the current at which the core's Y_ref are given (code 8)
     parameter real idd_0 = 4.0e-3;              // A, supply current at code 0 (core block bench: core, bias, buffer)
     parameter real idd_step = 0.05e-3;          // A per code (same)
+    // power-down: en = 0 takes every admittance and noise source of core and buffer to zero (the
+    // outputs stay at v_out_dc through the common-mode terms) and the supply to idd_off
+    parameter real idd_off = 40e-9;             // A, supply with en = 0 (power-down bench, tt)
+    parameter real g_off = 1e-9;                // S, each pair's differential leak, so no node floats
+    // wake: the model holds it low; the wake-up detector is judged on its transistor benches
+    parameter real r_wake = 1e3;                // ohm, wake to vss
 
     // core block bench: differential y parameters of pair and boost, pads to drains, at icore_ref
     parameter real g11_ref = 0.0, g11_1 = 0.0, g11_2 = 0.0;  // S, input conductance (the match)
@@ -73,7 +82,7 @@ module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss);
 
     real b3, b2, b1, b0, code, icore, u, supply;
     real g11, c11, g12, c12, g21, c21, g22, c22;
-    real vc, vd, vo, en_amp, in_amp, e;
+    real vc, vd, vo, en_amp, in_amp, e, on;
 
     analog function real bitof;
         input level, code_soft;
@@ -98,6 +107,7 @@ module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss);
         b1 = bitof(V(trim1, vss) / supply, code_soft);
         b0 = bitof(V(trim0, vss) / supply, code_soft);
         code = 8.0 * b3 + 4.0 * b2 + 2.0 * b1 + b0;
+        on = bitof(V(en, vss) / supply, code_soft);
 
         icore = icore_0 + icore_step * code;
         u = icore / icore_ref - 1.0;
@@ -105,8 +115,10 @@ module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss);
         g12 = scaled(g12_ref, g12_1, g12_2, u);  c12 = scaled(c12_ref, c12_1, c12_2, u);
         g21 = scaled(g21_ref, g21_1, g21_2, u);  c21 = scaled(c21_ref, c21_1, c21_2, u);
         g22 = scaled(g22_ref, g22_1, g22_2, u);  c22 = scaled(c22_ref, c22_1, c22_2, u);
-        en_amp = sqrt(scaled(en_ref, en_1, en_2, u));
-        in_amp = sqrt(scaled(in_ref, in_1, in_2, u));
+        g11 = on * g11;  c11 = on * c11;  g12 = on * g12;  c12 = on * c12;
+        g21 = on * g21;  c21 = on * c21;  g22 = on * g22;  c22 = on * c22;
+        en_amp = on * sqrt(scaled(en_ref, en_1, en_2, u));
+        in_amp = on * sqrt(scaled(in_ref, in_1, in_2, u));
 
         // unit noise sources: 1 A^2/Hz into 1 ohm is 1 V^2/Hz
         I(ne, vss) <+ V(ne, vss);
@@ -126,9 +138,12 @@ module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss);
                      + g22 * vd + c22 * ddt(vd);
 
         // buffer: drains to outputs
-        I(dp, dn) <+ b11_g * vd + b11_c * ddt(vd) + b12_g * vo + b12_c * ddt(vo);
-        I(outp, outn) <+ b21_g * (vd - k3b * vd * vd * vd) + b21_c * ddt(vd)
-                         + b22_g * vo + b22_c * ddt(vo);
+        I(dp, dn) <+ on * (b11_g * vd + b11_c * ddt(vd) + b12_g * vo + b12_c * ddt(vo));
+        I(outp, outn) <+ on * (b21_g * (vd - k3b * vd * vd * vd) + b21_c * ddt(vd)
+                               + b22_g * vo + b22_c * ddt(vo));
+        I(inp, inn) <+ g_off * vc;
+        I(dp, dn) <+ g_off * vd;
+        I(outp, outn) <+ g_off * vo;
 
         // common mode: each pair sits at its DC level; these currents are equal on both pins,
         // so they add nothing to the differential mode
@@ -140,6 +155,7 @@ module birga(inp, inn, outp, outn, trim3, trim2, trim1, trim0, vdd, vss);
         I(dn, vss) <+ (0.5 * V(dp, vss) + 0.5 * V(dn, vss)) * 1e-3;
 
         // supply
-        I(vdd, vss) <+ idd_0 + idd_step * code;
+        I(vdd, vss) <+ on * (idd_0 + idd_step * code) + (1.0 - on) * idd_off;
+        I(wake, vss) <+ V(wake, vss) / r_wake;
     end
 endmodule

@@ -26,6 +26,7 @@ import argparse
 import contextlib
 import hashlib
 import copy
+import dataclasses
 import math
 import multiprocessing
 import os
@@ -63,10 +64,11 @@ MST = "@n.xdut.xbias.xmst.nsg13_lv_nmos"     # the bias block stays a schematic:
 # signoff/birga-cases.toml judges it) and the devices nearest to it. These bias devices are not current sources and are left out,
 # each for its reason: the trim bits' inverters and the transmission gates and pull-ups that switch the
 # DAC legs' gates sit in triode or off; the start-up devices (Msp, its always-on pull-up, Msn in triode
-# holding vst low, Mst off once running) are judged by the start-up bench; the spare leg Mpx is parked
-# at vdd (Vds = 0) until a wake-up detector uses it. A DAC leg whose bit is 0 carries no current and is
-# left out by its current (under LEG_OFF_A).
-NOT_SOURCES = re.compile(r"^xm(ip|in|gp|hp|up|gn|hn|dn)[0-3]$|^xm(sp|sn|st|px)$")
+# holding vst low, Mst off once running) are judged by the start-up bench; the power-down switches
+# (Mpd_*, Mtop in triode carrying the vg chain's 5 uA) and en's inverter are off or in triode by design.
+# The spare leg Mpx, the wake-up detector's bias, is judged. A DAC leg whose bit is 0 carries no current
+# and is left out by its current (under LEG_OFF_A).
+NOT_SOURCES = re.compile(r"^xm(ip|in|gp|hp|up|gn|hn|dn)[0-3]$|^xm(sp|sn|st|top|ie_p|ie_n)$|^xmpd_")
 LEG_OFF_A = 0.1e-6
 MARK_STEP = 20e-12                     # the function bench's time marks during the tone
 TRIM_WINDOW = 3                        # codes either side of the picked one over which the trim's steps are judged
@@ -264,24 +266,37 @@ def sources(setting):
     return files
 
 
-def deck(setting, ramp=None, extra=(), name=None):
+def deck(setting, ramp=None, extra=(), name=None, macro=True):
     """The bench's deck. With a ramp (seconds), vdd rises from 0 in a transient from all nodes at 0 V.
     extra: more bench lines (a tester's load, the start-up bench's vst hold, the ac bench's drain probes, the model
-    bench's block fixtures); name: the deck's file name (default the bench's)."""
+    bench's block fixtures); name: the deck's file name (default the bench's). macro=False leaves out the
+    macro and its port fixture (the model bench's deck of block fixtures: supply, trim pins and extra)."""
     supply = f"Vdd vdd 0 dc {{vdd}}" + (f" pwl(0 0 {ramp:g} {{vdd}})" if ramp else "")
+    if not macro:
+        lines = [f"* Birga bench {setting.bench}, corner {setting.corner}: block fixtures alone",
+                 f".include {setting.header}", *(f".include {path}" for path in sources(setting)),
+                 ".option method=gear reltol=1e-4 noopiter", supply, "Vss vss 0 0",
+                 "* trim pins: each follows vdd times its bit (alter @etN[gain]), as a pin tied to vdd or vss",
+                 *(f"Et{bit} trim{bit} 0 vdd 0 0" for bit in (3, 2, 1, 0)), *extra, ".end"]
+        path = setting.folder / f"{name or setting.bench}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
     lines = [
         f"* Birga bench {setting.bench}, corner {setting.corner}",
         f".include {setting.header}",
         *(f".include {path}" for path in sources(setting)),
         f".include {ROOT}/benches/fixture.spice",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 noopiter",
         supply,
         "Vss vss 0 0",
         "* trim pins: each follows vdd times its bit (alter @etN[gain]), as a pin tied to vdd or vss",
         *(f"Et{bit} trim{bit} 0 vdd 0 0" for bit in (3, 2, 1, 0)),
         "* port currents for the two-port (zero unless a bench sets their AC magnitude)",
         "Iip 0 inp dc 0 ac 0", "Iin 0 inn dc 0 ac 0", "Iop 0 outp dc 0 ac 0", "Ion 0 outn dc 0 ac 0",
-        "Xdut inp inn outp outn trim3 trim2 trim1 trim0 vdd vss birga",
+        "* en: a pin tied to vdd (enc = 1); the power-down bench alters enc's PWL to drop and raise it",
+        "Venc enc 0 dc 1 pwl(0 1 1 1)",
+        "Ben en 0 v=v(vdd)*v(enc)",
+        "Xdut inp inn outp outn trim3 trim2 trim1 trim0 en wake vdd vss birga",
         *extra,
         ".end",
     ]
@@ -333,7 +348,7 @@ class Die:
 
     # production trim ---------------------------------------------------------------------------
     def readings(self):
-        """The tester's readings at 27 C and 1.2 V: {code: (pad amplitude, output amplitude)} at 1 GHz."""
+        """The tester's readings at 27 C and 1.2 V: {code: (pad amplitude, output amplitude)} at 1 GHz, every code."""
         self.at(TRIM_TEMP, TRIM_VDD)
         found = {}
         for code in trim.CODES:
@@ -342,23 +357,37 @@ class Die:
             found[code] = (abs(pad), abs(out))
         return found
 
-    def trim(self, judge_refused=False):
-        """The production trim of this die. A die whose best code is beyond the trim's tolerance is
-        refused (trim.TrimError), as production refuses it; with judge_refused the bench goes on at the
+    def trim(self, judge_refused=False, every_code=False):
+        """The production trim of this die (trim.search: codes 0 and 15, then halving to the bracket of
+        16 dB, at 27 C and 1.2 V). A die whose best code is beyond the trim's tolerance is refused
+        (trim.TrimError), as production refuses it; with judge_refused the bench goes on at the
         closest code and says so (the start-up bench: the bias's start-up is judged on every die, and
-        the refusal shows in its trim_error_27c_db)."""
-        readings = self.readings()
+        the refusal shows in its trim_error_27c_db). every_code: the bench reads the other codes too
+        after the pick (bench ac: the trim's steps and its table), and the Trim holds every gain."""
+        self.at(TRIM_TEMP, TRIM_VDD)
+        readings = {}
+
+        def read(code):
+            if code not in readings:
+                self.set_code(code)
+                pad, out = self.ac_at(f"trim reading, code {code}")
+                readings[code] = (abs(pad), abs(out))
+            return readings[code]
+
         try:
-            picked = trim.pick(readings)
+            picked = trim.search(read)
         except trim.TrimRefused as refused:
             if not judge_refused:
                 raise
-            picked = trim.pick(readings, tolerance_db=1e9)
+            picked = trim.search(read, tolerance_db=1e9)
             print(f"trim: refused as production refuses it ({refused}); this bench goes on at the closest code")
-        for code in trim.CODES:
-            print(f"trim reading: code {code:2d} pad {readings[code][0]:.6g} V out {readings[code][1]:.6g} V "
-                  f"gain {picked.gains_db[code]:.3f} dB")
-        print(f"trim: code {picked.code} at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, {picked.gain_db:.3f} dB")
+        if every_code:
+            picked = dataclasses.replace(picked, gains_db=trim.gains({code: read(code) for code in trim.CODES}))
+        for code in sorted(readings):
+            pad, out = readings[code]
+            print(f"trim reading: code {code:2d} pad {pad:.6g} V out {out:.6g} V gain {20 * math.log10(out / pad):.3f} dB")
+        print(f"trim: code {picked.code} at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, {picked.gain_db:.3f} dB "
+              f"({len(readings)} codes read)")
         return picked
 
     # operating point at the corner ---------------------------------------------------------------
@@ -412,6 +441,8 @@ class Die:
                 continue
             if dev.dummy:            # a drawn array's shorted end dummy
                 continue
+            if dev.block == "wake":      # the detector has its own benches and rows
+                continue
             ids = self.device(f"@{dev.path}", "ids")
             if abs(ids) < LEG_OFF_A * dev.m:
                 if dev.block != "bias":
@@ -425,10 +456,10 @@ class Die:
         return margins[0][0], margins[0][1], margins
 
 
-def prepare(setting, ramp=None, extra=(), judge_refused=False):
-    """Trim the die and bring it to the corner with the picked code (Die.trim for judge_refused)."""
+def prepare(setting, ramp=None, extra=(), judge_refused=False, every_code=False):
+    """Trim the die and bring it to the corner with the picked code (Die.trim for judge_refused, every_code)."""
     die = Die(setting, ramp, extra)
-    picked = die.trim(judge_refused)
+    picked = die.trim(judge_refused, every_code)
     die.at(setting.temp, setting.vdd)
     die.set_code(picked.code)
     return die, picked
@@ -471,7 +502,7 @@ def drain_shunt(die, freqs=(S11_BAND[0], F_TEST, S11_BAND[1])):
 
 
 def bench_ac(setting):
-    die, picked = prepare(setting, extra=DRAIN_PROBES)
+    die, picked = prepare(setting, extra=DRAIN_PROBES, every_code=True)
     die.corner_op()
     # ids is drain current for the NMOS and source-to-drain current for the PMOS: both positive here
     i1, i2 = die.total(M1A_NETS, "ids"), die.total(M2A_NETS, "ids")
@@ -790,6 +821,10 @@ def bench_noise_array(setting):
 
 TONES = (1.00e9, 1.05e9)                # the IIP3 tones
 TONE_WINDOW = (120e-9, 160e-9)          # two whole 20 ns periods of the common 50 MHz, after settling
+# The two-tone transient's largest step: 5 ps, 200 points a period of 1 GHz. Against 2 ps it read the
+# same IIP3 within 0.002 dB at ff_hot (extracted benches by hand, 2026-12-24: -7.6757 against -7.6767
+# dBm, the high side -7.3173 against -7.3181) in 157 s against 331 s.
+TONE_STEP = 5e-12
 
 
 def two_tone(die, pin, f1=TONES[0], f2=TONES[1], window=TONE_WINDOW):
@@ -802,7 +837,7 @@ def two_tone(die, pin, f1=TONES[0], f2=TONES[1], window=TONE_WINDOW):
     die.sim.command(f"alter @vn1[sin]=[ 0 {-half:.9g} {f1:g} 0 ]")
     die.sim.command(f"alter @vp2[sin]=[ 0 {half:.9g} {f2:g} 0 ]")
     die.sim.command(f"alter @vn2[sin]=[ 0 {-half:.9g} {f2:g} 0 ]")
-    die.run(f"two-tone transient at {pin:g} dBm", f"tran 2p {stop:g} 0 2p")
+    die.run(f"two-tone transient at {pin:g} dBm", f"tran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}")
     t = np.real(die.vec("time"))
     out = np.real(die.vec("outp") - die.vec("outn"))
     pad = np.real(die.vec("inp") - die.vec("inn"))
@@ -841,6 +876,10 @@ HOLD_ON_OHM, HOLD_OFF_OHM = 1.0, 1e12
 STARTUP_RAMP = 10e-6                   # the supply ramp from 0 V
 STARTUP_AFTER = 3e-6                   # the record after it
 BRANCH_TAIL = 1e-6                     # Mst's current: its largest over the record's last microsecond
+# The start-up transient's largest step, 10 ns: against 5 ns it read the settling 0.2459 against
+# 0.2454 us at ss_cold and 0.0559 against 0.0562 us at tt (extracted benches by hand, 2026-12-24),
+# in 40 s against 55 s.
+STARTUP_STEP = 10e-9
 # A beta multiplier also has a state at zero current: a design point whose reference is under 1 uA
 # (13.7 uA at tt) is that state, not a design, and the bench refuses it.
 REF_ON_A = 1e-6
@@ -890,7 +929,7 @@ def bench_startup(setting):
                          "with vst held low it found the reference off, not its design bias")
     stop = ramp + STARTUP_AFTER
     die.sim.command(f"save all {MST}[ids] {MR2}[ids]")
-    die.run("start-up transient from 0 V", f"tran 2n {stop:g} 0 5n uic")
+    die.run("start-up transient from 0 V", f"tran 2n {stop:g} 0 {STARTUP_STEP:g} uic")
     t = die.dead_start("the start-up run")
     branch, fraction = branch_fraction(t, np.real(die.vec(f"{MST}[ids]")), i_ref)
     ref_end = abs(float(np.real(die.vec(f"{MR2}[ids]"))[-1]))
@@ -918,6 +957,155 @@ def bench_startup(setting):
     print(f"settle: the slowest is {which}")
 
 
+# Power-down (R28). The die is trimmed and brought to its corner. From that operating point (on) a
+# first transient drops en at PD_FALL and holds it low to PD_OFF_STOP: idd_off is the supply current
+# averaged over its last PD_OFF_WINDOW. An operating point with en held low then prints each branch
+# that still carries current, and a second transient starts from it and raises en at PD_RISE:
+# enable_settle is the time from en's rise until the bias block's outputs vbs, vbp, vbb and vg stay
+# within 1% of their final values, each within 10% of the on operating point (measure.settle_time);
+# the pad's and the supply current's settling times are printed beside it. The off transient runs
+# with a charge tolerance of PD_OFF_CHGTOL: with en low the nodes between off devices relax on fA,
+# and at ss_cold ngspice's default (1e-14 C) held the time step at fs from 0.3 us on (an off-state
+# run of 1 us had not ended after 5 minutes); the enable transient keeps the default.
+PD_FALL, PD_OFF_STOP = 0.2e-6, 2.2e-6
+PD_RISE, PD_STOP = 0.05e-6, 2.05e-6
+PD_EDGE = 1e-9
+PD_OFF_WINDOW = 0.5e-6
+PD_OFF_CHGTOL = 1e-12
+PD_LINES = ("vbs", "vbp", "vbb", "vg")
+PD_BRANCH_A = 1e-9                     # the off operating point lists each device carrying more
+
+
+def bench_powerdown(setting):
+    die, picked = prepare(setting)
+    v_inp, idd_on = die.corner_op()
+    design = {name: die.sim.value(f"xdut.{name}") for name in PD_LINES}
+    design["inp"], design["idd"] = v_inp, idd_on
+    print(f"idd_on_ma = {idd_on * 1e3:.6g}")
+    # en falls
+    die.sim.command(f"alter @venc[pwl]=[ 0 1 {PD_FALL:g} 1 {PD_FALL + PD_EDGE:g} 0 {PD_OFF_STOP:g} 0 ]")
+    die.sim.command(f"option chgtol={PD_OFF_CHGTOL:g}")
+    die.run("power-down transient: en falls", f"tran 2n {PD_OFF_STOP:g} 0 5n")
+    die.sim.command("option chgtol=1e-14")
+    t = np.real(die.vec("time"))
+    idd = -np.real(die.vec("vdd#branch"))
+    window = (t >= PD_OFF_STOP - PD_OFF_WINDOW)
+    if np.count_nonzero(window) < 10:
+        raise BenchError("the off window holds fewer than ten samples")
+    idd_off = float(np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0]))
+    print(f"idd_off_ua = {idd_off * 1e6:.6g}")
+    print(f"power-down: supply current averaged over {t[window][0] * 1e6:.3f} to {t[window][-1] * 1e6:.3f} us, "
+          f"en low from {PD_FALL * 1e6:g} us; largest in that window {idd[window].max() * 1e6:.4g} uA")
+    for name in ("inp", "inn", "outp", "outn", "wake"):
+        print(f"off level {name}: {np.real(die.vec(name))[window][-1]:.4g} V")
+    # each branch with en held low, from an operating point
+    die.sim.command(f"alter @venc[pwl]=[ 0 0 {PD_RISE:g} 0 {PD_RISE + PD_EDGE:g} 1 {PD_STOP:g} 1 ]")
+    die.sim.command("alter venc dc=0")
+    _, idd_dc = die.op("operating point with en low")
+    print(f"power-down operating point: supply {idd_dc * 1e6:.4g} uA")
+    listed = []
+    for dev in die.devices:
+        ids = abs(die.device(f"@{dev.path}", "ids"))
+        if ids > PD_BRANCH_A * dev.m:
+            listed.append((ids, dev))
+    for ids, dev in sorted(listed, key=lambda item: -item[0])[:12]:
+        print(f"off branch: {dev.label()} {ids * 1e9:.4g} nA")
+    # en rises, from the off operating point
+    die.sim.command(f"save all {MST}[ids] {MR2}[ids]")
+    die.run("enable transient: en rises", f"tran 2n {PD_STOP:g} 0 5n")
+    t = np.real(die.vec("time"))
+    idd = -np.real(die.vec("vdd#branch"))
+    if not abs(np.real(die.vec("en"))[0]) < 0.01 * setting.vdd:
+        raise BenchError("the enable transient did not begin with en low")
+    after = t > PD_RISE
+    mst = np.abs(np.real(die.vec(f"{MST}[ids]")))
+    print(f"startup_fired_ua = {mst[after].max() * 1e6:.6g}")
+    print("power-down: the start-up device's largest current after en rises (the start-up fires)")
+    records = {name: (t, np.real(die.vec(f"xdut.{name}")), design[name], PD_RISE) for name in PD_LINES}
+    # beside the bias lines, not judged by enable_settle: the pad, whose level moves the bench's
+    # 1 nF DC block (the application's network), and the supply current
+    for name, record in (("inp", np.real(die.vec("inp"))), ("idd", idd)):
+        try:
+            print(f"enable_{name}_settle_us = {measure.settle_time(t, record, design[name], PD_RISE) * 1e6:.5f}")
+        except measure.NotSettled as stuck:
+            print(f"enable: {name} not settled by the end of the record ({stuck})")
+    try:
+        worst, which, times = measure.settle_worst(records)
+    except measure.NotSettled as stuck:
+        print(f"enable: stuck: {stuck}")
+        print(f"enable_settle_us = {stuck.span * 1e6:.5f}")
+        print("enable: not settled by the end of the record; the figure is a lower bound")
+        return
+    for name, value in sorted(times.items()):
+        print(f"enable settle {name}: {value * 1e6:.4f} us")
+    print(f"enable_settle_us = {worst * 1e6:.5f}")
+    print(f"enable: the slowest is {which}")
+
+
+# The wake-up detector on the whole macro (R27, R29): the die trimmed, then from its operating point
+# at the corner a 1 GHz tone of WAKE_DETECT_DBM (wake_macro_detect) or WAKE_QUIET_DBM (wake_macro_quiet)
+# available at the port, from WAKE_TONE_START; WAKE_STOP of transient at WAKE_STEP at most (10 points
+# a period, as the leaf decks), with the trapezoidal rule (gear at 100 ps damps the 1 GHz swing; trap
+# at 100 ps reads the detector's rise 4% low against 25 ps, benches/blocks/wake_detect.sp). At 50 ps
+# the quiet record on the extracted core ran over 10 CPU-minutes. Detect: the
+# run stops when wake crosses vdd/2 and prints the time from the tone's start; wake never high in the
+# record prints the record's span as a lower bound, which fails the row. Quiet: the highest wake
+# voltage over the whole record over vdd.
+WAKE_DETECT_DBM, WAKE_QUIET_DBM = -25.0, -40.0
+WAKE_TONE_START = 10e-9
+WAKE_STOP = 3e-6
+WAKE_STEP = 100e-12
+
+
+def tone_emf(dbm, rport=PORT_HALF_OHM):
+    """The differential EMF amplitude (V) of a tone whose available power at the port is dbm: the
+    fixture's a, with a^2 / (8 * 2 * rport) W available."""
+    return math.sqrt(16.0 * rport * 10 ** (dbm / 10.0) * 1e-3)
+
+
+def _wake_macro(setting, dbm, detect):
+    die, _ = prepare(setting)
+    die.corner_op()
+    emf = tone_emf(dbm)
+    print(f"tone: {dbm:g} dBm available at the port, EMF {emf * 1e3:.4f} mV, from {WAKE_TONE_START * 1e9:g} ns")
+    die.sim.command(f"alter @vp1[sin]=[ 0 {emf / 2:g} {F_TEST:g} {WAKE_TONE_START:g} ]")
+    die.sim.command(f"alter @vn1[sin]=[ 0 {-emf / 2:g} {F_TEST:g} {WAKE_TONE_START:g} ]")
+    die.sim.command("option method=trap")
+    die.sim.command("save time wake outp outn inp inn vdd#branch")
+    if detect:
+        die.sim.command(f"stop when v(wake) > {setting.vdd / 2:g}")
+    die.run(f"wake transient, {dbm:g} dBm", f"tran {WAKE_STEP:g} {WAKE_STOP:g} 0 {WAKE_STEP:g}")
+    t = np.real(die.vec("time"))
+    wake = np.real(die.vec("wake"))
+    if t[-1] < WAKE_TONE_START:
+        raise BenchError(f"the wake transient ended at {t[-1]:.4g} s, before the tone")
+    before = t < WAKE_TONE_START
+    if np.any(wake[before] > setting.vdd / 2):
+        raise BenchError("wake is high before the tone")
+    if detect:
+        high = np.flatnonzero(wake > setting.vdd / 2)
+        if high.size == 0:
+            print(f"wake: not high by {t[-1] * 1e6:.4g} us; the figure is the record's span, a lower bound")
+            print(f"wake_time_us = {(t[-1] - WAKE_TONE_START) * 1e6:.5f}")
+            return
+        k = int(high[0])
+        t_cross = t[k - 1] + (setting.vdd / 2 - wake[k - 1]) / (wake[k] - wake[k - 1]) * (t[k] - t[k - 1])
+        print(f"wake_time_us = {(t_cross - WAKE_TONE_START) * 1e6:.5f}")
+    else:
+        if t[-1] < WAKE_STOP * 0.999:
+            raise BenchError(f"the quiet record ends at {t[-1]:.4g} s, not {WAKE_STOP:g} s")
+        print(f"wake_max_frac = {wake.max() / setting.vdd:.6g}")
+        print(f"wake: highest {wake.max() * 1e3:.4g} mV over {t[-1] * 1e6:.4g} us")
+
+
+def bench_wake_macro_detect(setting):
+    _wake_macro(setting, WAKE_DETECT_DBM, detect=True)
+
+
+def bench_wake_macro_quiet(setting):
+    _wake_macro(setting, WAKE_QUIET_DBM, detect=False)
+
+
 def bench_cmrr(setting):
     die, _ = prepare(setting)
     die.corner_op()
@@ -938,7 +1126,8 @@ def bench_cmrr(setting):
 # core draws from vdd through R1 and the M2 branches (Rs2 into M2) only, and its drains have no other
 # DC path (the buffer's coupling capacitors), so R1's current is M1's drain current less M2's: every
 # device is found by its nets, on the schematic or the extraction alike. The buffer draws through its
-# followers' drains. The bias block is the rest, checked against its own elements on vdd: each MOS
+# followers' drains, the wake-up detector through its devices on vdd (the spare leg's current is the
+# bias block's: its PMOS Mpx sits on vdd). The bias block is the rest, checked against its own elements on vdd: each MOS
 # with drain or source there, and each kit resistor there by its body current (r3_cmc's ibody is per
 # copy: R1a's, m=2, reads 0.286 mA where M1a less M2a is 0.571 mA, schematic, tt, code 7).
 SPLIT_AGREE = 0.01                     # the blocks add up to the supply current within 1%
@@ -952,6 +1141,8 @@ def supply_split(die):
     m1 = (die.total(M1A_NETS, "ids"), die.total({"d": "dn", "g": "xpair_g1b", "s": "inn"}, "ids"))
     m2 = (die.total(M2A_NETS, "ids"), die.total({"d": "dn", "g": "xboost_g2b", "s": "xboost_s2b"}, "ids"))
     buffer = die.total({"d": "vdd"}, "ids", block="buffer")
+    wake = sum(abs(die.device(f"@{dev.path}", "ids")) for dev in die.devices
+               if dev.block == "wake" and "vdd" in (dev.d, dev.s))
     cells = subcircuits("\n".join(path.read_text() for path in sources(die.setting)))
     if "bias" not in cells or "birga" not in cells:
         raise BenchError("the bench's netlist holds no .subckt bias or birga")
@@ -973,18 +1164,18 @@ def supply_split(die):
             raise BenchError(f"the bias block's {words[0]} sits on vdd and its current is not read: {line}")
         m = float(dict(word.split("=", 1) for word in line.split() if "=" in word).get("m", 1))
         own += m * abs(die.device(f"@n.xdut.xbias.{words[0]}.nr1", "ibody"))
-    if not all(math.isfinite(value) for value in (idd, *m1, *m2, buffer, own)) or not idd > 0:
+    if not all(math.isfinite(value) for value in (idd, *m1, *m2, buffer, wake, own)) or not idd > 0:
         raise BenchError("a current of the supply split is not a finite reading")
     for side, i1, i2 in zip("ab", m1, m2):
         if not 0 < i2 < i1:
             raise BenchError(f"M2{side} carries {i2 * 1e3:.4g} mA and M1{side} {i1 * 1e3:.4g} mA: R1{side} would carry none or less")
     m1, m2 = sum(m1), sum(m2)
-    split = {"core": m1, "buffer": buffer, "bias": idd - m1 - buffer}
+    split = {"core": m1, "buffer": buffer, "wake": wake, "bias": idd - m1 - buffer - wake}
     print(f"supply split: core {m1 * 1e3:.4f} mA (R1 {(m1 - m2) * 1e3:.4f}, M2 branches {m2 * 1e3:.4f}), buffer "
-          f"{buffer * 1e3:.4f} mA, bias {split['bias'] * 1e3:.4f} mA (its own elements on vdd {own * 1e3:.4f} mA), "
-          f"supply {idd * 1e3:.4f} mA")
-    if not abs(m1 + buffer + own - idd) <= SPLIT_AGREE * idd:
-        raise BenchError(f"core, buffer and bias add up to {(m1 + buffer + own) * 1e3:.4f} mA, not the supply "
+          f"{buffer * 1e3:.4f} mA, wake-up detector {wake * 1e3:.4f} mA, bias {split['bias'] * 1e3:.4f} mA "
+          f"(its own elements on vdd {own * 1e3:.4f} mA), supply {idd * 1e3:.4f} mA")
+    if not abs(m1 + buffer + wake + own - idd) <= SPLIT_AGREE * idd:
+        raise BenchError(f"core, buffer, detector and bias add up to {(m1 + buffer + wake + own) * 1e3:.4f} mA, not the supply "
                          f"current {idd * 1e3:.4f} mA within {SPLIT_AGREE:.0%}: a current is missed or counted twice")
     return split
 
@@ -1027,7 +1218,8 @@ def bench_model(setting):
     model.bench_model(setting)
 
 
-BENCHES = {"function": bench_function, "sparam": bench_sparam, "ac": bench_ac, "noise": bench_noise,
+BENCHES = {"powerdown": bench_powerdown, "wake_macro_detect": bench_wake_macro_detect,
+           "wake_macro_quiet": bench_wake_macro_quiet, "function": bench_function, "sparam": bench_sparam, "ac": bench_ac, "noise": bench_noise,
            "noise_array": bench_noise_array, "iip3": bench_iip3, "startup": bench_startup, "cmrr": bench_cmrr, "model": bench_model}
 
 

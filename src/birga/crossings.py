@@ -7,7 +7,7 @@ but its five locked corners do not hold, run outside CI (make crossings).
 Each crossing is a process, a supply, a temperature and a passives corner (rppd and cap_cmim at
 bcs, typ or wcs): slow and cold at high supply, fast and hot at low and high supply, and passives
 set against the transistors (a fast die with low-resistance passives, a slow die with them). At each,
-the ac, sparam, noise, startup and iip3 benches of src/birga/bench.py run as in sign-off (trim at
+the ac, sparam, noise, startup, iip3 and powerdown benches of src/birga/bench.py run as in sign-off (trim at
 27 C and 1.2 V, then the crossing), one process and one ngspice thread each, in its own run folder
 (build/crossings/BENCH-CROSSING), and the table records every figure, failures too: gain, S11, NF,
 IIP3, headroom, K, the start-up's settling and its branch's share of the reference current, each
@@ -51,15 +51,16 @@ REASON = {
     "ss_hot_lr": "slow and hot at low supply with low-resistance passives (passives against transistors)",
     "ff_cold_hr": "fast and cold at the high supply with high-resistance passives (passives against transistors)",
 }
-BENCHES = ("ac", "sparam", "noise", "startup", "iip3")
+BENCHES = ("ac", "sparam", "noise", "startup", "iip3", "powerdown")
 # The figures each bench must print (a bench that exits 0 without one of them failed), as shown
 SHOWN = {"ac": ("code", "gain_db", "gain_untrimmed_db", "headroom_v", "m2_share", "trim_error_27c_db"),
          "sparam": ("s11_max_db", "k_min"), "noise": ("nf_db",), "startup": ("settle_us", "startup_branch_frac"),
-         "iip3": ("iip3_dbm",)}
+         "iip3": ("iip3_dbm",), "powerdown": ("idd_off_ua", "enable_settle_us")}
 # (least, most) of each judged figure: the specification's rows and the project's own
 LIMITS = {"gain_db": (14.5, 17.5), "s11_max_db": (None, -10.0), "nf_db": (None, 5.0), "iip3_dbm": (-12.0, None),
           "headroom_v": (0.05, None), "k_min": (1.0, None), "m2_share": (0.25, None), "settle_us": (None, 1.0),
-          "startup_branch_frac": (None, 0.001)}
+          "startup_branch_frac": (None, 0.001), "enable_settle_us": (None, 1.0),
+          "idd_off_ua": (None, 20.0)}          # idd_off: the hot row's limit (1 uA is the tt row's)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 # The table's figure columns: (heading, figure, its format, scale of the shown number)
 COLUMNS = (("code", "code", "{:.0f}", 1), ("gain dB (14.5 to 17.5)", "gain_db", "{:.2f}", 1),
@@ -67,16 +68,18 @@ COLUMNS = (("code", "code", "{:.0f}", 1), ("gain dB (14.5 to 17.5)", "gain_db", 
            ("IIP3 dBm (at least -12)", "iip3_dbm", "{:.2f}", 1),
            ("headroom V (at least 0.05) (device)", "headroom_v", "{:.3f}", 1), ("K (at least 1)", "k_min", "{:.1f}", 1),
            ("start-up settle us (at most 1)", "settle_us", "{:.3f}", 1),
-           ("start-up branch % of the reference (at most 0.1)", "startup_branch_frac", "{:.2g}", 100))
+           ("start-up branch % of the reference (at most 0.1)", "startup_branch_frac", "{:.2g}", 100),
+           ("off current uA (at most 20)", "idd_off_ua", "{:.3g}", 1),
+           ("enable settle us (at most 1)", "enable_settle_us", "{:.3f}", 1))
 
 
 def cells(view, folder):
     """The cells file of a view: the extracted core with the bias and buffer schematics, or the schematics."""
     folder.mkdir(parents=True, exist_ok=True)
     if view == "extracted":
-        parts = [ROOT / "build/extracted/core.spice", ROOT / "build/netlist/bias.spice", ROOT / "build/netlist/buffer.spice"]
+        parts = [ROOT / "build/extracted/core.spice", *(ROOT / f"build/netlist/{cell}.spice" for cell in ("bias", "buffer", "wake"))]
     else:
-        parts = [ROOT / f"build/netlist/{cell}.spice" for cell in ("pair", "boost", "bias", "buffer")]
+        parts = [ROOT / f"build/netlist/{cell}.spice" for cell in ("pair", "boost", "bias", "buffer", "wake")]
     for part in parts:
         if not part.is_file():
             raise SystemExit(f"{part} is missing: run make netlist layout extract")

@@ -68,9 +68,9 @@ Ecb vdd_cb 0 vdd 0 1
 Ebb vdd_bb 0 vdd 0 1
 Ebo vdd_bo 0 vdd 0 1
 * bias block alone
-Xbo trim3 trim2 trim1 trim0 bo_vbs bo_vg bo_vbp bo_vbb vdd_bo vdd_bo vss bias
+Xbo trim3 trim2 trim1 trim0 vdd_bo bo_vbs bo_vg bo_vbp bo_vbb vdd_bo vdd_bo vss bias
 * core block (pair and boost) with its own bias block
-Xcbbias trim3 trim2 trim1 trim0 cb_vbs cb_vg cb_vbp cb_vbb vdd_cb vdd_cb vss bias
+Xcbbias trim3 trim2 trim1 trim0 vdd_cb cb_vbs cb_vg cb_vbp cb_vbb cb_isp vdd_cb vss bias
 Xcb cb_inp cb_inn cb_dp cb_dn cb_vbs cb_vg cb_vbp vdd_cb vss core
 * pads and drains, each behind 1 F (DC open, RF short) to an AC source: the circuit keeps its own DC levels
 Vcbip cb_eip 0 dc 0 ac 0
@@ -90,6 +90,8 @@ Vcbsn cb_dn cb_bn 0
 Xcbbuf cb_bp cb_bn cb_outp cb_outn cb_vbb vdd_cb vss buffer
 Ccbop cb_outp 0 0.5p
 Ccbon cb_outn 0 0.5p
+* the wake-up detector on the outputs, as in the macro, biased from its bias block's spare leg
+Xcbwake cb_outp cb_outn cb_isp vdd_cb cb_wake vdd_cb vss wake
 * a noiseless source resistance across the pads (the third noise termination)
 Ccbs1 cb_inp cb_sp 1
 Ccbs2 cb_inn cb_sn 1
@@ -97,8 +99,11 @@ Gcbs cb_sp cb_sn cb_sp cb_sn 0
 Rcbs1 cb_sp 0 1e12
 Rcbs2 cb_sn 0 1e12
 * buffer block with its own bias block: inputs and outputs behind 1 F
-Xbbbias trim3 trim2 trim1 trim0 bb_vbs bb_vg bb_vbp bb_vbb vdd_bb vdd_bb vss bias
+Xbbbias trim3 trim2 trim1 trim0 vdd_bb bb_vbs bb_vg bb_vbp bb_vbb bb_isp vdd_bb vss bias
 Xbb bb_dp bb_dn bb_outp bb_outn bb_vbb vdd_bb vss buffer
+* the wake-up detector on the outputs, as in the macro: its input admittance is part of the buffer's
+* output admittance in the model (b22)
+Xbbwake bb_outp bb_outn bb_isp vdd_bb bb_wake vdd_bb vss wake
 * (CCa blocks DC: the inputs' top plates sit at 0 V through 1 Gohm, which the MIM capacitor does not notice)
 Vbbdp bb_edp 0 dc 0 ac 0
 Cbbdp bb_edp bb_dp 1
@@ -270,7 +275,7 @@ Vss vss 0 0
 {trims}
 * core block with its own bias: pads driven through 100 nF (0.016 ohm at 100 MHz; 1 F, as in the AC
 * benches, stalls the transient's first steps), drains on their next stage, a buffer on 0.5 pF
-Xhcbias trim3 trim2 trim1 trim0 h_vbs h_vg h_vbp h_vbb vdd vdd vss bias
+Xhcbias trim3 trim2 trim1 trim0 vdd h_vbs h_vg h_vbp h_vbb vdd vdd vss bias
 Xhc h_inp h_inn h_dp h_dn h_vbs h_vg h_vbp vdd vss core
 Vhip h_eip 0 dc 0 sin(0 0 {freq:g} 0)
 Chip h_eip h_inp 100n
@@ -280,7 +285,7 @@ Xhcbuf h_dp h_dn h_outp h_outn h_vbb vdd vss buffer
 Chcop h_outp 0 0.5p
 Chcon h_outn 0 0.5p
 * buffer block with its own bias: inputs driven, outputs on the fixture's 0.5 pF
-Xhbbias trim3 trim2 trim1 trim0 hb_vbs hb_vg hb_vbp hb_vbb vdd vdd vss bias
+Xhbbias trim3 trim2 trim1 trim0 vdd hb_vbs hb_vg hb_vbp hb_vbb vdd vdd vss bias
 Xhb hb_dp hb_dn hb_outp hb_outn hb_vbb vdd vss buffer
 Vhbp hb_dp 0 dc {v_dp:.6g} sin({v_dp:.6g} 0 {freq:g} 0)
 Vhbn hb_dn 0 dc {v_dp:.6g} sin({v_dp:.6g} 0 {freq:g} 0)
@@ -443,7 +448,8 @@ Vss vss 0 0
 {trims}
 Iip 0 inp dc 0 ac 0
 Iin 0 inn dc 0 ac 0
-Nbirga inp inn outp outn trim3 trim2 trim1 trim0 vdd vss birga_corner
+* en tied to vdd (on); wake_m is the model's wake, held low
+Nbirga inp inn outp outn trim3 trim2 trim1 trim0 vdd wake_m vdd vss birga_corner
 .end
 """
 
@@ -512,18 +518,15 @@ def run_model(die, folder, corner, params, code, temp, vdd):
 
 
 def bench_model(setting):
-    # The die is trimmed on the whole circuit alone; the block fixtures (three more cores) then join it
-    # in the same session, at the picked code, the corner's temperature and supply. A trim reading on
-    # the deck with the blocks cost 2.8 s against 0.5 s on the extracted core. The model bench judges
-    # corners, not mismatch samples: a new deck in the session would draw a sample anew.
+    # The die is trimmed and read on the whole circuit alone; the block fixtures (three cores) are then
+    # a deck of their own in the same session, at the picked code, the corner's temperature and
+    # supply. A trim reading on a deck with the blocks cost 2.8 s against 0.5 s on the extracted core,
+    # and each block analysis solved the whole circuit too. The model bench judges corners, not
+    # mismatch samples: a new deck in the session would draw a sample anew.
     if setting.seed:
         raise bench.BenchError("the model bench runs at the corners, not on a mismatch sample")
     die, picked = bench.prepare(setting)
     code = picked.code
-    blocks_deck = bench.deck(setting, extra=BLOCK_LINES.split("\n"), name=f"{setting.bench}-blocks")
-    die.sim.source(blocks_deck)
-    die.at(setting.temp, setting.vdd)
-    die.set_code(code)
     die.corner_op()
     # 1. the transistors, whole circuit, at the corner and the picked code
     pad, out = die.ac_at("whole circuit, ac at 1 GHz")
@@ -531,7 +534,13 @@ def bench_model(setting):
     band_tr = bench.band_phasors(die, "whole circuit, ac over the band")
     s11_tr = whole_s11(die)
     nf_tr = bench.noise_figure_here(die, "whole circuit, noise at 1 GHz", device_prefix="xdut.")
-    # 2. the block benches
+    # 2. the block benches, on a deck of the block fixtures alone (three cores, not four), at the
+    # corner's temperature and supply and the picked code
+    blocks_deck = bench.deck(setting, extra=BLOCK_LINES.split("\n"), name=f"{setting.bench}-blocks", macro=False)
+    die.sim.source(blocks_deck)
+    die.sim.command(f"option temp={setting.temp:g}")
+    die.sim.command(f"alter vdd dc={setting.vdd:g}")
+    die.set_code(code)
     blocks = Blocks(die)
     supplies = {}
     here = blocks.supplies()

@@ -19,7 +19,7 @@ import re
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Where each block sits under the bench's instance of birga (design/spice/birga.spice, core.spice).
 TOP = "xdut"
-PLACES = {"core": "xcore", "bias": "xbias", "buffer": "xbuf"}
+PLACES = {"core": "xcore", "bias": "xbias", "buffer": "xbuf", "wake": "xwake"}
 CORE_PARTS = {"pair": "xpair", "boost": "xboost"}
 
 
@@ -29,7 +29,7 @@ class NetlistError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Device:
-    block: str      # core, bias or buffer
+    block: str      # core, bias, buffer or wake
     name: str       # the instance as the netlist names it (xm1a, or an extracted name)
     path: str       # ngspice's instance path of the kit's device inside it, for @path[param]
     kind: str       # nmos or pmos
@@ -147,7 +147,7 @@ def _mos_of(block, lines, cells, path, rename, prefix=""):
 
 
 def devices(text):
-    """Every sg13_lv MOS of core (flattened), bias and buffer in a bench's netlist."""
+    """Every sg13_lv MOS of core (flattened), bias, buffer and the wake-up detector in a bench's netlist."""
     cells = subcircuits(text)
     result = []
     for block, place in PLACES.items():

@@ -15,6 +15,13 @@ taken on the specified load, as in simulation.
 A die is refused, never guessed at, when a reading is missing, unreadable, non-finite or not
 positive, and when even its best code is further from 16 dB than TOLERANCE_DB, which is larger
 than half of any step the trim is designed for: such a die lies beyond the trim's range.
+
+The tester need not read all 16 codes (search): it reads codes 0 and 15, then halves the codes
+between the last two that lie on either side of 16 dB until they are neighbours, six readings a
+die where sixteen would take the time of ten more. The gain is monotonic in the code by design (the
+row trim_rises judges it on every die a bench trims with all codes read), so the pair that brackets
+16 dB holds the code closest to it, and the search picks the code that pick() picks from all 16.
+A die whose readings at those codes are not monotonic is read in full and picked as pick() does.
 """
 
 import collections.abc
@@ -81,15 +88,15 @@ def gains(readings, load_correction_db=0.0):
     extra = [code for code in readings if code not in CODES]
     if missing or extra:
         raise TrimError(f"readings are missing for codes {missing}" if missing else f"codes {extra} are not trim codes")
-    found = {}
-    for code in CODES:
-        reading = readings[code]
-        if reading is None or not isinstance(reading, (tuple, list)) or len(reading) != 2:
-            raise TrimError(f"code {code}: a reading is a pair (pad, output), not {reading!r}")
-        pad = _amplitude(reading[0], f"code {code}: the pad reading")
-        out = _amplitude(reading[1], f"code {code}: the output reading")
-        found[code] = 20 * math.log10(out / pad) + load_correction_db
-    return found
+    return {code: _gain(code, readings[code], load_correction_db) for code in CODES}
+
+
+def _gain(code, reading, load_correction_db):
+    if reading is None or not isinstance(reading, (tuple, list)) or len(reading) != 2:
+        raise TrimError(f"code {code}: a reading is a pair (pad, output), not {reading!r}")
+    pad = _amplitude(reading[0], f"code {code}: the pad reading")
+    out = _amplitude(reading[1], f"code {code}: the output reading")
+    return 20 * math.log10(out / pad) + load_correction_db
 
 
 def pick(readings, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOLERANCE_DB):
@@ -106,6 +113,52 @@ def pick(readings, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOL
         raise TrimRefused(f"the best code {code} gives {table[code]:.3f} dB, {abs(table[code] - target_db):.3f} dB from "
                         f"{target_db:g} dB, beyond the {tolerance_db:g} dB tolerance: the trim range does not reach this die")
     return Trim(code, table[code], table, target_db)
+
+
+def search(read, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOLERANCE_DB):
+    """The die's code from as few readings as the bracket takes. read(code) -> (pad, output), as one
+    reading of the log; returns a Trim whose gains_db holds the codes read (all 16 where the readings
+    are not monotonic). Refusals as pick()."""
+    for name, bound in (("target", target_db), ("tolerance", tolerance_db)):
+        if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
+            raise TrimError(f"the {name} must be a finite number, not {bound!r}")
+    if tolerance_db <= 0:
+        raise TrimError(f"the tolerance must be positive, not {tolerance_db!r}")
+    if not isinstance(load_correction_db, numbers.Real) or not math.isfinite(load_correction_db):
+        raise TrimError(f"the load correction must be a finite number of dB, not {load_correction_db!r}")
+    readings, found = {}, {}
+
+    def gain(code):
+        if code not in found:
+            readings[code] = read(code)
+            found[code] = _gain(code, readings[code], load_correction_db)
+        return found[code]
+
+    low, high = CODES[0], CODES[-1]
+    g_low, g_high = gain(low), gain(high)
+    rising = g_high >= g_low
+    side = (lambda g: g >= target_db) if rising else (lambda g: g <= target_db)
+    if side(g_low) or not side(g_high):
+        code = low if side(g_low) else high          # the target lies beyond an end: the end is closest
+    else:
+        while high - low > 1:                        # g(low) short of the target, g(high) past it
+            middle = (low + high) // 2
+            if side(gain(middle)):
+                high = middle
+            else:
+                low = middle
+        code = min((low, high), key=lambda one: (round(abs(gain(one) - target_db), 9), one))
+    read_gains = {c: gain(c) for c in sorted(readings)}
+    ordered = [read_gains[c] for c in sorted(read_gains)]
+    steps = [b - a for a, b in zip(ordered, ordered[1:])]
+    if any(step < 0 for step in steps) and any(step > 0 for step in steps):
+        for c in CODES:                              # not monotonic: read every code, pick from all
+            gain(c)
+        return pick(readings, load_correction_db, target_db, tolerance_db)
+    if abs(read_gains[code] - target_db) > tolerance_db:
+        raise TrimRefused(f"the best code {code} gives {read_gains[code]:.3f} dB, {abs(read_gains[code] - target_db):.3f} dB from "
+                          f"{target_db:g} dB, beyond the {tolerance_db:g} dB tolerance: the trim range does not reach this die")
+    return Trim(code, read_gains[code], read_gains, target_db)
 
 
 LINE = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s*$")

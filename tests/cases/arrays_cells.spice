@@ -27,3 +27,6 @@ XMbs vbs vbs sbs vss sg13_lv_nmos w=3u l=0.3u
 .subckt buffer dp outp vdd vss
 XMSa outp vbb vss vss sg13_lv_nmos w=39u l=0.6u ng=26 m=1 rfmode=1 as=7.86e-12 ad=7.41e-12 ps=52.48e-6 pd=48.88e-6
 .ends
+.subckt wake outp ispare wake vdd vss
+XMb ispare ispare vss vss sg13_lv_nmos w=8u l=2u ng=4
+.ends

@@ -15,18 +15,16 @@ x8 vdd xboost_s2a vss rppd l=15u w=1u
 x9 vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u
 x10 inp vbs xpair_ssa vss sg13_lv_nmos w=4.4u l=0.5u
 .ends core
-.subckt bias trim3 trim2 trim1 trim0 vbs vg vbp vbb ispare vdd vss
+.subckt bias trim3 trim2 trim1 trim0 en vbs vg vbp vbb ispare vdd vss
 XMr1 vy vn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMr3 vn vpg vdd vdd sg13_lv_pmos w=40u l=1u ng=5 m=1
-* the spare leg: drain on the port the macro ties to vdd
+* the spare leg: source on vdd, drain into the wake-up detector
 XMpx ispare vpg vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=1
 * a transmission gate's PMOS: only its bulk on vdd
 XMhp0 gp0 tb0 vpg vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XRtop vdd vg vss rppd w=1e-6 l=241e-6 m=1 b=0
 XRbp vdd sbp vss rppd w=1e-6 l=15e-6 m=2 b=0
 XRb vr vss vss rppd w=1e-6 l=50.6e-6 m=1 b=0
-* a resistor from the port the macro ties to vdd only (made up)
-XRsp ispare vw vss rppd w=1e-6 l=10e-6 m=1 b=0
 XCd vdd vss cap_cmim w=10e-6 l=10e-6 m=1
 XCw1 vbs vss cparasitic C=5f
 .ends
@@ -36,4 +34,9 @@ XMSa outp vbb vss vss sg13_lv_nmos w=39u l=0.6u ng=26 m=1
 XMFb vdd gb outn vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
 XMSb outn vbb vss vss sg13_lv_nmos w=39u l=0.6u ng=26 m=1
 XRBa vdd ga vss rppd w=1e-6 l=156e-6 m=1 b=0
+.ends
+.subckt wake outp outn ispare en wake vdd vss
+* a detector load on vdd, and a device off vdd that must not count
+XMq rl vgp vdd vdd sg13_lv_pmos w=30u l=0.25u ng=6 m=1
+XMb ispare ispare vss vss sg13_lv_nmos w=8u l=2u ng=4 m=1
 .ends

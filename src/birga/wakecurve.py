@@ -1,0 +1,111 @@
+"""The wake-up detector's wake time against port power, for the datasheet (make wakecurve).
+
+    python3 -m birga.wakecurve [--corners tt ss_hot ff_hot] [--out doc/figures/wake.png]
+
+Runs the leaf deck benches/blocks/wake_detect.sp (bias, buffer and wake leaves, the buffer driven
+through the core's output impedance) at each port power of POWERS_DBM: the deck sets each output's
+amplitude to 66.8 mV peak, what -25 dBm available at the port gives at the gain rows' floor of
+14.5 dB; here that amplitude is scaled by 10^((P + 25) / 20) for P dBm. One batch ngspice run a point,
+one thread, in build/wakecurve/CORNER-P/. A point where wake stays low over the 3 us record is
+drawn at the top of the axis as "no wake" (its measure fails by design: the deck prints an ERROR and
+no figure); any other failed run stops the curve. Writes build/wakecurve/wake_time.csv and the plot.
+The figures are the schematic leaves'; the whole macro's own detect time at tt is the row
+wake_macro_detect.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit, plots
+
+ROOT = kit.ROOT
+DECK = ROOT / "benches" / "blocks" / "wake_detect.sp"
+AMPLITUDE = "66.8e-3"                   # the deck's amplitude an output at -25 dBm, written once in it
+POWERS_DBM = (-32, -30, -29, -28, -27, -26, -25, -22, -20, -15)
+FIGURE = re.compile(r"^wake_time_us = (\S+)$", re.M)
+NO_WAKE = re.compile(r"^\s*ERROR: wake did not cross vdd/2 upward", re.M)
+
+
+class CurveError(RuntimeError):
+    """A point of the curve could not be read."""
+
+
+def amplitude(dbm):
+    """Each output's peak amplitude (V) for dbm available at the port at the 14.5 dB gain floor."""
+    return 66.8e-3 * 10 ** ((dbm + 25.0) / 20.0)
+
+
+def deck_text(dbm, corner):
+    text = DECK.read_text()
+    if text.count(AMPLITUDE) != 1:
+        raise CurveError(f"{DECK} must hold its amplitude {AMPLITUDE} exactly once")
+    body = text.replace(AMPLITUDE, f"{amplitude(dbm):.6g}").replace("$ROOT", str(ROOT)).split("\n", 1)
+    return "\n".join([f"{body[0]} ({corner}, {dbm:g} dBm)", kit.header(corner), body[1]])
+
+
+def point(corner, dbm):
+    """(corner, dbm, wake time in us or None for no wake in the record)."""
+    folder = ROOT / "build" / "wakecurve" / f"{corner}-{dbm:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
+    (folder / "deck.sp").write_text(deck_text(dbm, corner))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    found = FIGURE.search(log)
+    if found:
+        return corner, dbm, float(found[1])
+    if NO_WAKE.search(log):
+        return corner, dbm, None
+    raise CurveError(f"{corner}, {dbm:g} dBm: no wake time and no 'no wake' verdict; see {folder}/run.log")
+
+
+def draw(points, out):
+    fig, ax = plots.figure()
+    top = max((t for _, _, t in points if t is not None), default=1.0) * 1.5
+    for corner in sorted({c for c, _, _ in points}, key=lambda c: (c != "tt", c)):
+        mine = sorted((p for p in points if p[0] == corner), key=lambda p: p[1])
+        ax.plot([d for _, d, t in mine if t is not None], [t for _, _, t in mine if t is not None], marker="o",
+                label=f"{corner}")
+        lost = [d for _, d, t in mine if t is None]
+        if lost:
+            ax.plot(lost, [top] * len(lost), linestyle="none", marker="x", color=ax.lines[-1].get_color(),
+                    label=f"{corner}: no wake in 3 us")
+    ax.axvline(-25, color="0.5", linestyle="--", linewidth=0.8, label="wake_detect: -25 dBm, at most 2 us")
+    ax.set_yscale("log")
+    ax.set_xlabel("available power at the port, dBm (1 GHz)")
+    ax.set_ylabel("wake time from the tone's start, us")
+    ax.grid(True, which="both", linewidth=0.3)
+    ax.legend(fontsize=7)
+    plots.finish(fig, out, "Birga wake-up detector: wake time against port power",
+                 ["python3 -m birga.wakecurve: benches/blocks/wake_detect.sp scaled in amplitude, schematic "
+                  "leaves (bias, buffer, wake), the gain rows' floor of 14.5 dB"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="birga.wakecurve")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_hot"])
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "figures" / "wake.png")
+    parser.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1))
+    args = parser.parse_args(argv)
+    tasks = [(corner, dbm) for corner in args.corners for dbm in POWERS_DBM]
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        points = list(pool.map(lambda task: point(*task), tasks))
+    table = ROOT / "build" / "wakecurve" / "wake_time.csv"
+    table.write_text("# generated by python3 -m birga.wakecurve (schematic leaves)\ncorner,dbm,wake_time_us\n"
+                     + "".join(f"{c},{d:g},{'' if t is None else f'{t:.5g}'}\n" for c, d, t in points))
+    for c, d, t in points:
+        print(f"{c:7s} {d:6g} dBm  " + ("no wake in 3 us" if t is None else f"{t:.4g} us"))
+    draw(points, args.out)
+    print(f"wrote {args.out} and {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

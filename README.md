@@ -15,15 +15,19 @@ common-source stage stacked on it (active boost), both carrying one current.
                 │   gate from the opposite pad via Cac 1 pF, DC from vbp via R2;
                 │   0.45 of the branch current; Cn2 neutralises its Miller capacitance
                 │                  │ dp, dn  (R1 645 ohm to vdd, in parallel)
-  inp ─pad──┬───┴──[ pair ]────────┴── dp, dn ──[ buffer ]── outp, outn (0.5 pF each)
-  inn ─pad──┘      M1a/M1b RF CG NMOS 16 x 4.5u/0.13u,  AC-coupled RF NMOS source
-                   Cc 2.4 pF cross-coupling, Cn, Cx     followers, 1.3 mA each
-                   neutralisation, gates at vg;
-                   sinks 20 x 4.4u/0.5u over 21 ohm
-                        ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)   ▲ vbb (untrimmed)
-  trim3..trim0 ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), start-up,
-                  4-bit binary trim of the core sinks and the boost (12 + code units), M1's gate
-                  bias from a replica chain, spare leg for a wake-up detector
+  inp ─pad──┬───┴──[ pair ]────────┴── dp, dn ──[ buffer ]──┬── outp, outn (0.5 pF each)
+  inn ─pad──┘      M1a/M1b RF CG NMOS 16 x 4.5u/0.13u,  AC-coupled RF   │
+                   Cc 2.4 pF cross-coupling, Cn, Cx     NMOS source     │
+                   neutralisation, gates at vg;         followers,   [ wake ]: AC-coupled weak-
+                   sinks 20 x 4.4u/0.5u over 21 ohm     1.3 mA each   inversion PMOS detector pair,
+                                                                      replica with the threshold,
+                                                                      40 ns low-pass, comparator
+                                                                      with hysteresis ──── wake
+                        ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)  ▲ vbb    ▲ ispare
+  trim3..trim0, en ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), 16 copies, start-up
+                  gated by en, 4-bit binary trim of the core sinks and the boost (12 + code units),
+                  M1's gate bias from a replica chain (opened at vdd by en), the detector's spare
+                  leg; with en = 0 every line to its off rail
           vss ──────────────────────────────────────────────────────────────────────
 ```
 
@@ -38,9 +42,9 @@ core's extraction: the wire loads that the core's schematic carries wherever it 
 extraction (the IIP3 row, the model's third-order block bench, the noise_array row).
 
 Ports of `birga` (design/spice/birga.spice): `inp inn` (pads, DC-coupled to the common-gate
-sources at about 0.36 V at tt, extracted core, signoff run 2026-12-23; the off-chip balun or DC
-block must not ground them), `outp outn` (each for 0.5 pF), `trim3..trim0` (static code, trim3 the
-MSB, 1 = vdd), `vdd vss`.
+sources at about 0.37 V at tt, extracted core; the off-chip balun or DC block must not ground
+them), `outp outn` (each for 0.5 pF), `trim3..trim0` (static code, trim3 the MSB, 1 = vdd), `en`
+(static CMOS, 1 = on, 0 = power-down), `wake` (CMOS out: the wake-up detector), `vdd vss`.
 
 ## Results
 
@@ -105,6 +109,19 @@ supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate not
 outside the five corners are recorded in doc/crossings.md (make crossings, extracted core). What is
 not met or not built is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
 
+## Modes
+
+| mode | pins | supply current | timing |
+|---|---|---|---|
+| on | en = 1 | 5.38 mA at tt, the wake-up detector's 26.4 uA included | bias lines within 1% 0.70 to 1.28 us after en rises (unmet at three corners, pending enable_settle); pads and supply current 0.90 to 1.61 us |
+| power-down | en = 0 | 0.050 uA at tt, 5.6 uA at ff_hot | every bias line at its off rail; wake = 0; outputs held by the followers at 0.83 to 1.16 V |
+| wake-up detector | en = 1, wake out | within the on current | wake high 0.04 to 0.15 us after a -25 dBm tone starts (leaves, every corner; 0.041 us on the whole macro at tt); under 3e-5 of vdd for -40 dBm |
+
+Figures: `signoff run signoff/birga-cases.toml` of 2026-12-24 (extracted core with the bias, buffer
+and wake schematics; the wake rows other than the two whole-macro ones on the bias, buffer and wake
+leaves). The datasheet's section 11 gives the detector's circuit, its wake time against port power
+(doc/figures/wake.png) and the power-down's sequence.
+
 ## Commands
 
     make sim       # every bench at tt side by side on the machine's cores (one ngspice thread each), a line
@@ -119,8 +136,9 @@ records both, failures too, in doc/sweep.md (7 minutes with --jobs 4 on 2026-12-
 the datasheet's curves and draws them into doc/figures (18 minutes on 2026-12-24, the five corners' curves two at a time; it runs make sweep first
 if its data is missing) and reruns the technique study (doc/technique.md). `make corners` runs the
 benches at every corner; `make layout` draws the core; `make extract` extracts it; `make crossings`
-runs the benches (ac, sparam, noise, startup, iip3) at the crossings on the extracted core; `make
-wireloads` writes the core's wire loads from its extraction; `make` alone builds the leaf netlists.
+runs the benches (ac, sparam, noise, startup, iip3, powerdown) at the crossings on the extracted core; `make
+wireloads` writes the core's wire loads from its extraction; `make wakecurve` draws the wake-up
+detector's wake time against port power (doc/figures/wake.png, leaf decks); `make` alone builds the leaf netlists.
 `.ci/run` checks the tools and calls `make test`.
 
 The project needs `signoff`, the sign-off tool on this machine's PATH: `signoff run
@@ -144,7 +162,7 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 
 | path | content |
 |---|---|
-| design/xschem/{pair,boost,bias,buffer}.sch | the leaf schematics, sizes explained beside each device |
+| design/xschem/{pair,boost,bias,buffer,wake}.sch | the leaf schematics, sizes explained beside each device (wake: the wake-up detector) |
 | design/xschem/birga.sym | the macro's symbol, for an integrator's own xschem schematics (netlists to `x... birga`; include design/spice/birga.spice) |
 | design/spice/core.spice, birga.spice | the levels above: core (pair + boost, the drawn part) and the macro |
 | design/layout/core.tcl | the core's layout script for Magic (extblock.py adds EXTBlock; png.py draws the picture) |
@@ -162,7 +180,8 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | src/birga/trim.py | the production trim procedure |
 | src/birga/measure.py | tone amplitude, IIP3, noise figure, settle time, K and mu, the band's extremes, a drain's shunt R and C |
 | src/birga/crossings.py | the crossings run (make crossings) |
-| benches/blocks/ | block benches and design studies (run with `python3 -m birga.run`) |
+| benches/blocks/ | block benches and design studies (run with `python3 -m birga.run`); wake_detect.sp, wake_quiet.sp, wake_noise.sp are the wake-up detector's leaf benches of signoff/birga-cases.toml |
+| src/birga/wakecurve.py | make wakecurve: the wake time against port power from the leaf deck (doc/figures/wake.png) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 | tests/ | tests of the trim, the measurements, the netlist reader, the model and the tools' scripts; tests/cases their inputs; tests/faults the planted faults |
 | doc/datasheet.md | the datasheet |

@@ -43,11 +43,13 @@ complete it.
 | inp, inn | in | DC 0.37 V at tt (extracted, 0.371 V), set by the circuit | the pads, DC-coupled to the common-gate sources: the off-chip balun or DC block must not ground them; 100 ohm differential match |
 | outp, outn | out | DC 0.59 V at tt (model bench's buffer block) | source followers, specified into 0.5 pF each (the next mixer stage) |
 | trim3..trim0 | in | static CMOS, 1 = vdd | trim code, trim3 the MSB; set once at production test |
+| en | in | static CMOS, 1 = vdd | 1 = on; 0 = power-down (section 11) |
+| wake | out | CMOS, 0 or vdd | the wake-up detector: high while a strong 1 GHz tone is at the input, low for a weak one and while en = 0 (section 11) |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | |
 
 An xschem symbol, design/xschem/birga.sym, netlists to `x... inp inn outp outn trim3 trim2 trim1
-trim0 vdd vss birga`; include design/spice/birga.spice (and its leaf netlists) in the deck.
+trim0 en wake vdd vss birga`; include design/spice/birga.spice (and its leaf netlists) in the deck.
 
 ## 3. Block diagram
 
@@ -57,15 +59,19 @@ trim0 vdd vss birga`; include design/spice/birga.spice (and its leaf netlists) i
                 │   gate from the opposite pad via Cac 1 pF, DC from vbp via R2;
                 │   0.45 of the branch current; Cn2 neutralises its Miller capacitance
                 │                  │ dp, dn  (R1 645 ohm to vdd, in parallel)
-  inp ─pad──┬───┴──[ pair ]────────┴── dp, dn ──[ buffer ]── outp, outn (0.5 pF each)
-  inn ─pad──┘      M1a/M1b RF CG NMOS 16 x 4.5u/0.13u,  AC-coupled RF NMOS source
-                   Cc 2.4 pF cross-coupling, Cn, Cx     followers, 1.3 mA each
-                   neutralisation, gates at vg;
-                   sinks 20 x 4.4u/0.5u over 21 ohm
-                        ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)   ▲ vbb (untrimmed)
-  trim3..trim0 ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), start-up,
-                  4-bit binary trim of the core sinks and the boost (12 + code units), M1's gate
-                  bias from a replica chain, spare leg for a wake-up detector
+  inp ─pad──┬───┴──[ pair ]────────┴── dp, dn ──[ buffer ]──┬── outp, outn (0.5 pF each)
+  inn ─pad──┘      M1a/M1b RF CG NMOS 16 x 4.5u/0.13u,  AC-coupled RF   │
+                   Cc 2.4 pF cross-coupling, Cn, Cx     NMOS source     │
+                   neutralisation, gates at vg;         followers,   [ wake ]: AC-coupled weak-
+                   sinks 20 x 4.4u/0.5u over 21 ohm     1.3 mA each   inversion PMOS detector pair,
+                                                                      replica with the threshold,
+                                                                      40 ns low-pass, comparator
+                                                                      with hysteresis ──── wake
+                        ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)  ▲ vbb    ▲ ispare
+  trim3..trim0, en ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), 16 copies, start-up
+                  gated by en, 4-bit binary trim of the core sinks and the boost (12 + code units),
+                  M1's gate bias from a replica chain (opened at vdd by en), the detector's spare
+                  leg; with en = 0 every line to its off rail
           vss ──────────────────────────────────────────────────────────────────────
 ```
 
@@ -147,10 +153,12 @@ picked code in brackets):
 
 At tt codes 6 and 7 lie 0.122 dB either side of 16 dB; the tie goes to the lower code.
 
-**Trim procedure** (src/birga/trim.py): at 27 C and 1.2 V, for each of the 16 codes, read the pad
-and output amplitudes of a 1 GHz tone; gain = 20 log(out / pad) + the tester's load correction; pick
-the code closest to 16 dB, a tie to the lower code; refuse the die if even that code is over 0.5 dB
-from 16 dB, or if a reading is missing or not positive. The reading is defined on 0.5 pF per output:
+**Trim procedure** (src/birga/trim.py): at 27 C and 1.2 V, read the pad and output amplitudes of a
+1 GHz tone at codes 0 and 15, then halve the codes between the last two on either side of 16 dB
+until they are neighbours (six readings; a die whose readings are not monotonic is read at all 16
+codes); gain = 20 log(out / pad) + the tester's load correction; pick the code closest to 16 dB, a
+tie to the lower code; refuse the die if even that code is over 0.5 dB from 16 dB, or if a reading
+is missing or not positive. The reading is defined on 0.5 pF per output:
 a tester reading into 50 ohm reads every code 2.79 to 2.80 dB low at tt (benches/blocks/tester_load.py,
 schematic of the release, 2026-12-23 19:04 UTC; not rerun on this circuit) and passes that correction.
 
@@ -285,3 +293,45 @@ IIP3 that stays at or above -7.2 dBm at every corner where the reference's falls
   stable in the simulated two-port.
 - **The model** (design/model/birga.va) takes the same pins; give it the parameter card of the corner
   (model.params written by the model bench, or by make sweep under build/bench/model-CORNER/).
+
+## 11. Modes: power-down and the wake-up detector
+
+| mode | pins | supply current | timing | levels |
+|---|---|---|---|---|
+| on | en = 1 | 5.38 mA at tt (bench ac, extracted), the detector's 26.4 uA included | from en's rise the bias lines settle into 1% in 0.70 to 1.28 us (enable_settle, unmet at ss_cold, ss_hot and ff_hot); the pads and the supply current settle in 0.90 to 1.61 us (their DC blocks recharge) | pads 0.37 V, outputs 0.59 V at tt |
+| power-down | en = 0 | 0.050 uA at tt, 5.6 uA at ff_hot (idd_off, idd_off_hot), averaged 1.5 to 2 us after en falls | en falling: every bias line at its off rail within tens of ns | pads near their on level while the DC blocks keep their charge (0.29 to 0.41 V 2 us after en falls), near 0 V from the off operating point; outputs held by the followers at 0.83 to 1.16 V; wake = 0 |
+| wake-up detector | en = 1; wake out | within the on current: 26.4 uA at tt (wake_current, the spare leg's 11 uA included) | wake rises 0.04 to 0.15 us after a -25 dBm tone starts at the port (leaves, every corner), 0.041 us on the whole macro at tt | wake stays under 3e-5 of vdd over 3 us for -40 dBm (every corner, 10 seeds at ff_cold, and the whole macro at tt) |
+
+Run: `signoff run signoff/birga-cases.toml` (rows idd_off, idd_off_hot, enable_settle, wake_detect,
+wake_quiet, wake_quiet_mismatch, wake_noise, wake_current, wake_macro_detect, wake_macro_quiet),
+2026-12-24, extracted core with the bias, buffer and wake blocks as schematics for the power-down
+and whole-macro rows; the leaf rows run the bias, buffer and wake schematics with the buffer driven
+through the core's output impedance (500 ohm and 250 fF a side) at the amplitude the gain rows'
+floor (14.5 dB) gives for -25 dBm and their ceiling (17.5 dB) gives for -40 dBm.
+
+**Power-down.** en = 0 turns the bias block's reference off (vpg to vdd, vn to vss), gates the
+start-up (Msp's gate at enb, vst held low), opens the vg chain's Rtop at vdd, takes vbs, vbb and vg
+to vss and vbp to vdd, so that the core's sinks, M1, the boost and the buffer's sinks carry no
+current; the detector holds its own nodes and wake low. Left ungated, the start-up would carry
+96 uA between the off switches (the planted fault startup_ungated, caught by idd_off). After en
+rises the start-up fires (its device carries 22 to 51 uA for a moment) and the reference is up in
+about 0.1 us; vg, M1's gate bias, is the slowest line: from the off operating point the pads'
+off-chip DC blocks recharge through M1 while M1's gates charge through Rg from Rtop, and the pads'
+ramp reaches vg through Cc (doc/design-notes.md 67). An integrator who cycles en should allow
+1.3 us (bias) or 1.7 us (pads and supply current, worst corner) before reading the LNA.
+
+**Wake-up detector** (leaf wake, design/xschem/wake.sch). Two weak-inversion PMOS (30u/0.25u each)
+take outp and outn through 0.49 pF, biased from a replica diode through 50 kohm: their summed current
+rises with the tone's amplitude (38 to 126% at 66.8 mV an output, 2.3 to 7.4% at 16.8 mV, leaves).
+A replica pair with threshold devices of 3/12 of the pair, all biased from the bias block's spare
+leg, sets the threshold at 23 to 24% of the pair's current at every corner, so it tracks the
+detector; both drive like loads of 60 kohm and 0.66 pF (40 ns), a PMOS comparator and a second stage
+decide, and the threshold falls to 2/12 while wake is high (hysteresis). The threshold over the rms
+noise at the comparator's input is 116 to 148 (wake_noise, .noise: an estimate, devices are silent
+in transient). Its input capacitance, 53 to 55 fF an output, is part of every gain row's load.
+
+![wake time against port power](figures/wake.png)
+
+The wake time against the available port power at tt and ss_hot (leaf deck
+benches/blocks/wake_detect.sp scaled in amplitude, `make wakecurve`, schematic leaves): the trip
+lies near -29 dBm at tt and -27.5 dBm at ss_hot, about 2 dB under the -25 dBm of the row.

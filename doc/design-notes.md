@@ -422,3 +422,76 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     band grid reads 14.04 dB (the R19 trap, again, in a record). Fix: the table's columns are read
     log-interpolated at their exact frequencies (14.08 dB); doc/sweep.md rewritten from the same
     run's data (python -m birga.sweep --record-only).
+66. **The reference's spread (R23): three sizings, one kept.** Mr1 (0.5u/0.13u) moved the reference
+    current by 13.2% one sigma (30 seeds, tt, bias block alone; a 1 mV offset on Mr1's gate moves it
+    0.64%, on Mr2's 0.65%, on the PMOS mirror 1.3%). Attempts, each with the bias block alone (30
+    seeds) and the whole circuit at five corners (extracted core, benches by hand, 2026-12-24):
+    (a) longer devices at the same W/L, Mr1 2u/0.52u or 4u/1u with Mr2 K times: 3.6% and 3.7%, but
+    the reference no longer follows the pair (L = 0.13u): ff_hot 14.38 and 13.58 dB, Mr1 under
+    Vdsat; (b) L = 0.26u, Rb retuned to 13.8 uA (Mr1 1u or 2u): 7.1% and 4.4%, ff_hot 14.49 dB and
+    S11 -10.52 dB, the reference rising 13% hot against 1% before; (c) the whole reference
+    (Mr1 to Mr4, Mc1, Mc2, Rb) as m copies, every node and the corners' ratios unchanged: 5.5% at
+    m = 8, 4.4% at m = 16, 3.9% at m = 24. The kit's mismatch of 0.13u devices does not fall as 1/sqrt
+    of the area (a 100u/0.13u device alone spreads 1.7% in current at Vgs = 0.6 V, a 100u/10u one
+    0.1%), so 3% needs m near 40 (1.1 mA). Kept: m = 16 (0.41 mA more, 5.26 mA at tt): codes 5 to 9
+    under 10 seeds at each hot corner against 3 to 15 before. The plan's 3% stays unmet (pending
+    reference-spread).
+67. **Power-down's enable time is the pads' DC blocks.** With en low every bias line goes to its off
+    rail, vg to vss with Rtop opened; after en rises the reference and the sink and buffer lines
+    settle in 0.11 to 0.40 us, but vg takes 0.91 (tt) to 1.28 us (ss_hot) into 1% (bench powerdown
+    by hand, extracted core). Cause: from the off operating point the pads sit near 0 V and their
+    off-chip DC blocks (the bench's 1 nF) recharge through M1 while M1's gates charge through Rg
+    (30 kohm) from Rtop (62.7 kohm); the pads' ramp couples into vg through Cc and Rg. Attempts:
+    (a) a PMOS kick on vg while the start-up fires (vst's inverter): 0.88 us at tt, 1.32 at ff_hot,
+    the pulse (60 ns) too short for the gates behind Rg; (b) the kick stretched (weak 0.5u/10u
+    pull-up and 0.36 pF on its gate): 0.82 to 0.89 us at the hot corners, in one transient from on
+    whose 3 us off left the DC blocks charged (not run from the off operating point); (c) a kick regulated by a replica of Mrep (it stops
+    90 mV under vg's final value): 1.05 to 1.14 us; (d) vg held at vdd in power-down with Rt opened
+    at vss: 0.93 to 0.96 us but the pads' DC blocks charge to 0.77 V through M1, 50 uA still flowing
+    2 us after en fell. None kept; enable_settle stays unmet at ss_cold, ss_hot and ff_hot (pending).
+68. **An off-state transient stalled at ss_cold.** With en low the nodes between off devices (vx,
+    vy of the reference at -80 mV after en fell) relax on fA, and ngspice held the time step near fs:
+    a 1 us transient had not ended after 5 minutes. Fix: the off transient runs with a charge
+    tolerance of 1e-12 C (it judges a DC current), the enable transient starts from the off
+    operating point with the default 1e-14 C.
+69. **An NMOS detector failed at the slow corners.** The first wake-up detector (NMOS pair, loads
+    near vdd) left the comparator's NMOS pair no headroom at 1.08 V: with no tone it woke at
+    ss_cold and missed the -25 dBm tone at ss_hot, and drain effects moved its threshold from 18 to
+    25% with the corner (leaf benches, schematic). Fix: a PMOS detector pair with its loads to vss
+    and a PMOS comparator pair; the PMOS also match better here (Avt about 2.2 against 3.9 mV um).
+70. **The plan's detector budget overstated the response.** The plan's 65% current rise at 125 C for
+    66.8 mV came out at 38 to 42% (moderate inversion, and a 0.90 coupling divider at the gates), its
+    11% at -40 C for 16.8 mV at 5.8 to 7.4%; the ratio between them (about 5) holds, so the threshold
+    (23 to 24% of the pair's current at every corner, a ratio of like devices biased from ispare) was
+    placed from simulation. Detect margin about 2 dB of port power at the hot corners (trip at -27.5
+    dBm at ss_hot, -29 dBm at tt).
+71. **The detector's input loads more than planned.** 53 to 55 fF an output at 1 GHz against "a few
+    tens": the detector devices' gate capacitance came out twice the estimate (the kit's cgg readout
+    under-reads it, pending kit-cgg-readout; the load was read from the AC gate current). It costs
+    about 0.06 dB at the hot corners; the gain at ff_hot reads 14.83 dB with it (bench ac by hand,
+    extracted core).
+72. **The wake decks' integration rule and their cost.** With gear at 100 ps a 3 us deck took about
+    100 s and damped the 1 GHz swing (the detector's rise 12% low); trap at 100 ps reads the rise 4%
+    low and the wake time 8% long against trap at 25 ps (ff_hot), at 45 to 60 s a run. Timed with
+    signoff sim before the rows were written (2026-12-24, one thread a run, machine shared):
+    wake_detect at tt 80 s, wake_quiet at ff_cold with its 10 samples 135 s for the 11 runs,
+    wake_noise under 1 s. On the whole macro (extracted core) the quiet record took 10 CPU-minutes
+    and more at 50 ps and 349 s at 100 ps; the detect record stops at wake's rise (29 s).
+73. **Sign-off outgrew CI with the new modes.** make signoff took 41 minutes (2026-12-24, 04:06 to
+    04:47 UTC; 253 CPU-minutes on 8 cores) against 28 before: the new rows' benches add about 30
+    CPU-minutes, and the detector's 45 devices in every whole-circuit transient slowed them (the
+    function bench 189 to 232 s at tt, the iip3 bench 266 to 400 s, extracted benches by hand).
+    Fixes, each compared with the run it replaces: every bench deck starts its operating points from
+    gmin stepping (.option noopiter; the direct Newton start failed at most codes and cost 100
+    iterations before it; bench ac's 24 figures at ss_hot equal to the last digit, 25 s to 15 s);
+    the two-tone transient's step 2 ps to 5 ps (IIP3 at ff_hot -7.6757 against -7.6767 dBm); the
+    start-up transient's step 5 ns to 10 ns (settling 0.2459 against 0.2454 us at ss_cold); the
+    model bench's block fixtures on a deck of their own, not beside the whole circuit (its figures
+    at ff_hot equal within 0.0001 dB).
+74. **The trim read every code of every die.** Each bench's trim took 16 operating points and AC
+    readings (about 9 s of a run on the extracted core, some 170 runs in make test). The production
+    trim now searches (src/birga/trim.search): codes 0 and 15, then halving to the two codes that
+    bracket 16 dB, six readings; a die whose readings are not monotonic is read in full and picked
+    from all 16. On monotonic gain it picks what the full read picks (tests/test_trim.py, ten known
+    tables, both directions); by hand at tt and ff_hot the codes are those of the full read (7, 8).
+    Bench ac still reads every code after the pick, for the trim's steps and the trim table.
