@@ -5,10 +5,12 @@ Each finding of the design reviews (R1 to R13 of the plan, R14 to R20 of the fir
 R25 of the first release, R26 to R30 of the third plan) and the two cases of a second reading of the
 plan (S1, S2): its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it with its state. Unless another run is named, figures are from ``signoff run`` on
-2026-12-24 (00:08 to 00:36 UTC; ``make signoff``): signoff/birga.toml (every locked row) and
-signoff/birga-cases.toml (the project's own rows), on the core extracted from its layout (Magic,
-parasitics c), the bias and buffer blocks as schematics, after the production trim at 27 C and
-1.2 V. "Pending" names a row of signoff/pending, which gives its figures and reason. Severity:
+2026-12-24 (``make signoff``): signoff/birga.toml (every locked row) and signoff/birga-cases.toml
+(the project's own rows), on the core extracted from its layout (Magic, parasitics c), the other
+blocks as schematics, after the production trim at 27 C and 1.2 V; the rows R23 and R27 to R29 from
+the run of 05:05 to 05:40 UTC (the circuit with the power-down, the wake-up detector and the
+reference's 16 copies), the others from the run of 00:08 to 00:36 UTC on the circuit before them,
+not restated (README.md and doc/datasheet.md give the later run's figures). "Pending" names a row of signoff/pending, which gives its figures and reason. Severity:
 *high*, a row of the specification could pass on a false figure or fail in use; *medium*, a margin
 or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
 

@@ -91,9 +91,10 @@ def _chain(p, code):
     return a_core * a_buf, y_in, u
 
 
-def _run(tmp_path, code, lines):
+def _run(tmp_path, code, lines, edit=lambda deck: deck):
+    """Run the model's fixture deck (edited by edit) with these control lines; {name: value} printed."""
     osdi = model.compile_model(tmp_path)
-    deck = model.model_deck(tmp_path, "tt", PARAMS, 1.2, code).read_text().replace(".end\n", "")
+    deck = edit(model.model_deck(tmp_path, "tt", PARAMS, 1.2, code).read_text()).replace(".end\n", "")
     control = [".control", f"pre_osdi {osdi}", *lines, ".endc", ".end"]
     (tmp_path / "run.sp").write_text(deck + "\n".join(control) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -101,7 +102,7 @@ def _run(tmp_path, code, lines):
     values = {}
     for line in done.stdout.splitlines():
         words = line.replace("=", " ").split()
-        if len(words) >= 2 and words[0] in ("gr", "gi", "zr", "zi", "nf", "idd"):
+        if len(words) >= 2 and words[0] in ("gr", "gi", "zr", "zi", "nf", "idd", "v(outp)"):
             values[words[0]] = float(words[1].rstrip(","))
     return values
 
@@ -151,23 +152,16 @@ def test_model_off_has_no_gain_and_draws_idd_off(tmp_path):
     on = _run(tmp_path, code, ["ac lin 1 1e9 1e9", "let g = v(outp,outn)/v(inp,inn)", "let gr = real(g)",
                                "let gi = imag(g)", "print gr gi"])
     assert complex(on["gr"], on["gi"]) == pytest.approx(gain, rel=1e-4)
-    deck = (tmp_path / "model_fixture.sp").read_text()
-    off_line = "Nbirga inp inn outp outn trim3 trim2 trim1 trim0 0 wake_m vdd vss birga_corner"
-    assert "Nbirga inp inn outp outn trim3 trim2 trim1 trim0 vdd wake_m vdd vss birga_corner" in deck
-    osdi = tmp_path / "birga.osdi"
-    off_deck = deck.replace("trim0 vdd wake_m", "trim0 0 wake_m").replace(".end\n", "")
-    assert off_line in off_deck
-    control = [".control", f"pre_osdi {osdi}", "op", "let idd = -i(vdd)", "print idd", "print v(outp)",
-               "ac lin 1 1e9 1e9", "let g = v(outp,outn)/v(inp,inn)", "let gr = real(g)", "let gi = imag(g)",
-               "print gr gi", ".endc", ".end"]
-    (tmp_path / "off.sp").write_text(off_deck + "\n".join(control) + "\n")
-    done = subprocess.run(["ngspice", "-b", "off.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    values = {}
-    for line in done.stdout.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) >= 2 and words[0] in ("gr", "gi", "idd", "v(outp)"):
-            values[words[0]] = float(words[1].rstrip(","))
+    on_line = "Nbirga inp inn outp outn trim3 trim2 trim1 trim0 vdd wake_m vdd vss birga_corner"
+    assert on_line in (tmp_path / "model_fixture.sp").read_text()
+
+    def off(deck):
+        assert deck.count(on_line) == 1
+        return deck.replace(on_line, on_line.replace("trim0 vdd wake_m", "trim0 0 wake_m"))
+
+    values = _run(tmp_path, code, ["op", "let idd = -i(vdd)", "print idd", "print v(outp)", "ac lin 1 1e9 1e9",
+                                   "let g = v(outp,outn)/v(inp,inn)", "let gr = real(g)", "let gi = imag(g)",
+                                   "print gr gi"], edit=off)
     assert abs(complex(values["gr"], values["gi"])) < 1e-3 * abs(gain)
     assert values["idd"] == pytest.approx(40e-9, rel=0.05)
     assert values["v(outp)"] == pytest.approx(PARAMS["v_out_dc"], abs=1e-3)

@@ -243,15 +243,22 @@ def test_search_picks_what_the_full_read_picks_in_six_readings(a, b):
     assert found.code in reader.read and set(found.gains_db) == set(reader.read)
 
 
-def test_search_refuses_as_the_full_read_and_stops_at_an_end():
-    # 10 + 0.3 code tops out at 14.5 dB at code 15: beyond the tolerance, refused after two readings
+def test_search_refuses_as_the_full_read_and_reads_all_codes_without_a_bracket():
+    # 10 + 0.3 code tops out at 14.5 dB at code 15: the ends do not bracket 16 dB, every code is
+    # read, and the die is refused as the full read refuses it
     reader = Reader(response(10.0, 0.3))
     with pytest.raises(trim.TrimRefused, match="best code 15"):
         trim.search(reader)
-    assert sorted(reader.read) == [0, 15]
-    # 16.1 + 0.3 code: code 0 already gives 16.1 dB, past 16 dB: code 0 from the ends alone
+    assert sorted(set(reader.read)) == list(trim.CODES)
+    # 16.1 + 0.3 code: code 0 already gives 16.1 dB, past 16 dB: read in full, code 0
     found = trim.search(Reader(response(16.1, 0.3)))
-    assert found.code == 0 and set(found.gains_db) == {0, 15}
+    assert found.code == 0 and set(found.gains_db) == set(trim.CODES)
+    # a gain that peaks between the ends: both ends under 16 dB, the middle over it (a die the
+    # planted bias fault makes): read in full and picked from all codes, not refused at an end
+    table = {code: (0.1, 0.1 * 10 ** ((14.6 + 0.5 * min(code, 8) - 0.5 * max(code - 8, 0)) / 20)) for code in trim.CODES}
+    reader = Reader(table)
+    found = trim.search(reader)
+    assert found.code == trim.pick(table).code == 3 and sorted(set(reader.read)) == list(trim.CODES)
 
 
 def test_search_reads_all_codes_where_the_gain_is_not_monotonic():

@@ -941,20 +941,25 @@ def bench_startup(setting):
     for name in ("vbs", "vbp", "vbb"):
         records[name] = (t, np.real(die.vec(f"xdut.{name}")), design[name], ramp)
     records["inp"] = (t, np.real(die.vec("inp")), design["inp"], ramp)
+    print_settling(records, "settle_us", "settle", "startup")
+
+
+def print_settling(records, figure, label, stuck_label):
+    """Print each quantity's settling time and the slowest as the figure (measure.settle_worst). A
+    record that never settles is a measured failure, not a failed run: the bias never reached its
+    design value, so its settling time is longer than the record after its start; that span is
+    printed as the figure (a lower bound), which fails the row."""
     try:
         worst, which, times = measure.settle_worst(records)
     except measure.NotSettled as stuck:
-        # A stuck start-up is a measured failure, not a failed run: the bias never reached its design
-        # value in the record, so its settling time is longer than the record after the ramp. That
-        # span is printed as the figure (a lower bound), which fails the row.
-        print(f"startup: stuck: {stuck}")
-        print(f"settle_us = {stuck.span * 1e6:.5f}")
-        print("settle: not settled by the end of the record; the figure is a lower bound")
+        print(f"{stuck_label}: stuck: {stuck}")
+        print(f"{figure} = {stuck.span * 1e6:.5f}")
+        print(f"{label}: not settled by the end of the record; the figure is a lower bound")
         return
     for name, value in sorted(times.items()):
-        print(f"settle {name}: {value * 1e6:.4f} us")
-    print(f"settle_us = {worst * 1e6:.5f}")
-    print(f"settle: the slowest is {which}")
+        print(f"{label} {name}: {value * 1e6:.4f} us")
+    print(f"{figure} = {worst * 1e6:.5f}")
+    print(f"{label}: the slowest is {which}")
 
 
 # Power-down (R28). The die is trimmed and brought to its corner. From that operating point (on) a
@@ -1029,17 +1034,7 @@ def bench_powerdown(setting):
             print(f"enable_{name}_settle_us = {measure.settle_time(t, record, design[name], PD_RISE) * 1e6:.5f}")
         except measure.NotSettled as stuck:
             print(f"enable: {name} not settled by the end of the record ({stuck})")
-    try:
-        worst, which, times = measure.settle_worst(records)
-    except measure.NotSettled as stuck:
-        print(f"enable: stuck: {stuck}")
-        print(f"enable_settle_us = {stuck.span * 1e6:.5f}")
-        print("enable: not settled by the end of the record; the figure is a lower bound")
-        return
-    for name, value in sorted(times.items()):
-        print(f"enable settle {name}: {value * 1e6:.4f} us")
-    print(f"enable_settle_us = {worst * 1e6:.5f}")
-    print(f"enable: the slowest is {which}")
+    print_settling(records, "enable_settle_us", "enable settle", "enable")
 
 
 # The wake-up detector on the whole macro (R27, R29): the die trimmed, then from its operating point

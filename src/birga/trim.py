@@ -21,7 +21,9 @@ between the last two that lie on either side of 16 dB until they are neighbours,
 die where sixteen would take the time of ten more. The gain is monotonic in the code by design (the
 row trim_rises judges it on every die a bench trims with all codes read), so the pair that brackets
 16 dB holds the code closest to it, and the search picks the code that pick() picks from all 16.
-A die whose readings at those codes are not monotonic is read in full and picked as pick() does.
+A die whose readings at those codes are not monotonic, or whose codes 0 and 15 do not bracket
+16 dB (a die beyond the range, or a gain that peaks between them), is read in full and picked as
+pick() does.
 """
 
 import collections.abc
@@ -139,15 +141,18 @@ def search(read, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOLER
     rising = g_high >= g_low
     side = (lambda g: g >= target_db) if rising else (lambda g: g <= target_db)
     if side(g_low) or not side(g_high):
-        code = low if side(g_low) else high          # the target lies beyond an end: the end is closest
-    else:
-        while high - low > 1:                        # g(low) short of the target, g(high) past it
-            middle = (low + high) // 2
-            if side(gain(middle)):
-                high = middle
-            else:
-                low = middle
-        code = min((low, high), key=lambda one: (round(abs(gain(one) - target_db), 9), one))
+        # The ends do not bracket the target: a die beyond the trim's range, or one whose gain peaks
+        # between the ends. Every code is read and picked from, as pick() does.
+        for c in CODES:
+            gain(c)
+        return pick(readings, load_correction_db, target_db, tolerance_db)
+    while high - low > 1:                            # g(low) short of the target, g(high) past it
+        middle = (low + high) // 2
+        if side(gain(middle)):
+            high = middle
+        else:
+            low = middle
+    code = min((low, high), key=lambda one: (round(abs(gain(one) - target_db), 9), one))
     read_gains = {c: gain(c) for c in sorted(readings)}
     ordered = [read_gains[c] for c in sorted(read_gains)]
     steps = [b - a for a, b in zip(ordered, ordered[1:])]

@@ -49,65 +49,72 @@ them), `outp outn` (each for 0.5 pF), `trim3..trim0` (static code, trim3 the MSB
 ## Results
 
 Every figure is after the production trim at 27 C and 1.2 V. "Extracted" is `signoff run` on
-2026-12-24 (`make signoff`, 00:08 to 00:36 UTC) of signoff/birga.toml (the locked rows) and
+2026-12-24 (`make signoff`, 05:05 to 05:40 UTC) of signoff/birga.toml (the locked rows) and
 signoff/birga-cases.toml (the project's own rows): the core as extracted from its layout (Magic,
-parasitics c, RF devices finger by finger), the bias and buffer as schematics; the row IIP3 is judged
-on the core's schematic with the drawn core's wire loads (design/spice/core_wires.spice), as the
-specification asks. signoff's own table (build/signoff/birga/spec/table.md) labels these figures
-"on the schematic": it takes a command bench's figures as printed; the netlist it handed the benches
-is the extraction (build/signoff/birga/netlists/core.spice).
+parasitics c, RF devices finger by finger), the bias, buffer and wake-up detector blocks as
+schematics; the row IIP3 is judged on the core's schematic with the drawn core's wire loads
+(design/spice/core_wires.spice), as the specification asks. signoff's own table
+(build/signoff/birga/spec/table.md) labels these figures "on the schematic": it takes a command
+bench's figures as printed; the netlist it handed the benches is the extraction
+(build/signoff/birga/netlists/core.spice).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 15.81 | 14.89 | 16.26 | 16.67 | 14.69 | met |
-| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 15.88 | 15.05 | 16.08 | 16.67 | 14.77 | met; the aim 16 +/- 1.0 dB is missed at ff_hot |
-| gain at code 8, untrimmed (reported) | 16.35 | 15.05 | 16.08 | 17.40 | 14.88 | |
-| trim code picked at 27 C, 1.2 V | 6 | 8 | 8 | 5 | 7 | |
-| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -13.51 | -12.00 | -14.16 | -14.20 | -11.26 | met; the aim -12 dB is missed at ff_hot |
-| noise figure at 1 GHz (at most 5 dB) | 4.15 | 4.84 | 3.52 | 3.60 | 4.82 | met by 0.16 dB at ss_hot; the aim 4.6 dB is missed |
-| noise figure at tt, stretch (at most 3.5 dB) | 4.15 | | | | | unmet (stretch) |
-| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core with wire loads | -4.58 | -6.27 | -5.47 | -4.47 | -7.15 | met |
-| start-up: settle after a 10 us ramp (at most 1 us) | 0.098 | 0.155 | 0.000 | 0.064 | 0.110 | met |
-| supply current (at most 6 mA, tt) | 4.83 | | | | | met |
-| smallest K, 10 MHz to 10 GHz (at least 1) | 73.3 | 61.3 | 82.2 | 82.9 | 51.7 | met |
-| model against the transistors, gain at 1 GHz (at most 0.5 dB) | 0.012 | 0.003 | 0.024 | 0.008 | 0.037 | met |
-| own: least trimmed gain 0.1 to 1.5 GHz, gain_band (at least 14.5 dB) | 14.04 | 13.06 | 13.77 | 15.07 | 12.96 | unmet (pending) |
-| own: most trimmed gain 0.1 to 1.5 GHz, gain_band_max (at most 17.5 dB) | 17.83 | 17.19 | 18.81 | 18.33 | 16.66 | unmet (pending) |
-| own: worst NF 0.1 to 1.5 GHz, nf_band (at most 5 dB) | 4.41 | 5.17 | 3.80 | 3.87 | 5.15 | unmet at the hot corners (pending) |
-| own: model's largest gain error 0.1 to 1.5 GHz, model_band (at most 0.5 dB) | 0.044 | 0.049 | 0.063 | 0.041 | 0.058 | met |
-| own: NF with each drawn array one kit instance, nf_array (at most 5 dB) | | 4.96 | | | 4.92 | met |
-| own: start-up branch after settling over the reference, startup_branch (at most 0.001) | 2e-16 | 1e-13 | 6e-21 | 2e-19 | 2e-10 | met |
-| own: least Vds - Vdsat, headroom (at least 0.05 V) | 0.071 | 0.062 | 0.088 | 0.077 | 0.057 | met |
-| own: M2 current over M1's, boost_share (at least 0.25) | 0.44 | 0.44 | 0.42 | 0.44 | 0.46 | met |
-| own: trim error at 27 C, trim_error (within 0.3 dB) | -0.12 | +0.08 | +0.08 | +0.05 | -0.11 | met |
+| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 16.04 | 14.82 | 15.64 | 16.64 | 14.78 | met |
+| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.08 | 14.99 | 16.02 | 16.64 | 14.83 | met; the aim 16 +/- 1.0 dB is missed at ff_hot and ss_hot |
+| gain at code 8, untrimmed (reported) | 16.30 | 14.99 | 16.02 | 17.37 | 14.83 | |
+| trim code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
+| S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -13.50 | -11.99 | -14.15 | -14.19 | -11.11 | met; the aim -12 dB is missed at ff_hot |
+| noise figure at 1 GHz (at most 5 dB) | 4.11 | 4.84 | 3.52 | 3.60 | 4.79 | met by 0.16 dB at ss_hot; the aim 4.6 dB is missed |
+| noise figure at tt, stretch (at most 3.5 dB) | 4.11 | | | | | unmet (stretch) |
+| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core with wire loads | -4.74 | -6.41 | -6.05 | -4.65 | -7.68 | met |
+| start-up: settle after a 10 us ramp (at most 1 us) | 0.056 | 0.120 | 0.246 | 0.025 | 0.060 | met |
+| supply current (at most 6 mA, tt) | 5.38 | | | | | met |
+| smallest K, 10 MHz to 10 GHz (at least 1) | 71.5 | 61.4 | 82.3 | 83.0 | 49.3 | met |
+| model against the transistors, gain at 1 GHz (at most 0.5 dB) | 0.010 | 0.003 | 0.024 | 0.008 | 0.005 | met |
+| own: least trimmed gain 0.1 to 1.5 GHz, gain_band (at least 14.5 dB) | 14.21 | 12.94 | 13.64 | 14.99 | 13.01 | unmet (pending) |
+| own: most trimmed gain 0.1 to 1.5 GHz, gain_band_max (at most 17.5 dB) | 18.03 | 17.18 | 18.80 | 18.32 | 16.68 | unmet (pending) |
+| own: worst NF 0.1 to 1.5 GHz, nf_band (at most 5 dB) | 4.36 | 5.17 | 3.80 | 3.87 | 5.11 | unmet at the hot corners (pending) |
+| own: model's largest gain error 0.1 to 1.5 GHz, model_band (at most 0.5 dB) | 0.042 | 0.049 | 0.063 | 0.041 | 0.035 | met |
+| own: NF with each drawn array one kit instance, nf_array (at most 5 dB) | | 4.92 | | | 4.92 | met |
+| own: start-up branch after settling over the reference, startup_branch (at most 0.001) | 9e-18 | 9e-13 | 4e-22 | 1e-19 | 1e-11 | met |
+| own: least Vds - Vdsat, headroom (at least 0.05 V) | 0.079 | 0.062 | 0.088 | 0.077 | 0.057 | met |
+| own: M2 current over M1's, boost_share (at least 0.25) | 0.44 | 0.45 | 0.42 | 0.44 | 0.46 | met |
+| own: trim error at 27 C, trim_error (within 0.3 dB) | +0.08 | +0.02 | +0.02 | +0.01 | +0.07 | met |
+| own: supply current with en low, idd_off (1 uA, tt) and idd_off_hot (20 uA, ff_hot) | 0.050 uA | | | | 5.56 uA | met |
+| own: bias lines within 1% after en rises, enable_settle (at most 1 us) | 0.91 | 1.28 | 1.13 | 0.70 | 1.24 | unmet at three corners (pending) |
+| own: wake time at -25 dBm, wake_detect (at most 2 us), leaves | 0.057 | 0.111 | 0.047 | 0.038 | 0.148 | met |
+| own: highest wake over vdd at -40 dBm, wake_quiet (at most 0.1), leaves | 5.1e-6 | 5.1e-6 | 4.0e-6 | 6.3e-6 | 2.6e-5 | met |
+| own: threshold over rms noise, wake_noise (at least 6), an estimate | 130 | 137 | 116 | 128 | 148 | met |
 
-Under mismatch (10 fixed seeds, each die trimmed in its own session, extracted core): gain 15.92 to
-16.12 dB at tt (gain_mismatch, met), start-up 0.079 to 0.112 us at tt (met), CMRR at 1 GHz 57.9 to
-73.1 dB (stretch, met), NF 3.97 to 4.23 dB at tt (nf_mismatch, met), start-up 0.012 to 0.292 us and
-trim error -0.27 to +0.09 dB at ss_cold (startup_mismatch_cold, trim_error_mismatch_cold, met);
-S11 -13.88 to -9.15 dB at tt (s11_mismatch): one sample misses, its reference so far up that its
-gain peaks at code 9 and the closest code, 15, leaves M1 under Vdsat (pending, R23).
+The wake-up detector draws 26.4 uA at tt with its spare leg (wake_current, at most 50 uA); on the
+whole macro at tt (extracted core, trimmed) it wakes 0.041 us after a -25 dBm tone starts and stays
+at 5.1e-6 of vdd for -40 dBm (wake_macro_detect, wake_macro_quiet, met). The planted ungated start-up
+(tests/faults/startup_ungated.patch) draws 96 uA with en low and is caught by idd_off.
 
-Across the band the gain falls from 17.8 dB at 0.1 GHz to 14.0 dB at 1.5 GHz at tt (13.1 dB at
-ss_hot): the drain pole sits at 1.1 to 1.3 GHz (bench ac prints each drain's R and C: 276 to 291 fF
+Under mismatch (10 fixed seeds, each die trimmed in its own session, extracted core): gain 15.89 to
+16.09 dB at tt (gain_mismatch, met), start-up 0.052 to 0.066 us at tt (met), CMRR at 1 GHz 62.7 to
+72.6 dB (stretch, met), NF 4.08 to 4.16 dB and S11 -13.65 to -13.26 dB at tt (nf_mismatch,
+s11_mismatch, met), start-up 0.16 to 0.25 us and trim error -0.12 to +0.09 dB at ss_cold (met),
+wake at -40 dBm at most 6.6e-6 of vdd at ff_cold (wake_quiet_mismatch, met). At the hot corners,
+ten seeds each (the reference sized for its spread, R23): trimmed gain 14.42 to 15.05 dB, codes 6 to
+9 (gain_mismatch_hot: ff_hot sample 6 misses by 0.08 dB, pending), untrimmed 14.24 to 15.05 dB, trim
+error -0.12 to +0.11 dB (trim_error_mismatch, met).
+
+Across the band the gain falls from 18.0 dB at 0.1 GHz to 14.2 dB at 1.5 GHz at tt (12.9 dB at
+ss_hot): the drain pole sits at 1.0 to 1.3 GHz (bench ac prints each drain's R and C: 267 to 292 fF
 on about 470 ohm), and after the 27 C trim the hot corners lose about 1.1 dB. The band rows stay
-unmet with eight recorded attempts (doc/design-notes.md 50 to 53); the noise figure at 0.1 GHz
-fell 0.2 dB at the hot corners with the gate-bias resistors doubled (note 54).
+unmet with eight recorded attempts (doc/design-notes.md 50 to 53).
 
-The trim table (gain in dB at 27 C and 1.2 V for codes 0 to 15, each corner's process and
-passives, extracted core, the signoff run's bench ac; the picked code in brackets):
-
-| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (6) | 13.95 | 14.34 | 14.69 | 15.03 | 15.33 | 15.62 | 15.88 | 16.12 | 16.35 | 16.56 | 16.75 | 16.93 | 17.09 | 17.24 | 17.37 | 17.49 |
-| ss_hot, ss_cold (8) | 13.56 | 13.96 | 14.33 | 14.68 | 15.00 | 15.30 | 15.57 | 15.83 | 16.08 | 16.30 | 16.51 | 16.71 | 16.90 | 17.07 | 17.23 | 17.38 |
-| ff_cold (5) | 14.47 | 14.84 | 15.19 | 15.50 | 15.79 | 16.05 | 16.29 | 16.51 | 16.71 | 16.89 | 17.05 | 17.19 | 17.31 | 17.42 | 17.51 | 17.57 |
-| ff_hot (7) | 13.70 | 14.09 | 14.45 | 14.78 | 15.09 | 15.37 | 15.64 | 15.89 | 16.12 | 16.34 | 16.54 | 16.73 | 16.90 | 17.06 | 17.21 | 17.34 |
-
-At tt codes 6 and 7 lie 0.122 dB either side of 16 dB; the tie goes to the lower code. The
-supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing. The crossings
-outside the five corners are recorded in doc/crossings.md (make crossings, extracted core). What is
-not met or not built is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
+The trim table at tt (gain in dB at 27 C and 1.2 V for codes 0 to 15, extracted core, the signoff
+run's bench ac; code 7 picked): 13.90, 14.29, 14.65, 14.98, 15.29, 15.57, 15.83, 16.08, 16.30,
+16.51, 16.70, 16.88, 17.04, 17.19, 17.33, 17.45. Codes 5 to 9 are picked at the corners and
+under mismatch at the hot corners; the steps over each die's picked code +/- 3 run 0.19 to 0.31 dB
+(trim_rises, trim_step): the binary DAC is kept. The supply-current row is judged at tt only
+(1.2 V, 27 C). The stretch rows gate nothing. The crossings outside the five corners are recorded
+in doc/crossings.md (make crossings, extracted core; the power-down and detector part by hand on
+this circuit). What is not met or not built is listed in `signoff/pending`. The datasheet is
+doc/datasheet.md.
 
 ## Modes
 

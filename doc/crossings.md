@@ -30,3 +30,28 @@ Why each crossing:
 - ff_cold_lv: fast and cold at the low supply
 - ss_hot_lr: slow and hot at low supply with low-resistance passives (passives against transistors)
 - ff_cold_hr: fast and cold at the high supply with high-resistance passives (passives against transistors)
+
+## Power-down and the wake-up detector at the crossings (2026-12-24, by hand)
+
+Not part of the table above, which is the run of 2026-12-24 00:52 UTC on the circuit before the
+power-down, the wake-up detector and the reference's 16 copies; that table was not rerun. These two
+parts were run on the present circuit: bench powerdown at every crossing (`python3 -m birga.crossings
+--view extracted --bench powerdown --jobs 2 --out build/me/crossings-powerdown.md`, extracted core
+with the bias, buffer and wake schematics), and the wake leaf decks at each crossing but ff_hot (a
+locked corner, judged in sign-off) with `python3 -m birga.run benches/blocks/wake_detect.sp
+--corner CROSSING` and wake_quiet.sp (schematic leaves).
+
+| crossing | idd with en low, uA (at most 20; 1 at tt) | enable settle, us (at most 1) | wake time at -25 dBm, us (at most 2) | wake current, uA (at most 50) | highest wake over vdd at -40 dBm (at most 0.1) | state |
+|---|---|---|---|---|---|---|
+| ff_hot | 5.56 | 1.244 | (sign-off: 0.148) | | | MISS enable_settle |
+| ff_hot_hv | 6.05 | 1.037 | 0.149 | 28.7 | 2.1e-5 | MISS enable_settle |
+| ff_hot_lr | 5.57 | 0.979 | 0.128 | 34.9 | 2.8e-5 | met |
+| tt_hot | 1.91 | 1.124 | 0.111 | 29.5 | 9.9e-6 | MISS enable_settle |
+| tt_hot_hr | 1.90 | 1.268 | 0.121 | 26.1 | 9.2e-6 | MISS enable_settle |
+| ss_cold_hv | 0.013 | 0.935 | 0.046 | 21.5 | 3.1e-6 | met |
+| ff_cold_lv | 0.024 | 0.821 | 0.038 | 28.1 | 7.5e-6 | met |
+| ss_hot_lr | 0.694 | 1.008 | 0.093 | 32.4 | 6.7e-6 | MISS enable_settle |
+| ff_cold_hr | 0.028 | 0.898 | 0.046 | 23.8 | 4.0e-6 | met |
+
+The enable time misses wherever it misses at the corners (vg behind the pads' DC blocks, pending
+enable_settle); every off current, wake time and quiet level holds.

@@ -4,8 +4,9 @@ Datasheet of the hard macro `birga`. Every figure below says where it comes from
 
 - **extracted**: the core (pair and boost) as drawn (design/layout/core.tcl) and extracted by Magic
   with its capacitances, its RF fingers each with the kit's RF model; the bias and buffer blocks as
-  schematics. Run: `signoff run` of signoff/birga.toml and signoff/birga-cases.toml (`make signoff`)
-  on 2026-12-24, 00:08 to 00:36 UTC, unless another run is named.
+  schematics, as are the wake-up detector's. Run: `signoff run` of signoff/birga.toml and
+  signoff/birga-cases.toml (`make signoff`) on 2026-12-24, 05:05 to 05:40 UTC, unless another run is
+  named.
 - **schematic**: the leaf schematics of build/netlist; the IIP3 row is judged on the core's
   schematic, as the specification asks, with the drawn core's wire loads
   (design/spice/core_wires.spice, generated from the extraction) and its MOS at pre_layout=0.
@@ -23,7 +24,8 @@ Its input is a capacitor cross-coupled common-gate NMOS pair (passive gm-boost: 
 opposite M1's gate through Cc), with a PMOS common-source boost stacked on it (active gm-boost,
 driven from the opposite pad through Cac), both carrying one current (complementary current reuse).
 A constant-gm bias with a 4-bit trim of the core current, and source followers for a 0.5 pF load,
-complete it.
+complete it. A pin en powers it down; a wake-up detector on the outputs raises a pin wake for a strong
+tone at the input (section 11).
 
 | | |
 |---|---|
@@ -31,9 +33,9 @@ complete it.
 | band | 0.1 to 1.5 GHz, 100 ohm differential |
 | supply | 1.08 to 1.32 V, one rail |
 | temperature | -40 to 125 C |
-| gain at 1 GHz | 16 dB differential voltage gain (vout / vpad) after trim; 14.77 to 16.67 dB over the five corners (extracted) |
-| gain over the band | 12.96 to 18.81 dB from 0.1 to 1.5 GHz over the five corners (extracted): not flat, see section 5 |
-| supply current | 4.83 mA at tt, 1.2 V, 27 C (extracted): core 1.95, buffer 2.59, bias 0.28 mA |
+| gain at 1 GHz | 16 dB differential voltage gain (vout / vpad) after trim; 14.83 to 16.64 dB over the five corners (extracted) |
+| gain over the band | 12.94 to 18.80 dB from 0.1 to 1.5 GHz over the five corners (extracted): not flat, see section 5 |
+| supply current | 5.38 mA at tt, 1.2 V, 27 C (extracted), of which the reference (16 copies, two branches of 16 x 13.8 uA) 0.44 mA and the wake-up detector 26 uA; 0.050 uA with en = 0 |
 | drawn core | 159.8 x 78.2 um (0.0125 mm2); the bias and buffer blocks are not drawn yet |
 
 ## 2. Pins
@@ -83,39 +85,42 @@ high). Run: `signoff run signoff/birga.toml`, 2026-12-24 (SIGNOFF PASS):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|---|---|
-| function at tt alone: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 15.8071 |  |  |  |  | extracted core | met |
-| function: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 15.8071 | 14.8925 | 16.2591 | 16.6725 | 14.6898 | extracted core | met |
-| S11, worst 0.1 to 1.5 GHz | <= -10 dB | -13.512 | -11.9989 | -14.1577 | -14.2004 | -11.2552 | extracted core | met |
-| gain at 1 GHz (.ac) | 14.5 to 17.5 dB | 15.8785 | 15.052 | 16.0835 | 16.6747 | 14.7713 | extracted core | met |
-| noise figure at 1 GHz | <= 5 dB | 4.1512 | 4.8361 | 3.5217 | 3.6006 | 4.822 | extracted core | met |
-| IIP3, 1.00 and 1.05 GHz | >= -12 dBm | -4.5796 | -6.2686 | -5.4678 | -4.4699 | -7.146 | schematic core, wire loads | met |
-| start-up: settled after a 10 us ramp | <= 1 us | 0.09785 | 0.15532 | 0.0 | 0.06395 | 0.10994 | extracted core | met |
-| supply current, 1.2 V, 27 C | <= 6 mA | 4.8306 |  |  |  |  | extracted core | met |
-| smallest K, 10 MHz to 10 GHz | >= 1 | 73.2576 | 61.2635 | 82.1522 | 82.916 | 51.7317 | extracted core | met |
-| model against transistors, gain at 1 GHz | <= 0.5 dB | 0.012 | 0.0033 | 0.0239 | 0.0079 | 0.0373 | model vs extracted | met |
-| noise figure at tt (stretch) | <= 3.5 dB (stretch) | 4.1512 |  |  |  |  | extracted core | unmet (stretch) |
+| function at tt alone: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 16.0444 |  |  |  |  | extracted core | met |
+| function: gain from power-up, 1 GHz tone | 14.5 to 17.5 dB | 16.0444 | 14.8234 | 15.6361 | 16.6369 | 14.7804 | extracted core | met |
+| S11, worst 0.1 to 1.5 GHz | <= -10 dB | -13.5044 | -11.9927 | -14.1468 | -14.1869 | -11.1113 | extracted core | met |
+| gain at 1 GHz (.ac) | 14.5 to 17.5 dB | 16.0762 | 14.9924 | 16.0215 | 16.6405 | 14.8292 | extracted core | met |
+| noise figure at 1 GHz | <= 5 dB | 4.1147 | 4.8366 | 3.5221 | 3.6008 | 4.7934 | extracted core | met |
+| IIP3, 1.00 and 1.05 GHz | >= -12 dBm | -4.7437 | -6.4094 | -6.0493 | -4.6456 | -7.6757 | schematic core, wire loads | met |
+| start-up: settled after a 10 us ramp | <= 1 us | 0.05592 | 0.11969 | 0.24592 | 0.02472 | 0.06008 | extracted core | met |
+| supply current, 1.2 V, 27 C | <= 6 mA | 5.3778 |  |  |  |  | extracted core | met |
+| smallest K, 10 MHz to 10 GHz | >= 1 | 71.5047 | 61.3541 | 82.2648 | 83.021 | 49.346 | extracted core | met |
+| model against transistors, gain at 1 GHz | <= 0.5 dB | 0.0095 | 0.0034 | 0.0244 | 0.0078 | 0.005 | model vs extracted | met |
+| noise figure at tt (stretch) | <= 3.5 dB (stretch) | 4.1147 |  |  |  |  | extracted core | unmet (stretch) |
 
-Under mismatch (same run, tt, 10 fixed seeds, each sample trimmed as a die is): gain 15.92 to
-16.12 dB (gain_mismatch, met), start-up 0.079 to 0.112 us (startup_mismatch, met), CMRR at 1 GHz
-57.9 to 73.1 dB (stretch, met). At ss_cold the bias settles within the ramp (0.0 us after its end).
+Under mismatch (same run, tt, 10 fixed seeds, each sample trimmed as a die is): gain 15.89 to
+16.09 dB (gain_mismatch, met), start-up 0.052 to 0.066 us (startup_mismatch, met), CMRR at 1 GHz
+62.7 to 72.6 dB (stretch, met).
 
 The project's own rows (`signoff run signoff/birga-cases.toml`, same run, extracted unless named):
 the active boost carries 0.42 to 0.46 of M1's current; every MOS of core, bias and buffer that
-carries current keeps at least 0.057 V over its Vdsat; the picked code lies within 0.12 dB of 16 dB
-at 27 C; the start-up device lets go (its current after settling at most 2e-10 of the reference)
-and a start-up held on is caught at every corner; with each drawn RF array one kit instance the
-noise figure at 1 GHz is 4.96 dB at ss_hot and 4.92 dB at ff_hot (nf_array, schematic core with the
-drawn core's wire loads); under mismatch NF stays at or under 4.23 dB, and at ss_cold the start-up
-at or under 0.29 us and the trim within 0.27 dB; one tt sample's S11 reads -9.15 dB (below). The
-run ends SIGNOFF OPEN: every failing item is listed in signoff/pending with its figure.
+carries current keeps at least 0.057 V over its Vdsat; the picked code lies within 0.08 dB of 16 dB
+at 27 C; the start-up device lets go (its current after settling at most 2e-11 of the reference)
+and a start-up held on is caught; with each drawn RF array one kit instance the noise figure at
+1 GHz is 4.92 dB at ss_hot and ff_hot (nf_array, schematic core with the drawn core's wire loads);
+under mismatch at tt NF stays at or under 4.16 dB and S11 at or under -13.26 dB, at ss_cold the
+start-up at or under 0.25 us and the trim within 0.12 dB; at the hot corners under mismatch the trim
+stays within 0.12 dB and the gain at or over 14.62 dB on 19 of 20 samples (one reads 14.42 dB). The
+power-down and detector rows are in section 11. The run ends SIGNOFF OPEN: every failing item is
+listed in signoff/pending with its figure.
 
-What is not met (signoff/pending): the band rows (section 5); the S11 of one mismatch sample whose
-reference current is so far up that its gain peaks at code 9 and the trim's closest code, 15,
-leaves M1 under Vdsat (R23, the reference is sized in the next step); the noise figure at tt against
-the 3.5 dB stretch row; the plan's budgets (4.8 dB NF, -13 dB S11, +/-1.0 dB drift after trim) and
-aims (-12 dB S11, 4.6 dB NF) at the hot corners, though the limits hold. At the crossings outside the
-five corners (doc/crossings.md) the buffer's sink keeps 30 mV over Vdsat at ss, 1.08 V, 125 C with
-low-resistance passives, and the iip3 bench stopped on its first step at ff, 1.32 V, 125 C.
+What is not met (signoff/pending): the band rows (section 5); one hot mismatch sample's gain (ff_hot
+sample 6, 14.42 dB: its hot drift at the lowest code picked); the enable time at three corners
+(section 11); the reference's spread against the plan's 3% (4.4%, R23); the noise figure at tt
+against the 3.5 dB stretch row; the plan's budgets (4.8 dB NF, -13 dB S11, +/-1.0 dB drift after
+trim) and aims (-12 dB S11, 4.6 dB NF) at the hot corners, though the limits hold. At the crossings
+outside the five corners (doc/crossings.md) the buffer's sink kept 30 mV over Vdsat at ss, 1.08 V,
+125 C with low-resistance passives, and the iip3 bench stopped on its first step at ff, 1.32 V,
+125 C (both on the circuit before the power-down work; not rerun).
 
 ## 5. Gain, trim and current
 
@@ -124,13 +129,13 @@ run; bench ac reads the band on 25 MHz steps with both edges on the grid):
 
 | | tt | ss_hot | ss_cold | ff_cold | ff_hot | spread |
 |---|---|---|---|---|---|---|
-| untrimmed, code 8 (dB) | 16.35 | 15.05 | 16.08 | 17.40 | 14.88 | 2.52 dB |
-| trimmed, 1 GHz (dB) | 15.88 | 15.05 | 16.08 | 16.67 | 14.77 | 1.90 dB |
-| code picked at 27 C, 1.2 V | 6 | 8 | 8 | 5 | 7 | |
-| trimmed, 0.1 GHz (dB) | 17.83 | 17.19 | 18.81 | 18.33 | 16.66 | |
-| trimmed, 1.5 GHz (dB) | 14.04 | 13.06 | 13.77 | 15.07 | 12.96 | |
-| each drain's shunt C at 1 GHz (fF) | 276 | 287 | 283 | 267 | 291 | |
-| drain pole (GHz) | 1.19 | 1.09 | 1.01 | 1.33 | 1.12 | |
+| untrimmed, code 8 (dB) | 16.30 | 14.99 | 16.02 | 17.37 | 14.83 | 2.54 dB |
+| trimmed, 1 GHz (dB) | 16.08 | 14.99 | 16.02 | 16.64 | 14.83 | 1.81 dB |
+| code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
+| trimmed, 0.1 GHz (dB) | 18.03 | 17.18 | 18.80 | 18.32 | 16.68 | |
+| trimmed, 1.5 GHz (dB) | 14.21 | 12.94 | 13.64 | 14.99 | 13.01 | |
+| each drain's shunt C at 1 GHz (fF) | 276 | 287 | 283 | 267 | 292 | |
+| drain pole (GHz) | 1.19 | 1.09 | 1.01 | 1.32 | 1.13 | |
 
 **The gain is not flat across the band.** The project's rows gain_band (at least 14.5 dB) and
 gain_band_max (at most 17.5 dB) over 0.1 to 1.5 GHz are unmet at every corner but ff_cold and the
@@ -141,17 +146,12 @@ core's output resistance) and the followers' pole on 0.5 pF put a rise of 1.7 to
 doc/design-notes.md 50 to 53. A receiver that needs flat gain over the band must equalise about
 4 to 6 dB after Birga.
 
-The trim table (gain in dB at 27 C and 1.2 V, the corner's process and passives, extracted; the
-picked code in brackets):
-
-| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (6) | 13.95 | 14.34 | 14.69 | 15.03 | 15.33 | 15.62 | 15.88 | 16.12 | 16.35 | 16.56 | 16.75 | 16.93 | 17.09 | 17.24 | 17.37 | 17.49 |
-| ss_hot, ss_cold (8) | 13.56 | 13.96 | 14.33 | 14.68 | 15.00 | 15.30 | 15.57 | 15.83 | 16.08 | 16.30 | 16.51 | 16.71 | 16.90 | 17.07 | 17.23 | 17.38 |
-| ff_cold (5) | 14.47 | 14.84 | 15.19 | 15.50 | 15.79 | 16.05 | 16.29 | 16.51 | 16.71 | 16.89 | 17.05 | 17.19 | 17.31 | 17.42 | 17.51 | 17.57 |
-| ff_hot (7) | 13.70 | 14.09 | 14.45 | 14.78 | 15.09 | 15.37 | 15.64 | 15.89 | 16.12 | 16.34 | 16.54 | 16.73 | 16.90 | 17.06 | 17.21 | 17.34 |
-
-At tt codes 6 and 7 lie 0.122 dB either side of 16 dB; the tie goes to the lower code.
+The trim table at tt (gain in dB at 27 C and 1.2 V, extracted, bench ac of the same run; code 7
+picked): 13.90, 14.29, 14.65, 14.98, 15.29, 15.57, 15.83, 16.08, 16.30, 16.51, 16.70, 16.88, 17.04,
+17.19, 17.33, 17.45 for codes 0 to 15. The other corners' tables are in their bench ac logs
+(build/signoff/birga-cases/spec/ac/CORNER/command.log). Codes 5 to 9 are picked at the corners, and
+6 to 9 under mismatch at the hot corners (the reference as 16 copies, R23; 3 to 15 before it); the
+steps over each die's picked code +/- 3 run 0.19 to 0.31 dB.
 
 **Trim procedure** (src/birga/trim.py): at 27 C and 1.2 V, read the pad and output amplitudes of a
 1 GHz tone at codes 0 and 15, then halve the codes between the last two on either side of 16 dB
@@ -162,16 +162,17 @@ is missing or not positive. The reading is defined on 0.5 pF per output:
 a tester reading into 50 ohm reads every code 2.79 to 2.80 dB low at tt (benches/blocks/tester_load.py,
 schematic of the release, 2026-12-23 19:04 UTC; not rerun on this circuit) and passes that correction.
 
-Supply current (extracted, the code each corner picks; bench ac of the same run): 4.83 mA at tt
-(1.2 V), 4.74 mA at ss_hot, 3.61 mA at ss_cold (1.08 V), 5.42 mA at ff_cold (1.32 V), 5.06 mA at
-ff_hot (1.08 V). Split by block at tt (`python -m birga.curves --part supply_tt`, 2026-12-24
-01:05 UTC, extracted, code 6; src/birga/bench.py supply_split): core 1.95 mA (R1 and the M2
-branches from vdd), buffer 2.59 mA (the two followers, untrimmed), bias 0.28 mA. The core takes
-12 + code units of its DAC (2.75 uA each in the bias block, mirrored).
+Supply current (extracted, the code each corner picks; bench ac of the same run): 5.38 mA at tt
+(1.2 V), 5.17 mA at ss_hot, 3.94 mA at ss_cold (1.08 V), 5.91 mA at ff_cold (1.32 V), 5.62 mA at
+ff_hot (1.08 V). Split by block at tt before the power-down work (`python -m birga.curves --part
+supply_tt`, 2026-12-24 01:05 UTC, extracted, code 6; src/birga/bench.py supply_split, not rerun):
+core 1.95 mA (R1 and the M2 branches from vdd), buffer 2.59 mA (the two followers, untrimmed), bias
+0.28 mA; the reference's 16 copies add 0.41 mA to the bias block and the detector 26 uA (section
+11). The core takes 12 + code units of its DAC (2.75 uA each in the bias block, mirrored).
 
 ## 6. The model
 
-design/model/birga.va is the macro for a system simulation: the same ten pins, two cascaded
+design/model/birga.va is the macro for a system simulation: the same twelve pins, two cascaded
 two-ports in differential y parameters (the core from pads to drains, the buffer from drains to
 outputs), each y = G + jwC; the core's y parameters, its input-referred noise (en, in and their
 correlation at the pads) and the supply current follow the trim code through the core current;
@@ -190,19 +191,21 @@ Model against transistors at 1 GHz, at the trimmed code (the model_gain row; run
 
 | corner | code | transistors (extracted) | model | model - transistors | S11 transistors / model | NF transistors / model |
 |---|---|---|---|---|---|---|
-| tt | 6 | 15.879 dB | 15.890 dB | +0.012 dB | -15.64 / -15.65 dB | 4.15 / 4.13 dB |
-| ss_hot | 8 | 15.052 dB | 15.055 dB | +0.003 dB | -13.26 / -13.25 dB | 4.84 / 4.82 dB |
-| ss_cold | 8 | 16.084 dB | 16.107 dB | +0.024 dB | -16.56 / -16.56 dB | 3.52 / 3.51 dB |
-| ff_cold | 5 | 16.675 dB | 16.683 dB | +0.008 dB | -16.94 / -16.96 dB | 3.60 / 3.58 dB |
-| ff_hot | 7 | 14.771 dB | 14.809 dB | +0.037 dB | -12.27 / -12.34 dB | 4.82 / 4.80 dB |
+| tt | 7 | 16.076 dB | 16.086 dB | +0.009 dB | -15.72 / -15.73 dB | 4.11 / 4.10 dB |
+| ss_hot | 8 | 14.992 dB | 14.996 dB | +0.003 dB | -13.25 / -13.24 dB | 4.84 / 4.82 dB |
+| ss_cold | 8 | 16.021 dB | 16.046 dB | +0.024 dB | -16.55 / -16.55 dB | 3.52 / 3.51 dB |
+| ff_cold | 5 | 16.640 dB | 16.648 dB | +0.008 dB | -16.93 / -16.95 dB | 3.60 / 3.58 dB |
+| ff_hot | 8 | 14.829 dB | 14.834 dB | +0.005 dB | -12.15 / -12.14 dB | 4.79 / 4.78 dB |
 
 (S11 here is at 1 GHz only.) Over the band at the trimmed code the model's largest gain error is
-0.041 to 0.063 dB (row model_band, at most 0.5 dB, signoff run signoff/birga-cases.toml).
+0.035 to 0.063 dB (row model_band, at most 0.5 dB, signoff run signoff/birga-cases.toml). The
+buffer's block fixture carries the wake-up detector on its outputs, so the detector's load is in
+the model's b22.
 
 Two planted faults move the model's parameters (same run). tests/faults/bias_rbp_tenth.patch (the
 bias block's vbp unit resistor at a tenth of its length: the boost's current falls and the hot
 dies lose gain though the 27 C trim still reads 16 dB) takes the model's gain at the trimmed code
-to 13.49 dB at ff_hot: the row model_gain_limits fails, as its [[fault]] asks (caught).
+to 12.37 dB at ff_hot: the row model_gain_limits fails, as its [[fault]] asks (caught).
 tests/faults/buffer_rb_tenth.patch (the buffer's gate-bias resistors at a tenth of their length,
 4 kohm for 40 kohm) moves the model's buffer input and noise: the model's NF at ss_hot reads 4.91 dB
 against 4.82 dB, under the 5 dB limit, so no row fails and that fault is not caught; it is listed in
@@ -217,7 +220,8 @@ nor the poles beyond its fit.
 ## 7. What the technique gives
 
 From the study bench src/birga/technique.py (doc/technique.md; schematic, tt, at code 6 with every
-bias current unchanged; run 2026-12-24 01:17 UTC):
+bias current unchanged; run 2026-12-24 01:17 UTC, on the circuit before the power-down, the wake-up
+detector and the reference's 16 copies; not rerun):
 
 | variant | gain at 1 GHz | S11 worst in band | NF at 1 GHz |
 |---|---|---|---|
@@ -241,13 +245,16 @@ reaches only 12.75 dB: the trim could not recover it.
 | S11 against frequency, every corner (extracted) | gain against frequency at every code (model, tt, from make sweep) with the transistors' points (extracted) |
 | ![IIP3](figures/iip3.png) | ![start-up](figures/startup.png) |
 | output and IM3 against input power, tt (schematic core with wire loads) | start-up from a 10 us supply ramp, tt (schematic core) |
-| ![layout](core-layout.png) | |
-| the drawn core, 159.8 x 78.2 um (design/layout/png.py) | |
+| ![layout](core-layout.png) | ![wake time](figures/wake.png) |
+| the drawn core, 159.8 x 78.2 um (design/layout/png.py) | the wake-up detector's wake time against port power at tt, ss_hot and ff_hot (leaves, make wakecurve) |
 
 The curves are drawn by `make datasheet` (src/birga/curves.py runs them, src/birga/plots.py draws
 them; each PNG names its source run in a footnote): gain, S11 and NF from `python -m birga.curves`
 on 2026-12-24 (01:00 to 01:05 UTC), start-up and IIP3 the same day, the gain at every code from
-`make sweep` (2026-12-24 00:52 UTC).
+`make sweep` (2026-12-24 00:52 UTC). These curves were drawn on the circuit before the power-down,
+the wake-up detector and the reference's 16 copies, and were not redrawn: at 1 GHz the signoff
+figures moved by 0.2 dB or less in gain, 0.04 dB in NF and 0.15 dB in S11 since (section 4 against
+the release). The wake curve is of this circuit (`make wakecurve`, 2026-12-24, ending 05:50 UTC).
 
 ## 9. Beside the reference design
 
@@ -261,38 +268,46 @@ power (mW)).
 | | reference, TT 27 C | reference, worst FoM corner (FF, -40 C) | Birga, tt (extracted; IIP3 schematic) | Birga, worst FoM corner (ff_hot) |
 |---|---|---|---|---|
 | band | 0.05 to 1.7 GHz | | 0.1 to 1.5 GHz | |
-| gain | 18.92 dB at 1 GHz (20.2 max) | 18.78 dB | 15.88 dB at 1 GHz (17.83 at 0.1 GHz, 14.04 at 1.5 GHz) | 14.77 dB (16.66 / 12.96) |
-| NF | 3.46 dB at 1 GHz | 2.17 dB | 4.15 dB (4.41 worst in band) | 4.82 dB (5.15 worst in band) |
-| IIP3 | -5.67 dBm | -14.6 dBm | -4.58 dBm | -7.15 dBm |
-| supply, current, power | 1.8 V, 1.82 mA, 3.28 mW | 3.97 mW | 1.2 V, 4.83 mA, 5.80 mW | 1.08 V, 5.06 mA, 5.46 mW |
+| gain | 18.92 dB at 1 GHz (20.2 max) | 18.78 dB | 16.08 dB at 1 GHz (18.03 at 0.1 GHz, 14.21 at 1.5 GHz) | 14.83 dB (16.68 / 13.01) |
+| NF | 3.46 dB at 1 GHz | 2.17 dB | 4.11 dB (4.36 worst in band) | 4.79 dB (5.11 worst in band) |
+| IIP3 | -5.67 dBm | -14.6 dBm | -4.74 dBm | -7.68 dBm |
+| supply, current, power | 1.8 V, 1.82 mA, 3.28 mW | 3.97 mW | 1.2 V, 5.38 mA, 6.45 mW (with the detector and the reference's 16 copies) | 1.08 V, 5.62 mA, 6.07 mW |
 | area | 217 x 194 um (active) | | 159.8 x 78.2 um (core only) | |
 | temperature | -40 to 85 C (tables) | | -40 to 125 C | |
-| gain spread over corners | 10 to 21.3 dB, untrimmed | | 14.77 to 16.67 dB at 1 GHz trimmed (14.88 to 17.40 untrimmed) | |
-| FoM | 0.99 | 0.19 | 0.33 | 0.13 |
+| gain spread over corners | 10 to 21.3 dB, untrimmed | | 14.83 to 16.64 dB at 1 GHz trimmed (14.83 to 17.37 untrimmed) | |
+| FoM | 0.99 | 0.19 | 0.29 | 0.11 |
 
 The FoM takes Birga's gain and NF at 1 GHz and its band as 1.4 GHz, as for the reference; over its
-band Birga's gain spans 12.96 to 18.81 dB at the five corners, where the reference's tables give
-only the maximum. Birga gives up gain, noise figure and power against the reference at typical for
-a trimmed 1 GHz gain that holds 16 dB within 1.3 dB over process, supply and -40 to 125 C, and an
-IIP3 that stays at or above -7.2 dBm at every corner where the reference's falls to -14.6 dBm.
+band Birga's gain spans 12.94 to 18.80 dB at the five corners, where the reference's tables give
+only the maximum. Birga's power now carries a power-down and a wake-up detector the reference has not. Birga gives up gain, noise figure and power against the reference at typical for
+a trimmed 1 GHz gain that holds 16 dB within 1.2 dB over process, supply and -40 to 125 C, and an
+IIP3 that stays at or above -7.7 dBm at every corner where the reference's falls to -14.6 dBm.
 
 ## 10. Integration notes
 
-- **The pads are DC-coupled** to the common-gate sources (0.371 V at tt, extracted); an off-chip
+- **The pads are DC-coupled** to the common-gate sources (0.366 V at tt, extracted); an off-chip
   balun or coupling capacitor must not short them to ground or to each other at DC. The port in
   every bench is 100 ohm differential behind 1 nF DC blocks with 100 fF per pad.
-- **The output load is 0.5 pF per side.** Gain, S11 and the trim are specified into it; a heavier
-  load lowers the gain (into 50 ohm, 2.80 dB at tt, schematic, first circuit) and must be corrected
-  for at trim.
+- **The output load is 0.5 pF per side**, beside the wake-up detector's own 54 fF. Gain, S11 and
+  the trim are specified into it; a heavier load lowers the gain (into 50 ohm, 2.80 dB at tt,
+  schematic, first circuit) and must be corrected for at trim.
 - **Trim once**, at 27 C and 1.2 V; the code is static on trim3..trim0. The gain then drifts about
-  -1.1 dB at 125 C and 1.08 V (15.89 dB read at 27 C, 14.77 dB at ff_hot; within the 14.5 dB limit).
+  -1.2 dB at 125 C and 1.08 V (16.07 dB read at 27 C, 14.83 dB at ff_hot; within the 14.5 dB limit;
+  a die with a high reference, trimmed to a low code, loses up to about 1.6 dB, pending
+  gain_mismatch_hot).
+- **en** is static CMOS (1 = on). Tie it to vdd if the power-down is not used. After en rises allow
+  1.3 us for the bias and 1.7 us for the pads and the supply current (worst corner, section 11).
+- **wake** is a CMOS output for a low-speed input of the receiver's controller (a few fF); it is low
+  while en = 0. It tells a strong tone at the input (-25 dBm at the port, with under 1 dB of margin
+  at ff_hot) from a weak one (-40 dBm); it is not a calibrated power detector.
 - **Gain and noise across the band** (section 5, figures gain.png and nf.png): at 0.1 GHz 1.7 to
-  2.7 dB over the 1 GHz figure, at 1.5 GHz 1.6 to 2.3 dB under it; the noise figure passes 5 dB at
+  2.8 dB over the 1 GHz figure, at 1.5 GHz 1.6 to 2.4 dB under it; the noise figure passes 5 dB at
   1.5 GHz at the hot corners (5.17 dB at ss_hot) and holds 5 dB at 1 GHz at every corner.
-- **Stability**: the smallest K from 10 MHz to 10 GHz is 51.7 (ff_hot, extracted); unconditionally
+- **Stability**: the smallest K from 10 MHz to 10 GHz is 49.3 (ff_hot, extracted); unconditionally
   stable in the simulated two-port.
 - **The model** (design/model/birga.va) takes the same pins; give it the parameter card of the corner
-  (model.params written by the model bench, or by make sweep under build/bench/model-CORNER/).
+  (model.params written by the model bench, or by make sweep under build/bench/model-CORNER/). With
+  en = 0 it passes no signal and draws idd_off; it holds wake low (the detector is not modelled).
 
 ## 11. Modes: power-down and the wake-up detector
 
@@ -332,6 +347,8 @@ in transient). Its input capacitance, 53 to 55 fF an output, is part of every ga
 
 ![wake time against port power](figures/wake.png)
 
-The wake time against the available port power at tt and ss_hot (leaf deck
-benches/blocks/wake_detect.sp scaled in amplitude, `make wakecurve`, schematic leaves): the trip
-lies near -29 dBm at tt and -27.5 dBm at ss_hot, about 2 dB under the -25 dBm of the row.
+The wake time against the available port power at tt, ss_hot and ff_hot (leaf deck
+benches/blocks/wake_detect.sp scaled in amplitude, `make wakecurve`, 2026-12-24 05:50 UTC, schematic leaves,
+the gain rows' floor of 14.5 dB): the trip lies between -30 and -29 dBm at tt, between -28 and
+-27 dBm at ss_hot and between -26 and -25 dBm at ff_hot. At ff_hot, at the gain floor, the row's
+-25 dBm is less than 1 dB over the trip: a tone 1 dB weaker may not wake the receiver there.

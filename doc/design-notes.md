@@ -463,8 +463,10 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     66.8 mV came out at 38 to 42% (moderate inversion, and a 0.90 coupling divider at the gates), its
     11% at -40 C for 16.8 mV at 5.8 to 7.4%; the ratio between them (about 5) holds, so the threshold
     (23 to 24% of the pair's current at every corner, a ratio of like devices biased from ispare) was
-    placed from simulation. Detect margin about 2 dB of port power at the hot corners (trip at -27.5
-    dBm at ss_hot, -29 dBm at tt).
+    placed from simulation. Detect margin in port power at the gain floor (make wakecurve): about
+    4 dB at tt, 2 dB at ss_hot, under 1 dB at ff_hot (the trip between -26 and -25 dBm); the
+    threshold was not raised toward balance on mismatch (about 27%), which would take the ff_hot
+    margin.
 71. **The detector's input loads more than planned.** 53 to 55 fF an output at 1 GHz against "a few
     tens": the detector devices' gate capacitance came out twice the estimate (the kit's cgg readout
     under-reads it, pending kit-cgg-readout; the load was read from the AC gate current). It costs
@@ -495,3 +497,12 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     from all 16. On monotonic gain it picks what the full read picks (tests/test_trim.py, ten known
     tables, both directions); by hand at tt and ff_hot the codes are those of the full read (7, 8).
     Bench ac still reads every code after the pick, for the trim's steps and the trim table.
+75. **The trim search refused a die the full read trims, and the quiet record ran last.** In the
+    clean-clone CI run of 2026-12-24 (05:50 to 06:16 UTC) the planted bias_rbp_tenth die at ff_cold
+    read 14.6 dB at code 0 and less at code 15, its gain peaking between them; the search took code 0
+    as the closest and refused the die, where the full read had picked a middle code, so the model
+    bench crashed at that corner and the fault counted no catch. Fix: where codes 0 and 15 do not
+    bracket 16 dB every code is read and picked from (a test with such a peak). The same run took
+    25.6 minutes (147 CPU-minutes): signoff starts the benches in their order in the configuration,
+    and the whole macro's quiet record (6 minutes, one run) started last, at 850 s, and ended the
+    spec group at 1217 s. Fix: that bench is listed first.
