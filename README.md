@@ -154,12 +154,11 @@ an equal copy of the specification's limits) with the drawn core extracted, `sig
 signoff/core.toml` the drawn core alone (DRC, LVS, one row, a planted layout fault), and `signoff
 run signoff/birga-cases.toml` the project's own rows from the reviews. Its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the
-pending list. In the run of 2026-12-24 signoff/birga.toml and signoff/core.toml end SIGNOFF
-PASS; signoff/birga-cases.toml has its failing rows (the band rows, one mismatch sample of S11)
-and one uncaught planted fault (the buffer's gate-bias resistors at a tenth) on the pending list,
-each with its figure and reason, and so ends SIGNOFF OPEN. `.ci/run` on a clean clone with an
-empty HOME took 24.5 minutes on 8 cores (2026-12-24, 01:20 to 01:44 UTC), with the same verdicts and
-figures as the run quoted above.
+pending list. In the run of 2026-12-24 (05:05 to 05:40 UTC) signoff/birga.toml and
+signoff/core.toml end SIGNOFF PASS; signoff/birga-cases.toml has its failing rows (the band rows,
+one hot mismatch sample's gain, the enable time at three corners) and one uncaught planted fault
+(the buffer's gate-bias resistors at a tenth) on the pending list, each with its figure and
+reason, and so ends SIGNOFF OPEN. @CI@
 
 It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), OpenVAF
 (the model), the IHP SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and

@@ -505,4 +505,6 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     bracket 16 dB every code is read and picked from (a test with such a peak). The same run took
     25.6 minutes (147 CPU-minutes): signoff starts the benches in their order in the configuration,
     and the whole macro's quiet record (6 minutes, one run) started last, at 850 s, and ended the
-    spec group at 1217 s. Fix: that bench is listed first.
+    spec group at 1217 s. Fix: its row is listed first (signoff starts each bench in the order of
+    the first row that reads it, not of the [[bench]] entries: listing the bench first moved
+    nothing, the next clean-clone run at 06:18 UTC started it at 897 s again).
