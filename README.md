@@ -158,7 +158,9 @@ pending list. In the run of 2026-12-24 (05:05 to 05:40 UTC) signoff/birga.toml a
 signoff/core.toml end SIGNOFF PASS; signoff/birga-cases.toml has its failing rows (the band rows,
 one hot mismatch sample's gain, the enable time at three corners) and one uncaught planted fault
 (the buffer's gate-bias resistors at a tenth) on the pending list, each with its figure and
-reason, and so ends SIGNOFF OPEN. @CI@
+reason, and so ends SIGNOFF OPEN. `.ci/run` on a clean clone of 6108848 with an empty HOME took
+20.4 minutes on 8 cores (2026-12-24, 06:39 to 06:59 UTC; 140 CPU-minutes), with the same verdicts
+and every figure of the run quoted above; 310 tests passed. Later commits change only text.
 
 It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), OpenVAF
 (the model), the IHP SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and
