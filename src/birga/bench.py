@@ -272,31 +272,25 @@ def deck(setting, ramp=None, extra=(), name=None, macro=True):
     bench's block fixtures); name: the deck's file name (default the bench's). macro=False leaves out the
     macro and its port fixture (the model bench's deck of block fixtures: supply, trim pins and extra)."""
     supply = f"Vdd vdd 0 dc {{vdd}}" + (f" pwl(0 0 {ramp:g} {{vdd}})" if ramp else "")
-    if not macro:
-        lines = [f"* Birga bench {setting.bench}, corner {setting.corner}: block fixtures alone",
-                 f".include {setting.header}", *(f".include {path}" for path in sources(setting)),
-                 ".option method=gear reltol=1e-4 noopiter", supply, "Vss vss 0 0",
-                 "* trim pins: each follows vdd times its bit (alter @etN[gain]), as a pin tied to vdd or vss",
-                 *(f"Et{bit} trim{bit} 0 vdd 0 0" for bit in (3, 2, 1, 0)), *extra, ".end"]
-        path = setting.folder / f"{name or setting.bench}.sp"
-        path.write_text("\n".join(lines) + "\n")
-        return path
-    lines = [
-        f"* Birga bench {setting.bench}, corner {setting.corner}",
-        f".include {setting.header}",
-        *(f".include {path}" for path in sources(setting)),
-        f".include {ROOT}/benches/fixture.spice",
-        ".option method=gear reltol=1e-4 noopiter",
-        supply,
-        "Vss vss 0 0",
-        "* trim pins: each follows vdd times its bit (alter @etN[gain]), as a pin tied to vdd or vss",
-        *(f"Et{bit} trim{bit} 0 vdd 0 0" for bit in (3, 2, 1, 0)),
+    the_macro = [
         "* port currents for the two-port (zero unless a bench sets their AC magnitude)",
         "Iip 0 inp dc 0 ac 0", "Iin 0 inn dc 0 ac 0", "Iop 0 outp dc 0 ac 0", "Ion 0 outn dc 0 ac 0",
         "* en: a pin tied to vdd (enc = 1); the power-down bench alters enc's PWL to drop and raise it",
         "Venc enc 0 dc 1 pwl(0 1 1 1)",
         "Ben en 0 v=v(vdd)*v(enc)",
         "Xdut inp inn outp outn trim3 trim2 trim1 trim0 en wake vdd vss birga",
+    ]
+    lines = [
+        f"* Birga bench {setting.bench}, corner {setting.corner}" + ("" if macro else ": block fixtures alone"),
+        f".include {setting.header}",
+        *(f".include {path}" for path in sources(setting)),
+        *([f".include {ROOT}/benches/fixture.spice"] if macro else []),
+        ".option method=gear reltol=1e-4 noopiter",
+        supply,
+        "Vss vss 0 0",
+        "* trim pins: each follows vdd times its bit (alter @etN[gain]), as a pin tied to vdd or vss",
+        *(f"Et{bit} trim{bit} 0 vdd 0 0" for bit in (3, 2, 1, 0)),
+        *(the_macro if macro else []),
         *extra,
         ".end",
     ]

@@ -124,8 +124,8 @@ doc/datasheet.md.
 | power-down | en = 0 | 0.050 uA at tt, 5.6 uA at ff_hot | every bias line at its off rail; wake = 0; outputs held by the followers at 0.83 to 1.16 V |
 | wake-up detector | en = 1, wake out | within the on current | wake high 0.04 to 0.15 us after a -25 dBm tone starts (leaves, every corner; 0.041 us on the whole macro at tt); under 3e-5 of vdd for -40 dBm |
 
-Figures: `signoff run signoff/birga-cases.toml` of 2026-12-24 (extracted core with the bias, buffer
-and wake schematics; the wake rows other than the two whole-macro ones on the bias, buffer and wake
+Figures: `signoff run signoff/birga-cases.toml` of 2026-12-24, 05:05 to 05:40 UTC, equal in the
+clean-clone CI run of 06:39 UTC (extracted core with the bias, buffer and wake schematics; the wake rows other than the two whole-macro ones on the bias, buffer and wake
 leaves). The datasheet's section 11 gives the detector's circuit, its wake time against port power
 (doc/figures/wake.png) and the power-down's sequence.
 

@@ -319,7 +319,7 @@ IIP3 that stays at or above -7.7 dBm at every corner where the reference's falls
 
 Run: `signoff run signoff/birga-cases.toml` (rows idd_off, idd_off_hot, enable_settle, wake_detect,
 wake_quiet, wake_quiet_mismatch, wake_noise, wake_current, wake_macro_detect, wake_macro_quiet),
-2026-12-24, extracted core with the bias, buffer and wake blocks as schematics for the power-down
+2026-12-24 05:05 to 05:40 UTC, extracted core with the bias, buffer and wake blocks as schematics for the power-down
 and whole-macro rows; the leaf rows run the bias, buffer and wake schematics with the buffer driven
 through the core's output impedance (500 ohm and 250 fF a side) at the amplitude the gain rows'
 floor (14.5 dB) gives for -25 dBm and their ceiling (17.5 dB) gives for -40 dBm.
