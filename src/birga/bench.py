@@ -936,6 +936,18 @@ def bench_startup(setting):
         records[name] = (t, np.real(die.vec(f"xdut.{name}")), design[name], ramp)
     records["inp"] = (t, np.real(die.vec("inp")), design["inp"], ramp)
     print_settling(records, "settle_us", "settle", "startup")
+    print_wake_max(t, np.real(die.vec("wake")), 0.0, setting.vdd, "wake_startup_max_frac", "over the supply ramp and after it")
+
+
+def print_wake_max(t, wake, start, vdd, figure, what):
+    """The highest wake over the record from `start` on, over vdd (R31, R32): no tone is at the port, so
+    a wake detector that is parked and qualified keeps it low."""
+    after = t >= start
+    if np.count_nonzero(after) < 2 or not np.all(np.isfinite(wake[after])):
+        raise BenchError(f"no record of wake {what}")
+    k = int(np.argmax(wake[after]))
+    print(f"{figure} = {wake[after][k] / vdd:.6g}")
+    print(f"wake: highest {wake[after][k] * 1e3:.4g} mV at {t[after][k] * 1e6:.4g} us, {what}, no tone")
 
 
 def print_settling(records, figure, label, stuck_label):
@@ -1029,6 +1041,7 @@ def bench_powerdown(setting):
         except measure.NotSettled as stuck:
             print(f"enable: {name} not settled by the end of the record ({stuck})")
     print_settling(records, "enable_settle_us", "enable settle", "enable")
+    print_wake_max(t, np.real(die.vec("wake")), PD_RISE, setting.vdd, "wake_enable_max_frac", "from en's rise")
 
 
 # The wake-up detector on the whole macro (R27, R29): the die trimmed, then from its operating point
