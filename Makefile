@@ -9,7 +9,8 @@
 #                   transistors at tt (doc/sweep.md)
 #   make datasheet  the datasheet's curves (doc/figures/*.png) and the technique study (doc/technique.md)
 #   make wakecurve  the wake-up detector's wake time against port power (doc/figures/wake.png, leaves)
-#   make test       the test command: pytest, then signoff run on each configuration, then the pending list
+#   make test       the test command: pytest, make sim at tt (every bench must run and print its figures),
+#                   then signoff run on each configuration, then the pending list
 SHELL := bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -19,12 +20,14 @@ export PYTHONPATH := $(CURDIR)/src
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON ?= python3
-LEAVES := pair boost bias buffer
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/wake.spice build/netlist/core.spice
+# Every schematic is a leaf of the macro (src/birga/kit.py reads the same list from signoff/birga.toml and
+# design/spice/core.spice for the drivers; tests/test_kit.py checks that the two agree).
+LEAVES := $(basename $(notdir $(wildcard design/xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all netlist venv sim corners test pytest signoff pending clean wakecurve
+.PHONY: all netlist venv sim sim-runs corners test pytest signoff pending clean wakecurve
 all: netlist
 netlist: $(NETLISTS)
 
@@ -102,13 +105,18 @@ wakecurve: netlist venv
 	$(PYTHON) -m birga.wakecurve --out doc/figures/wake.png
 
 sim: netlist venv
-	$(PYTHON) -m birga.sim --corner tt --out build/sim/tt.md
+	$(PYTHON) -m birga.sim --corner tt --out build/sim/tt.md $(SIM_FLAGS)
+
+# make sim as the test command runs it: every bench must run and print its figures (R36); the rows are
+# signoff's to judge, so an unmet row (on the pending list) is shown in build/sim/tt.md, not gated here.
+sim-runs:
+	$(MAKE) sim SIM_FLAGS=--runs-only
 
 corners: netlist venv
 	@status=0; for corner in $(CORNERS); do \
 	  $(PYTHON) -m birga.sim --corner $$corner --out build/sim/$$corner.md || status=1; done; exit $$status
 
-test: pytest signoff pending
+test: pytest sim-runs signoff pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

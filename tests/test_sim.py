@@ -138,3 +138,48 @@ def test_bench_output_is_read():
     assert result.view == "model against schematic" and result.folder == "/x/build/bench/model-tt"
     plain = sim.parse_output(Result("ac"), "bench ac: corner tt, 27 C, 1.2 V, seed none, extracted core, in /f\ngain_db = 16.03\n")
     assert plain.view == "extracted core" and plain.figures["gain_db"] == 16.03
+
+
+def test_runs_only_gates_the_runs_and_the_figures_not_the_rows():
+    results = {("ac", None): done("ac", gain_db=16.0)}
+    met = sim.judge(row(min=14.5, max=17.5), "tt", results, ["ac"])
+    unmet = sim.judge(row(max=15.0), "tt", results, ["ac"])
+    missing = sim.judge(row(figure="headroom_v", min=0.05), "tt", results, ["ac"])
+    assert sim.exit_status([], [met]) == sim.exit_status([], [met], runs_only=True) == 0
+    assert sim.exit_status([], [met, unmet]) == 1
+    assert sim.exit_status([], [unmet, met], runs_only=True) == 0
+    assert sim.exit_status([], [met, missing], runs_only=True) == 1
+    assert sim.exit_status([Result("iip3", ok=False, reason="unknown subckt")], [met], runs_only=True) == 1
+
+
+def test_benches_are_read_from_the_configurations():
+    first = '[[bench]]\nname = "noise"\ncommand = "env PYTHONPATH=src python -m birga.bench noise"\n' \
+            '[[bench]]\nname = "ac"\ncommand = "python -m birga.bench ac"\n'
+    second = '[[bench]]\nname = "noise"\ncommand = "python -m birga.bench noise --band"\n' \
+             '[[bench]]\nname = "wake_detect"\ndeck = "benches/blocks/wake_detect.sp"\n'
+    for texts in ([("a", first), ("b", second)], [("b", second), ("a", first)]):
+        found = sim.read_benches(texts)
+        assert found["noise"] == sim.Bench("noise", ("--band",))          # the longer set of flags, either order
+        assert found["ac"] == sim.Bench("ac")
+        assert found["wake_detect"].deck == "benches/blocks/wake_detect.sp"
+    assert set(sim.load_benches()) >= {"function", "ac", "noise", "powerdown", "wake_detect", "wake_quiet", "wake_noise"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[bench]]\nname = "ac"\ncommand = "python -m birga.bench noise"\n', "neither a deck"),
+    ('[[bench]]\ncommand = "python -m birga.bench ac"\n', "no name"),
+    ('[[bench]]\nname = "ac"\ncommand = "python -m other ac"\n', "neither a deck"),
+    ('[[bench]\n', "configuration"),
+])
+def test_a_garbled_bench_entry_is_refused(text, message):
+    with pytest.raises(SimError, match=message):
+        sim.read_benches([("configuration", text)])
+
+
+def test_benches_that_disagree_are_refused():
+    one = '[[bench]]\nname = "noise"\ncommand = "python -m birga.bench noise --band"\n'
+    other = '[[bench]]\nname = "noise"\ncommand = "python -m birga.bench noise --other"\n'
+    with pytest.raises(SimError, match="differs"):
+        sim.read_benches([("a", one), ("b", other)])
+    with pytest.raises(SimError, match="no \\[\\[bench\\]\\]"):
+        sim.read_benches([("a", "")])

@@ -37,8 +37,10 @@ def test_known_best_code():
     assert result.gain_db == pytest.approx(16.0, abs=1e-9)
     assert result.error_db == pytest.approx(0.0, abs=1e-9)
     assert result.gains_db[8] == pytest.approx(17.2, abs=1e-9)   # the untrimmed code is there too
-    # Falling gain with code: 20.0 - 0.4 code reaches 16.0 at code 10.
-    assert trim.pick(response(20.0, -0.4)).code == 10
+    # Falling gain with code, 20.0 - 0.4 code: 16.0 dB at code 10, but every code past the peak at
+    # code 0 (R34): refused, the codes that reach 16 dB named as past the peak.
+    with pytest.raises(trim.TrimRefused, match=r"peak \(code 0.*only past the peak"):
+        trim.pick(response(20.0, -0.4))
     # The closer code on either side of 16 dB, not the first below or above it:
     # 14.15 + 0.4 code: code 4 gives 15.75, code 5 16.15: code 5, above.
     # 13.85 + 0.4 code: code 5 gives 15.85, code 6 16.25: code 5, below.
@@ -51,16 +53,21 @@ def test_known_best_code():
 def test_tie_goes_to_the_lower_code():
     # 13.8 + 0.4 code: code 5 gives 15.8, code 6 16.2, both 0.2 dB off: the lower code, 5.
     assert trim.pick(response(13.8, 0.4)).code == 5
-    # Falling: 18.2 - 0.4 code: code 5 gives 16.2, code 6 15.8: again code 5, whichever side is higher.
-    assert trim.pick(response(18.2, -0.4)).code == 5
+    # 14.2 + 0.4 code with the pad moving with the code: code 4 gives 15.8, code 5 16.2: the lower, 4.
+    assert trim.pick(response(14.2, 0.4, rin_falling)).code == 4
 
 
 def test_codes_in_either_order_pick_the_same():
-    for a, b in ((14.0, 0.4), (13.8, 0.4), (18.2, -0.4), (14.3, 0.37)):
+    for a, b in ((14.0, 0.4), (13.8, 0.4), (14.2, 0.4), (14.3, 0.37)):
         readings = response(a, b, rin_falling)
         backwards = dict(reversed(list(readings.items())))
         assert list(backwards) != list(readings)
         assert trim.pick(backwards) == trim.pick(readings)
+    # a falling die is refused in either order
+    readings = response(18.2, -0.4, rin_falling)
+    for order in (readings, dict(reversed(list(readings.items())))):
+        with pytest.raises(trim.TrimRefused, match="past the peak"):
+            trim.pick(order)
 
 
 def test_pad_that_moves_with_the_code_changes_the_pick():
@@ -232,7 +239,7 @@ class Reader:
 
 
 @pytest.mark.parametrize("a, b", [(14.0, 0.4), (14.15, 0.4), (13.85, 0.4), (14.25, 0.4), (13.8, 0.4),
-                                  (20.0, -0.4), (18.2, -0.4), (14.3, 0.37), (12.5, 0.25), (15.9, 0.01)])
+                                  (14.2, 0.4), (14.3, 0.37), (12.5, 0.25), (15.9, 0.01), (11.9, 0.3)])
 def test_search_picks_what_the_full_read_picks_in_six_readings(a, b):
     readings = response(a, b, rin_falling)
     reader = Reader(readings)
@@ -277,3 +284,69 @@ def test_search_refuses_a_bad_reading():
         trim.search(Reader(table))
     with pytest.raises(TrimError, match="load correction"):
         trim.search(Reader(response(14.0, 0.4)), load_correction_db=float("nan"))
+
+
+def test_search_refuses_a_falling_die_as_the_full_read_does():
+    # 20.0 - 0.4 code and 18.2 - 0.4 code reach 16 dB only past their peak at code 0: every code is
+    # read and the die refused, as pick() refuses it
+    for a, b in ((20.0, -0.4), (18.2, -0.4)):
+        reader = Reader(response(a, b, rin_falling))
+        with pytest.raises(trim.TrimRefused, match="past the peak"):
+            trim.search(reader)
+        assert sorted(set(reader.read)) == list(trim.CODES)
+
+
+# A die that trims onto the falling side of its gain (R34, doc/design-notes.md 62): its 27 C gain
+# peaks at 17.07 dB at code 9, reads 15.94 dB at code 3 and 15.97 dB at code 15 (those three typed in
+# from the note); the codes between them are made up here on a smooth rise and fall through them.
+PAST_PEAK_DB = (14.98, 15.33, 15.65, 15.94, 16.20, 16.44, 16.65, 16.83, 16.97, 17.07,
+                17.02, 16.90, 16.71, 16.50, 16.25, 15.97)
+
+
+def past_peak_log(order):
+    """The die's tester log (pad from a 0.2 V EMF over Rin falling with the code), codes in `order`."""
+    lines = ["# a die whose gain peaks at code 9 and falls to 15.97 dB at code 15"]
+    for code in order:
+        rin = rin_falling(code)
+        pad = EMF * rin / (rin + 50.0)
+        lines.append(f"{code:2d} {pad:.9e} {pad * 10 ** (PAST_PEAK_DB[code] / 20):.9e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", [list(trim.CODES), list(reversed(trim.CODES)), [9, 15, 0, 3, 12, 6, 1, 14, 4, 8, 2, 13, 5, 11, 7, 10]])
+def test_a_die_past_its_peak_trims_on_the_rising_side(order, tmp_path, capsys):
+    readings = trim.read_log(past_peak_log(order))
+    assert trim.peak(trim.gains(readings)) == 9
+    picked = trim.pick(readings)
+    # code 15 is closer to 16 dB (0.03 dB off) but past the peak; code 3 (0.06 dB off) is the pick
+    assert (picked.code, round(picked.gain_db, 6)) == (3, 15.94)
+    reader = Reader(readings)
+    found = trim.search(reader)
+    assert found.code == 3 and sorted(set(reader.read)) == list(trim.CODES)   # codes 0, 15 do not bracket
+    log = tmp_path / "die.log"
+    log.write_text(past_peak_log(order))
+    assert trim.main([str(log)]) == 0
+    assert "code = 3" in capsys.readouterr().out
+
+
+def test_a_die_in_tolerance_only_past_its_peak_is_refused(tmp_path, capsys):
+    # rises from 16.7 dB to a peak of 17.2 dB at code 5, then falls by 0.14 dB a code to 15.8 dB at
+    # code 15: codes 10 to 15 lie within 0.5 dB of 16 dB, all past the peak; code 0 is 0.7 dB over
+    gains_db = [16.7 + 0.1 * code for code in range(6)] + [17.2 - 0.14 * (code - 5) for code in range(6, 16)]
+    readings = {code: (0.1, 0.1 * 10 ** (gain / 20)) for code, gain in enumerate(gains_db)}
+    assert trim.peak(trim.gains(readings)) == 5
+    with pytest.raises(trim.TrimRefused, match=r"best code 0 up to .* gives 16.700 dB.*codes \[10, 11, 12, 13, 14, 15\] reach it only past the peak"):
+        trim.pick(readings)
+    reader = Reader(readings)
+    with pytest.raises(trim.TrimRefused, match="only past the peak"):
+        trim.search(reader)
+    log = tmp_path / "die.log"
+    log.write_text("\n".join(f"{code} {pad} {out}" for code, (pad, out) in readings.items()))
+    assert trim.main([str(log)]) == 1
+    assert "past the peak" in capsys.readouterr().err
+
+
+def test_peak_takes_the_lowest_of_equal_highest_codes():
+    assert trim.peak({0: 15.0, 1: 16.0, 2: 16.0, 3: 15.5}) == 1
+    assert trim.peak({3: 15.5, 2: 16.0, 1: 16.0, 0: 15.0}) == 1
+    assert trim.peak({0: 17.0, 1: 16.0}) == 0

@@ -41,7 +41,6 @@ from .netlist import subcircuits
 from .ngspice import Session, SimulationError
 
 ROOT = kit.ROOT
-LEAVES = ("pair", "boost", "bias", "buffer")
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2        # where production trims every die
 TONE_LEVELS_DBM = (-35.0, -25.0)       # IIP3: available power per tone, 10 dB apart, well under compression
 F_TEST = 1e9                           # the gain, noise and CMRR frequency
@@ -109,13 +108,10 @@ class Setting:
                 self.netlist = Path(netlist).resolve()
             else:
                 self.netlist = self.folder / "cells.spice"
-                parts = []
-                for cell in LEAVES:
-                    path = ROOT / "build" / "netlist" / f"{cell}.spice"
-                    if not path.is_file():
-                        raise BenchError(f"{path} is missing: run make netlist")
-                    parts.append(path.read_text())
-                self.netlist.write_text("\n".join(parts))
+                try:
+                    self.netlist.write_text(kit.cells_text("schematic"))     # every leaf of the macro (kit.leaves)
+                except RuntimeError as error:
+                    raise BenchError(str(error)) from None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -226,7 +222,7 @@ def schematic_core(cells, folder):
         if inside and words and words[0].lower() == ".ends":
             inside = False
     leaves = []
-    for cell in ("pair", "boost"):
+    for cell in kit.core_leaves():
         path = ROOT / "build" / "netlist" / f"{cell}.spice"
         if not path.is_file():
             raise BenchError(f"{path} is missing: run make netlist")

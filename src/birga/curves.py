@@ -9,7 +9,7 @@ at 27 C and 1.2 V, the code closest to 16 dB), then taken to the corner with the
 
   s11_nf_CORNER -> s11_nf_CORNER.csv, one part at each corner of the specification (tt, ss_hot,
       ss_cold, ff_cold, ff_hot: birga.kit.corners()), extracted core (build/extracted/core.spice
-      with the bias and buffer schematics of build/netlist, as signoff hands them to the benches).
+      with the bias, buffer and wake schematics of build/netlist, as signoff hands them to the benches).
       At each of about 40 frequencies from 50 MHz to 3 GHz, 0.1, 1.0 and 1.5 GHz among them, one
       analysis a frequency, as the benches run theirs:
         gain  20 log10 |v(outp,outn) / v(inp,inn)|, the trim's gain (bench ac);
@@ -58,8 +58,6 @@ from . import bench, kit, measure, netlist, trim
 from .ngspice import SimulationError
 
 ROOT = kit.ROOT
-EXTRACTED_CELLS = ("build/extracted/core.spice", "build/netlist/bias.spice", "build/netlist/buffer.spice")
-SCHEMATIC_CELLS = tuple(f"build/netlist/{cell}.spice" for cell in bench.LEAVES)
 F_START, F_STOP, F_POINTS = 50e6, 3e9, 40
 F_KEPT = (1e8, 1e9, 1.5e9)              # on the grid exactly: band edges and the test frequency
 PORTS = ("rportp", "rportn")
@@ -79,8 +77,8 @@ PARTS = {
     "startup_tt": ("startup", "tt", "schematic"),
     "supply_tt": ("supply", "tt", "extracted"),
 }
-VIEWS = {"extracted": "extracted core (build/extracted/core.spice) with the bias and buffer schematics",
-         "schematic": "schematic core (build/netlist leaves pair, boost, bias, buffer)"}
+VIEWS = {"extracted": "extracted core (build/extracted/core.spice) with the bias, buffer and wake schematics",
+         "schematic": "schematic core (build/netlist leaves pair, boost, bias, buffer, wake)"}
 
 
 class CurveError(RuntimeError):
@@ -111,14 +109,12 @@ class Place:
         folder.mkdir(parents=True, exist_ok=True)
         self.header = folder / "header.spice"
         self.header.write_text(kit.header(corner))
-        parts = []
-        for name_ in EXTRACTED_CELLS if view == "extracted" else SCHEMATIC_CELLS:
-            path = ROOT / name_
-            if not path.is_file():
-                raise CurveError(f"{path} is missing: run make netlist" + (" layout extract" if "extracted" in name_ else ""))
-            parts.append(path.read_text())
+        try:
+            text = kit.cells_text(view)                  # the macro's blocks in this view (kit.cell_files)
+        except RuntimeError as error:
+            raise CurveError(str(error)) from None
         self.netlist = folder / f"cells-{view}.spice"
-        self.netlist.write_text("\n".join(parts))
+        self.netlist.write_text(text)
         # bench.sources takes a cells file that holds .subckt core as the core, else core.spice over the leaves
         holds_core = "core" in netlist.subcircuits(self.netlist.read_text())
         if holds_core != (view == "extracted"):

@@ -10,6 +10,72 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "birga.limits.toml"
+CONFIG = ROOT / "signoff" / "birga.toml"
+CORE_SPICE = ROOT / "design" / "spice" / "core.spice"
+
+
+# ---------------------------------------------------------------------------------------------
+# The macro's leaves: one list, read by every driver (the benches by hand, make sim, the curves, the
+# sweep, the technique study, the crossings), taken from what signoff hands the benches: the cells of
+# signoff/birga.toml's [library], with core (a SPICE level, drawn) standing for the leaves that
+# design/spice/core.spice instantiates. A block added to birga.spice and to the configuration reaches
+# every driver at once (R36).
+
+def macro_cells(config=CONFIG):
+    """The macro's blocks as signoff hands them to the benches: [library] cells of the configuration."""
+    cells = tomllib.loads(Path(config).read_text()).get("library", {}).get("cells")
+    if not (isinstance(cells, list) and cells and all(isinstance(cell, str) and cell for cell in cells)):
+        raise RuntimeError(f"{config} lists no [library] cells")
+    return tuple(cells)
+
+
+def drawn_cells(config=CONFIG):
+    """The cells that the configuration signs off as drawn: a [[cell]] entry with a layout key."""
+    entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return tuple(entry["name"] for entry in entries if entry.get("layout"))
+
+
+def core_leaves(core_spice=CORE_SPICE):
+    """The leaves core is made of: the subcircuit of each instance line of .subckt core, in order."""
+    from .netlist import subcircuits
+    found = subcircuits(Path(core_spice).read_text()).get("core")
+    if found is None:
+        raise RuntimeError(f"{core_spice} holds no .subckt core")
+    leaves = [[word for word in line.split() if "=" not in word][-1] for line in found[1] if line.lower().startswith("x")]
+    if not leaves:
+        raise RuntimeError(f"{core_spice}: core instantiates no leaf")
+    return tuple(leaves)
+
+
+def leaves(config=CONFIG, core_spice=CORE_SPICE):
+    """Every leaf of the macro, each an xschem schematic netlisted to build/netlist/LEAF.spice."""
+    out = []
+    for cell in macro_cells(config):
+        out += core_leaves(core_spice) if cell == "core" else [cell]
+    return tuple(out)
+
+
+def cell_files(view, config=CONFIG, core_spice=CORE_SPICE):
+    """The netlists that make up the macro's blocks in a view: "schematic", every leaf's netlist
+    (build/netlist); "extracted", each drawn cell's extraction (build/extracted, signoff extract) and
+    the other cells' schematics, as signoff hands them to the benches."""
+    if view == "schematic":
+        return tuple(ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in leaves(config, core_spice))
+    if view == "extracted":
+        drawn = drawn_cells(config)
+        return tuple(ROOT / "build" / ("extracted" if cell in drawn else "netlist") / f"{cell}.spice"
+                     for cell in macro_cells(config))
+    raise RuntimeError(f"there is no view {view!r}: schematic or extracted")
+
+
+def cells_text(view, config=CONFIG, core_spice=CORE_SPICE):
+    """The netlists of cell_files joined, each checked to be there."""
+    parts = []
+    for path in cell_files(view, config, core_spice):
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing: run make netlist" + (" extract" if "extracted" in path.parts else ""))
+        parts.append(path.read_text())
+    return "\n".join(parts)
 
 
 def pdk_root():

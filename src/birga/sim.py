@@ -1,12 +1,15 @@
 """Run Birga's benches at one corner side by side and judge the specification's rows on them (make sim).
 
     python3 -m birga.sim --corner tt --out build/sim/tt.md [--jobs N] [--bench ac --bench noise ...]
-                         [--seed N] [--netlist FILE]
+                         [--seed N] [--netlist FILE] [--runs-only]
 
-Every bench of birga.bench.BENCHES (or those named with --bench) runs as its own process,
-`python3 -m birga.bench BENCH --corner C`: one ngspice session of one thread, in its own run folder
-build/bench/BENCH-C. At most --jobs of them run at once (default: the machine's cores), and a line
-is printed as each one ends: bench, seconds, ok or failed with its reason.
+Every bench of the configurations signoff/birga.toml and signoff/birga-cases.toml (or those named
+with --bench) runs as its own process, as signoff runs it: a command bench as `python3 -m birga.bench
+BENCH [its flags] --corner C`, one ngspice session of one thread in its own run folder
+build/bench/BENCH-C; a plain deck (the wake-up detector's leaf decks) with `python3 -m birga.run DECK
+--corner C` in build/run/DECK-C, on the leaves of build/netlist. At most --jobs of them run at once
+(default: the machine's cores), and a line is printed as each one ends: bench, seconds, ok or failed
+with its reason.
 
 Then one table: each row of the specification (signoff/birga.limits.toml) and of the project's own
 rows (signoff/birga-cases.toml, marked "own") with its figure, limit, margin and view. A figure is a
@@ -18,7 +21,9 @@ A row whose corners leave out this corner is not judged; a mismatch row (samples
 row, run here on one sample only when --seed is given; a stretch row is shown and gates nothing.
 
 The command exits non-zero when a bench fails, a figure a row needs is missing or not a number, or
-a judged row that is not a stretch row is unmet. The table goes to --out (and the screen), every
+a judged row that is not a stretch row is unmet; with --runs-only an unmet row is shown in the table
+and leaves the exit alone (CI runs make sim so: every bench must run and print its figures, and the
+rows are signoff's to judge). The table goes to --out (and the screen), every
 bench's whole output to the same name with .log. This is a design aid; sign-off is
 `signoff run signoff/birga.toml` and `signoff run signoff/birga-cases.toml`.
 """
@@ -37,10 +42,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench as benches
 from . import kit
 
 SPEC_FILES = (("spec", kit.LIMITS), ("own", kit.ROOT / "signoff" / "birga-cases.toml"))
+CONFIGS = (kit.CONFIG, kit.ROOT / "signoff" / "birga-cases.toml")
 PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.+)$")
 BENCH_LINE = re.compile(r"^bench (\S+): corner .*, seed \S+, (.+), in (.+)$")
 FAILED_LINE = re.compile(r"^bench \S+ failed: (.+)$")
@@ -142,6 +147,59 @@ def limit_text(row):
 
 
 # ---------------------------------------------------------------------------------------------
+# The benches: those of the configurations, as signoff runs them
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    args: tuple = ()            # a command bench: python3 -m birga.bench NAME ARGS...
+    deck: str | None = None     # a plain deck, run with birga.run (the corner's header, $ROOT)
+
+
+def read_benches(texts):
+    """{name: Bench} of the [[bench]] entries of the configurations' texts, in their order. A command
+    bench is `... -m birga.bench NAME [FLAGS]`; a bench in two configurations with other flags runs
+    with the longer set, which must hold the other (bench noise, and noise --band for nf_band)."""
+    found = {}
+    for source, text in texts:
+        try:
+            data = tomllib.loads(text)
+        except tomllib.TOMLDecodeError as error:
+            raise SimError(f"{source}: {error}") from None
+        for entry in data.get("bench", []):
+            name = entry.get("name")
+            if not isinstance(name, str) or not name:
+                raise SimError(f"{source}: a [[bench]] has no name")
+            if "deck" in entry:
+                one = Bench(name, deck=str(entry["deck"]))
+            else:
+                words = shlex.split(str(entry.get("command", "")))
+                if "birga.bench" not in words or words.index("birga.bench") + 1 >= len(words) \
+                        or words[words.index("birga.bench") + 1] != name:
+                    raise SimError(f"{source}: bench {name} is neither a deck nor python -m birga.bench {name}")
+                one = Bench(name, tuple(words[words.index("birga.bench") + 2:]))
+            had = found.get(name)
+            if had is None or had == one:
+                found[name] = one
+            elif had.deck is None and one.deck is None and set(had.args) <= set(one.args):
+                found[name] = one
+            elif not (had.deck is None and one.deck is None and set(one.args) <= set(had.args)):
+                raise SimError(f"{source}: bench {name} differs from its entry in another configuration")
+    if not found:
+        raise SimError("the configurations hold no [[bench]]")
+    return found
+
+
+def load_benches(files=CONFIGS):
+    texts = []
+    for path in files:
+        if not path.is_file():
+            raise SimError(f"{path} is missing")
+        texts.append((path, path.read_text()))
+    return read_benches(texts)
+
+
+# ---------------------------------------------------------------------------------------------
 # One bench's run
 
 @dataclass
@@ -185,15 +243,19 @@ def parse_output(result, stdout):
 
 
 def run_bench(bench, corner, seed=None, netlist=None):
-    """One bench as its own process; its result, failed with a reason when it did not finish cleanly."""
-    command = [sys.executable, "-m", "birga.bench", bench, "--corner", corner]
+    """One bench (a Bench) as its own process; its result, failed with a reason when it did not finish
+    cleanly. A plain deck runs on the leaves of build/netlist (birga.run) whatever --netlist says."""
+    if bench.deck:
+        command = [sys.executable, "-m", "birga.run", str(kit.ROOT / bench.deck), "--corner", corner]
+    else:
+        command = [sys.executable, "-m", "birga.bench", bench.name, *bench.args, "--corner", corner]
+        if netlist:
+            command += ["--netlist", str(netlist)]
     if seed:
         command += ["--seed", str(seed)]
-    if netlist:
-        command += ["--netlist", str(netlist)]
     env = dict(os.environ)
     env["PYTHONPATH"] = os.pathsep.join([str(kit.ROOT / "src")] + ([env["PYTHONPATH"]] if env.get("PYTHONPATH") else []))
-    result = Result(bench, seed, command=command)
+    result = Result(bench.name, seed, command=command)
     start = time.monotonic()
     try:
         done = subprocess.run(command, capture_output=True, text=True, cwd=kit.ROOT, env=env)
@@ -203,6 +265,8 @@ def run_bench(bench, corner, seed=None, netlist=None):
     result.seconds = time.monotonic() - start
     result.log = done.stdout + (f"\n--- stderr\n{done.stderr}" if done.stderr.strip() else "")
     parse_output(result, done.stdout)
+    if bench.deck:
+        result.view = f"schematic leaves, plain deck {bench.deck}"
     if done.returncode != 0:
         said = [FAILED_LINE.match(line.strip()) for line in done.stdout.splitlines()]
         said = [found[1] for found in said if found]
@@ -267,6 +331,12 @@ def judge(row, corner, results, ran, partial=False, seed=None):
     return Verdict(row, state, value, left, view, fails=not met and not row.stretch, judged=True)
 
 
+def exit_status(failed, verdicts, runs_only=False):
+    """1 where a bench run failed or a row failed; with runs_only an unmet row (judged, with its figure)
+    does not count, while a row with no figure still does."""
+    return 1 if failed or any(verdict.fails and not (runs_only and verdict.judged) for verdict in verdicts) else 0
+
+
 def table(verdicts):
     lines = ["| row | figure | limit | value | margin | view | state |", "|---|---|---|---|---|---|---|"]
     for verdict in verdicts:
@@ -284,7 +354,12 @@ def table(verdicts):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    known = list(benches.BENCHES)
+    try:
+        configured = load_benches()
+    except SimError as error:
+        print(f"birga.sim: {error}", file=sys.stderr)
+        return 2
+    known = list(configured)
     parser = argparse.ArgumentParser(prog="birga.sim", description=__doc__.split("\n\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--bench", action="append", choices=known, help="run only this bench (again for more)")
@@ -293,6 +368,8 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, help="hand the benches these cells in place of build/netlist's leaves")
     parser.add_argument("--out", type=Path, help="the table; the benches' output goes to the same name with .log "
                                                   "(default build/sim/CORNER.md)")
+    parser.add_argument("--runs-only", action="store_true", help="exit non-zero only where a bench failed or a row "
+                                                                     "has no figure; unmet rows are shown, not gated")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -323,7 +400,7 @@ def main(argv=None):
     print(f"birga.sim: {len(jobs)} bench runs at {args.corner}, {min(args.jobs, len(jobs))} at once")
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        running = {pool.submit(run_bench, name, args.corner, seed, netlist): (name, seed) for name, seed in jobs}
+        running = {pool.submit(run_bench, configured[name], args.corner, seed, netlist): (name, seed) for name, seed in jobs}
         for future in concurrent.futures.as_completed(running):
             result = future.result()
             results[running[future]] = result
@@ -350,10 +427,11 @@ def main(argv=None):
              ""]
     for result in failed:
         lines.append(f"Bench {result.label} failed: {result.reason}")
-    status = 1 if failed or any(verdict.fails for verdict in verdicts) else 0
+    status = exit_status(failed, verdicts, args.runs_only)
     lines.append(f"{len(judged)} rows judged: {len(judged) - len(unmet)} met, {len(unmet)} unmet "
                  f"({sum(v.row.stretch for v in unmet)} of them stretch); {len(broken)} rows without a figure; "
-                 f"{len(failed)} of {len(jobs)} bench runs failed. Exit {status}.")
+                 f"{len(failed)} of {len(jobs)} bench runs failed. Exit {status}"
+                 + (" (--runs-only: unmet rows do not set it)." if args.runs_only else "."))
     text = "\n".join(lines) + "\n"
     print()
     print(text, end="")

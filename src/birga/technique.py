@@ -124,11 +124,10 @@ def patch(text, cell, instances, ground=AC_GROUND):
 
 
 def cells_text(variant):
-    """The variant's cells (pair, boost, bias, buffer as birga.bench reads them) and the edited lines."""
+    """The variant's cells (every leaf of the macro, kit.leaves) and the edited lines."""
     _, edits = VARIANTS[variant]
     parts, edited = [], []
-    for cell in bench.LEAVES:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    for cell, path in zip(kit.leaves(), kit.cell_files("schematic")):
         if not path.is_file():
             raise StudyError(f"{path} is missing: run make netlist")
         text = path.read_text()
@@ -136,7 +135,7 @@ def cells_text(variant):
             text, lines = patch(text, cell, edits[cell])
             edited += lines
         parts.append(text)
-    unused = set(edits) - set(bench.LEAVES)
+    unused = set(edits) - set(kit.leaves())
     if unused:
         raise StudyError(f"the edits name cells that are not leaves: {sorted(unused)}")
     return "\n".join(parts), edited

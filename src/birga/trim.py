@@ -9,21 +9,31 @@ reading to the 0.5 pF one, in dB, and passes it as `load_correction_db`; it is 0
 taken on the specified load, as in simulation.
 
     gain(code) = 20 log10(out / pad) + load_correction_db
-    code       = the code whose gain is closest to 16 dB; of two equally close, the lower one
-                 (it draws less current)
+    peak       = the lowest code at which the gain is highest
+    code       = of the codes up to the peak, the one whose gain is closest to 16 dB; of two equally
+                 close, the lower one (it draws less current)
+
+Only the codes up to the peak are candidates (R34): the gain rises with the code while the code's
+current raises M1's gm, and falls once R1's drop takes M1's Vds under its Vdsat; past the peak the
+gain may read 16 dB again, but M1 is out of saturation there and the input match is lost (a die
+whose gain peaks at 17.07 dB at code 9 reads 15.97 dB at code 15 with S11 at -9.15 dB). A die whose
+gain falls from code 0 has its peak at code 0.
 
 A die is refused, never guessed at, when a reading is missing, unreadable, non-finite or not
-positive, and when even its best code is further from 16 dB than TOLERANCE_DB, which is larger
-than half of any step the trim is designed for: such a die lies beyond the trim's range.
+positive, and when even its best candidate is further from 16 dB than TOLERANCE_DB, which is larger
+than half of any step the trim is designed for: such a die lies beyond the trim's range, or reaches
+16 dB only past its peak.
 
 The tester need not read all 16 codes (search): it reads codes 0 and 15, then halves the codes
 between the last two that lie on either side of 16 dB until they are neighbours, six readings a
-die where sixteen would take the time of ten more. The gain is monotonic in the code by design (the
-row trim_rises judges it on every die a bench trims with all codes read), so the pair that brackets
-16 dB holds the code closest to it, and the search picks the code that pick() picks from all 16.
-A die whose readings at those codes are not monotonic, or whose codes 0 and 15 do not bracket
-16 dB (a die beyond the range, or a gain that peaks between them), is read in full and picked as
-pick() does.
+die where sixteen would take the time of ten more. It brackets only a rising die: code 0 under
+16 dB and code 15 at or over it. The gain rises with the code by design (the row trim_rises judges
+it on every die a bench trims with all codes read); on a die whose gain rises to a single peak and
+then falls, or rises throughout, the halving keeps g(low) < 16 dB <= g(high) with low < high, so the
+pair it ends on lies on the rising side, up to the peak, and holds the candidate closest to 16 dB:
+the search picks what pick() picks from all 16. A die whose codes 0 and 15 do not bracket 16 dB that
+way (beyond the range, falling, or peaking between them), or whose readings at the codes read are
+not monotonic (the halving met the falling side), is read in full and picked as pick() does.
 """
 
 import collections.abc
@@ -109,12 +119,21 @@ def pick(readings, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOL
     if tolerance_db <= 0:
         raise TrimError(f"the tolerance must be positive, not {tolerance_db!r}")
     table = gains(readings, load_correction_db)
+    top = peak(table)
     # Ties are judged on a 1e-9 dB grid, so that equal gains computed in another order still tie.
-    code = min(CODES, key=lambda one: (round(abs(table[one] - target_db), 9), one))
+    code = min((one for one in CODES if one <= top), key=lambda one: (round(abs(table[one] - target_db), 9), one))
     if abs(table[code] - target_db) > tolerance_db:
-        raise TrimRefused(f"the best code {code} gives {table[code]:.3f} dB, {abs(table[code] - target_db):.3f} dB from "
-                        f"{target_db:g} dB, beyond the {tolerance_db:g} dB tolerance: the trim range does not reach this die")
+        past = [one for one in CODES if one > top and abs(table[one] - target_db) <= tolerance_db]
+        raise TrimRefused(f"the best code {code} up to the gain's peak (code {top}, {table[top]:.3f} dB) gives "
+                          f"{table[code]:.3f} dB, {abs(table[code] - target_db):.3f} dB from {target_db:g} dB, beyond the "
+                          f"{tolerance_db:g} dB tolerance: " + (f"codes {past} reach it only past the peak" if past else
+                                                                 "the trim range does not reach this die"))
     return Trim(code, table[code], table, target_db)
+
+
+def peak(table):
+    """The lowest code at which the gain is highest (on the 1e-9 dB grid of the ties), of {code: gain}."""
+    return min(table, key=lambda one: (-round(table[one], 9), one))
 
 
 def search(read, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOLERANCE_DB):
@@ -136,19 +155,19 @@ def search(read, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOLER
             found[code] = _gain(code, readings[code], load_correction_db)
         return found[code]
 
-    low, high = CODES[0], CODES[-1]
-    g_low, g_high = gain(low), gain(high)
-    rising = g_high >= g_low
-    side = (lambda g: g >= target_db) if rising else (lambda g: g <= target_db)
-    if side(g_low) or not side(g_high):
-        # The ends do not bracket the target: a die beyond the trim's range, or one whose gain peaks
-        # between the ends. Every code is read and picked from, as pick() does.
+    def full():
         for c in CODES:
             gain(c)
         return pick(readings, load_correction_db, target_db, tolerance_db)
-    while high - low > 1:                            # g(low) short of the target, g(high) past it
+
+    low, high = CODES[0], CODES[-1]
+    if not gain(low) < target_db <= gain(high):
+        # The ends do not bracket the target on a rising gain: a die beyond the trim's range, a
+        # falling die, or one whose gain peaks between the ends. Every code is read, as pick() reads.
+        return full()
+    while high - low > 1:                            # g(low) short of the target, g(high) at or past it
         middle = (low + high) // 2
-        if side(gain(middle)):
+        if gain(middle) >= target_db:
             high = middle
         else:
             low = middle
@@ -156,10 +175,8 @@ def search(read, load_correction_db=0.0, target_db=TARGET_DB, tolerance_db=TOLER
     read_gains = {c: gain(c) for c in sorted(readings)}
     ordered = [read_gains[c] for c in sorted(read_gains)]
     steps = [b - a for a, b in zip(ordered, ordered[1:])]
-    if any(step < 0 for step in steps) and any(step > 0 for step in steps):
-        for c in CODES:                              # not monotonic: read every code, pick from all
-            gain(c)
-        return pick(readings, load_correction_db, target_db, tolerance_db)
+    if any(step < 0 for step in steps):
+        return full()                                # not rising: the halving met the falling side
     if abs(read_gains[code] - target_db) > tolerance_db:
         raise TrimRefused(f"the best code {code} gives {read_gains[code]:.3f} dB, {abs(read_gains[code] - target_db):.3f} dB from "
                           f"{target_db:g} dB, beyond the {tolerance_db:g} dB tolerance: the trim range does not reach this die")
