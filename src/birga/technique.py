@@ -183,10 +183,13 @@ def held_at(die, picked):
     """birga.bench's benches on this die, at the corner and the study's code, in place of their own
     trim: each bench's call of prepare() gets the same die back, its code set again (bench_ac
     leaves it at code 8)."""
-    def prepare(setting, ramp=None, extra=(), judge_refused=False):
-        # the study's die carries the ac bench's drain probes from the start (one()); no other lines
+    def prepare(setting, ramp=None, extra=(), judge_refused=False, every_code=False):
+        # the study's die carries the ac bench's drain probes from the start (one()); no other lines.
+        # every_code (bench ac's trim table) holds: the study read every code before (picked.gains_db)
         if ramp or (extra and tuple(extra) != tuple(bench.DRAIN_PROBES)):
             raise StudyError("the study runs no ramped or extended bench")
+        if every_code and set(picked.gains_db) != set(trim.CODES):
+            raise StudyError("bench ac asks for every code's gain, and the study's trim did not read them all")
         die.at(setting.temp, setting.vdd)
         die.set_code(picked.code)
         return die, picked

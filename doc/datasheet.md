@@ -155,10 +155,12 @@ steps over each die's picked code +/- 3 run 0.19 to 0.31 dB.
 
 **Trim procedure** (src/birga/trim.py): at 27 C and 1.2 V, read the pad and output amplitudes of a
 1 GHz tone at codes 0 and 15, then halve the codes between the last two on either side of 16 dB
-until they are neighbours (six readings; a die whose readings are not monotonic is read at all 16
-codes); gain = 20 log(out / pad) + the tester's load correction; pick the code closest to 16 dB, a
-tie to the lower code; refuse the die if even that code is over 0.5 dB from 16 dB, or if a reading
-is missing or not positive. The reading is defined on 0.5 pF per output:
+until they are neighbours (six readings; a die whose code 0 is not under 16 dB, whose code 15 is
+under it, or whose readings do not rise with the code is read at all 16 codes); gain = 20 log(out /
+pad) + the tester's load correction; among the codes up to the gain's peak (the lowest code of the
+highest gain: past it M1 leaves saturation and the match is lost), pick the code closest to 16 dB, a
+tie to the lower code; refuse the die if even that code is over 0.5 dB from 16 dB (also where only
+codes past the peak reach 16 dB), or if a reading is missing or not positive. The reading is defined on 0.5 pF per output:
 a tester reading into 50 ohm reads every code 2.79 to 2.80 dB low at tt (benches/blocks/tester_load.py,
 schematic of the release, 2026-12-23 19:04 UTC; not rerun on this circuit) and passes that correction.
 

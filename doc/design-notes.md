@@ -508,3 +508,43 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     spec group at 1217 s. Fix: its row is listed first (signoff starts each bench in the order of
     the first row that reads it, not of the [[bench]] entries: listing the bench first moved
     nothing, the next clean-clone run at 06:18 UTC started it at 897 s again).
+
+## The review's repairs (R31 to R36)
+
+76. **The trim picked a code past the gain's peak (R34).** Design note 62's die (its 27 C gain peaks
+    at 17.07 dB at code 9, reads 15.94 dB at code 3 and 15.97 dB at code 15) went to code 15 with
+    `python3 -m birga.trim`: the closest-code rule looked at every code, and past the peak M1 is
+    under its Vdsat and S11 reads -9.15 dB. Design note 62 named the rule as the cure and the
+    pending entry that said so was dropped while it stayed unbuilt. Fix: only the codes up to the
+    die's peak (the lowest code of the highest 27 C gain) are candidates; a die with none of them
+    within 0.5 dB of 16 dB is refused, the codes that reach 16 dB only past the peak named in the
+    refusal. The search brackets only a rising die (code 0 under 16 dB, code 15 at or over it) and
+    reads every code where its read codes are not rising, so on a die that rises to one peak it
+    picks what pick() picks. Tests (tests/test_trim.py): that die's readings (the three figures of
+    note 62, the codes between made up on a smooth rise and fall) give code 3 in three orders of the
+    log, by pick(), search() and the command line; a die in tolerance only past its peak is refused;
+    a die whose gain falls from code 0 is refused (its earlier tests, which picked code 10 of a
+    falling die, now expect the refusal).
+77. **`make sim` failed on a fresh clone (R36).** The benches run by hand (make sim, the curves, the
+    sweep, the technique study, the crossings) each held a list of the macro's leaves, and none of
+    them held the wake-up detector, which birga.spice instantiates since the power-down step: all 12
+    bench runs of `make sim` stopped at "unknown subckt ... wake" (the review, on a fresh clone).
+    CI ran only `signoff run`, whose netlists come from the configuration, so it stayed green. Fix:
+    one list, src/birga/kit.py: the cells of signoff/birga.toml's [library], core standing for the
+    leaves design/spice/core.spice instantiates, each drawn cell ([[cell]] with a layout key) taken
+    from its extraction in the extracted view; every driver reads it, the Makefile netlists every
+    schematic of design/xschem, and tests/test_kit.py checks that birga.spice instantiates exactly
+    those cells, that both configurations and every command bench hand the same ones, and that the
+    schematics are the leaves. make sim now runs the configurations' own benches as signoff runs
+    them (noise with --band; the detector's three plain decks, which it had never run), and `make
+    test` runs it at tt after pytest with --runs-only: a bench that fails or a row left without its
+    figure fails the test command, while an unmet row (on the pending list, judged by signoff) is
+    shown. On this machine at tt, 2 at once: 15 bench runs in 2.9 minutes (5.9 CPU-minutes),
+    schematic leaves, every bench ran (2026-12-24, before the detector's and the bias's repairs).
+78. **The technique study stopped at its first bench.** `python3 -m birga.technique --variant built`
+    (2026-12-24, by hand, extracted core) stopped with "prepare() got an unexpected keyword argument
+    'every_code'": the study runs the benches on its own die through a stand-in for bench.prepare,
+    and bench ac had since asked prepare for every code's gain (the trim table) in a call the
+    stand-in did not take, so `make datasheet` could not have ended. Fix: the stand-in takes
+    every_code, which its die satisfies (the study reads all 16 codes before it runs the benches),
+    and refuses a die whose readings lack a code; the built variant then ran to its end.
