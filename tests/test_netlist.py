@@ -70,6 +70,18 @@ def test_schematic_core_is_flattened_with_extraction_names():
     assert len(found) == 6      # M1b is there too; resistors are not MOS
 
 
+def test_bus_copies_keep_their_brackets():
+    # xschem writes a bus instance (name=Mr2[1:0]) as one instance a copy, XMr2[1] and XMr2[0]
+    text = SCHEMATIC.replace("XMbs vbs vbs sbs vss sg13_lv_nmos w=3u l=0.3u",
+                             "XMbs vbs vbs sbs vss sg13_lv_nmos w=3u l=0.3u\n"
+                             "XMr2[1] vx vn vr vss sg13_lv_nmos w=8u l=0.13u ng=16 m=1\n"
+                             "XMr2[0] vx vn vr vss sg13_lv_nmos w=8u l=0.13u ng=16 m=1")
+    copies = netlist.find(netlist.devices(text), "bias", d="vx", g="vn", s="vr")
+    assert [dev.name for dev in copies] == ["xmr2[1]", "xmr2[0]"]
+    assert [dev.path for dev in copies] == ["n.xdut.xbias.xmr2[1].nsg13_lv_nmos", "n.xdut.xbias.xmr2[0].nsg13_lv_nmos"]
+    assert all(dev.m == 1 for dev in copies)
+
+
 def test_extracted_core_is_found_by_its_nets():
     found = netlist.devices(EXTRACTED)
     # X1 is written with drain and source the other way round: a MOS is symmetric

@@ -1,7 +1,10 @@
 * bias: constant-gm reference, start-up and 4-bit trim, loaded as the core, boost and buffer load it.
-* Prints at code 8: each mirrored current, the reference current, the start-up device's current, the
-* bias block's own supply current and Vds - Vdsat of each MOS; then the sink current at all 16 codes
+* Prints at code 8: each mirrored current, the start-up device's current, the bias block's own supply
+* current and the bias lines' levels; the pole of each output line; the sink current at all 16 codes
 * with its step in dB; then the start-up from 0 V under a 10 us supply ramp and its settling time.
+* The block's matched copies are bus instances (xmr2[15] .. xmr2[0]), which a deck cannot probe by
+* name: the reference current (Mr2's copies summed), gm_ref R_B and every device's Vds - Vdsat, at code 8
+* and at each code, come from python -m birga.biasblock, which runs this circuit and finds them by nets.
 * Run: python3 -m birga.run benches/blocks/bias.sp --corner tt (after make build/netlist/bias.spice).
 .include $ROOT/build/netlist/bias.spice
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd} 12u {vdd})
@@ -48,18 +51,15 @@ op
 let is = i(vs1)*1e6
 let ip = i(vp1)*1e6
 let ib = i(vb1)*1e6
-let iref = @n.xbias.xmr1.nsg13_lv_nmos[ids]*1e6
 let ist = @n.xbias.xmst.nsg13_lv_nmos[ids]*1e9
 let idd = (-i(vdd) - i(vp1) - i(vp2))*1e6
 let isx = i(vx)*1e6
-let share = abs(ist)*1e-3/iref
 let unit = is/20
 echo "op at code 8, vdd $&v(vdd) V"
 echo "i_sink_ua = $&is (20 vbs units: 1100 aimed; $&unit per unit, 55 aimed)"
 echo "i_boost_ua = $&ip (20 vbp units: 460 aimed)"
 echo "i_buffer_ua = $&ib (26 vbb units: 1290 aimed)"
-echo "i_ref_ua = $&iref"
-echo "i_mst_na = $&ist (share of i_ref $&share, below 1e-3 aimed)"
+echo "i_mst_na = $&ist (below 1e-3 of the reference current aimed; python -m birga.biasblock gives it)"
 echo "idd_bias_ua = $&idd (ispare parked; the vg chain adds 115)"
 echo "i_spare_ua (parked at vdd) = $&isx"
 let dbs = @n.xbias.xmbs.nsg13_lv_nmos[ids]*1e6
@@ -69,29 +69,6 @@ echo "unit diodes: vbs $&dbs uA (55 aimed), vbp $&dbp uA (23 aimed), vbb $&dbb u
 let vpad = v(xbias.vrt)
 echo "vg $&v(vg) V, vrt (the pads' level) $&vpad V"
 echo "v(vbs) $&v(vbs) v(vbp) $&v(vbp) v(vbb) $&v(vbb) v(vst) $&v(xbias.vst) v(vn) $&v(xbias.vn) v(vpg) $&v(xbias.vpg)"
-* constant-gm figure: gm of the reference NMOS times R_B (2 (1 - 1/sqrt K) = 1.5 in square law, K = 16)
-let rb = v(xbias.vr)/@n.xbias.xmr2.nsg13_lv_nmos[ids]
-let rbk = rb*1e-3
-let gmr = @n.xbias.xmr1.nsg13_lv_nmos[gm]*rb
-echo "r_b_kohm = $&rbk, gm_ref*r_b = $&gmr"
-* Vds - Vdsat of every MOS that carries a bias current (the switches, inverters and start-up are
-* printed apart: they sit in triode or cut-off by design; the spare leg Mpx is parked at Vds = 0)
-let worst = 1
-foreach d mr1 mr2 mc1 mc2 mbs mbb mnm mnf mn0 mn1 mn2 mn3 mrep
-  let m = @n.xbias.x{$d}.nsg13_lv_nmos[vds] - @n.xbias.x{$d}.nsg13_lv_nmos[vdss]
-  echo "margin $d $&m"
-  if m < worst
-    let worst = m
-  end
-end
-foreach d mr3 mr4 mpf mp0 mp1 mp2 mp3 mpb mpn mbp mpg
-  let m = abs(@n.xbias.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xbias.x{$d}.nsg13_lv_pmos[vdss])
-  echo "margin $d $&m"
-  if m < worst
-    let worst = m
-  end
-end
-echo "worst_margin_code8 = $&worst"
 foreach d msn mst
   let vg = @n.xbias.x{$d}.nsg13_lv_nmos[vgs]
   let vd = @n.xbias.x{$d}.nsg13_lv_nmos[vds]
@@ -145,46 +122,12 @@ while $code < 16
   let ip = i(vp1)*1e6
   let unit = is/20
   let idd = (-i(vdd) - i(vp1) - i(vp2))*1e6
-  let worst = 1
-  set nl = ( mr1 mr2 mc1 mc2 mbs mbb mnm mnf )
-  set pl = ( mr3 mr4 mpf mpb mpn mbp )
-  if $bb0 > 0.5
-    set nl = ( $nl mn0 )
-    set pl = ( $pl mp0 )
-  end
-  if $bb1 > 0.5
-    set nl = ( $nl mn1 )
-    set pl = ( $pl mp1 )
-  end
-  if $bb2 > 0.5
-    set nl = ( $nl mn2 )
-    set pl = ( $pl mp2 )
-  end
-  if $bb3 > 0.5
-    set nl = ( $nl mn3 )
-    set pl = ( $pl mp3 )
-  end
-  set wd = none
-  foreach d $nl
-    let m = @n.xbias.x{$d}.nsg13_lv_nmos[vds] - @n.xbias.x{$d}.nsg13_lv_nmos[vdss]
-    if m < worst
-      let worst = m
-      set wd = $d
-    end
-  end
-  foreach d $pl
-    let m = abs(@n.xbias.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xbias.x{$d}.nsg13_lv_pmos[vdss])
-    if m < worst
-      let worst = m
-      set wd = $d
-    end
-  end
   if $prev > 0
     let step = 10*log10(is/$prev)
   else
     let step = 0
   end
-  echo "code $code ($bb3 $bb2 $bb1 $bb0): i_sink_ua $&is unit_ua $&unit step_db $&step i_boost_ua $&ip idd_bias_ua $&idd worst_margin $&worst ($wd)"
+  echo "code $code ($bb3 $bb2 $bb1 $bb0): i_sink_ua $&is unit_ua $&unit step_db $&step i_boost_ua $&ip idd_bias_ua $&idd"
   set prev = "$&is"
   let next = $code + 1
   set code = "$&next"

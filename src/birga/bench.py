@@ -66,9 +66,19 @@ MST = "@n.xdut.xbias.xmst.nsg13_lv_nmos"     # the bias block stays a schematic:
 # DAC legs' gates sit in triode or off; the start-up devices (Msp, its always-on pull-up, Msn in triode
 # holding vst low, Mst off once running) are judged by the start-up bench; the power-down switches
 # (Mpd_*, Mtop in triode carrying the vg chain's 5 uA) and en's inverter are off or in triode by design.
-# The spare leg Mpx, the wake-up detector's bias, is judged. A DAC leg whose bit is 0 carries no current
-# and is left out by its current (under LEG_OFF_A).
-NOT_SOURCES = re.compile(r"^xm(ip|in|gp|hp|up|gn|hn|dn)[0-3]$|^xm(sp|sn|st|top|ie_p|ie_n)$|^xmpd_")
+# They are found by their nets, not their names (R30; the matched copies are bus instances, xmr2[3]):
+# every one has its gate on a logic net (a trim bit, its inverse, en, enb or vst), except Msn, whose
+# drain is vst. Every current source's gate is a bias line (vpg, vn, vnm, a leg's switched gate, a unit
+# diode's). The spare leg Mpx, the wake-up detector's bias, is judged. A DAC leg whose bit is 0 carries
+# no current and is left out by its current (under LEG_OFF_A).
+BIAS_LOGIC_NETS = frozenset({"en", "enb", "vst", *(f"trim{bit}" for bit in range(4)), *(f"tb{bit}" for bit in range(4))})
+
+
+def not_source(dev):
+    """A bias device that switches or starts the bias rather than carrying a bias current."""
+    return dev.block == "bias" and (dev.g in BIAS_LOGIC_NETS or "vst" in (dev.d, dev.s))
+
+
 LEG_OFF_A = 0.1e-6
 MARK_STEP = 20e-12                     # the function bench's time marks during the tone
 TRIM_WINDOW = 3                        # codes either side of the picked one over which the trim's steps are judged
@@ -418,6 +428,8 @@ class Die:
         return t
 
     def device(self, probe, value):
+        if "[" in probe:             # a bus copy (xmr2[3]): ngspice reads @name[param] as an index
+            return self.sim.show(probe.lstrip("@"), [value])[value]
         self.sim.command(f"let probe = {probe}[{value}]")
         return self.sim.value("probe")
 
@@ -431,7 +443,7 @@ class Die:
         """(least Vds - Vdsat, the device, every margin) over the MOS that carry current by design."""
         margins = []
         for dev in self.devices:
-            if dev.block == "bias" and NOT_SOURCES.match(dev.name):
+            if not_source(dev):
                 continue
             if dev.dummy:            # a drawn array's shorted end dummy
                 continue
@@ -863,9 +875,15 @@ def bench_iip3(setting):
 # reference nor the bias outputs carry the start-up's current in; the trim, the corner's own
 # operating point and the transient run with Rhold at 1 Tohm, out of the way (1 pA at 1 V against
 # Msp's 1.7 uA). Mst's current at the end of the transient is judged against the reference current,
-# Mr2's (the leg through Rb), of that design point.
+# Mr2's (the leg through Rb: its copies, found by their nets and summed), of that design point.
 VST = "xdut.xbias.vst"
-MR2 = "@n.xdut.xbias.xmr2.nsg13_lv_nmos"
+MR2_NETS = {"d": "vx", "g": "vn", "s": "vr"}
+
+
+def reference_current(die):
+    """The reference current: Mr2's copies (bus instances xmr2[15] .. xmr2[0]) summed, at the present
+    operating point or the last point of a transient."""
+    return die.total(MR2_NETS, "ids", block="bias")
 HOLD_ON_OHM, HOLD_OFF_OHM = 1.0, 1e12
 STARTUP_RAMP = 10e-6                   # the supply ramp from 0 V
 STARTUP_AFTER = 3e-6                   # the record after it
@@ -912,7 +930,7 @@ def bench_startup(setting):
     v_design, idd_design = die.op("design operating point, vst held low")
     design = {"idd": idd_design, "vbs": die.sim.value("xdut.vbs"), "vbp": die.sim.value("xdut.vbp"),
               "vbb": die.sim.value("xdut.vbb"), "inp": v_design}
-    i_ref = abs(die.device(MR2, "ids"))
+    i_ref = reference_current(die)
     vst_held = die.sim.value(VST)
     hold_vst(die, HOLD_OFF_OHM)
     print(f"design: vst held at {vst_held * 1e3:.4g} mV; idd {idd_design * 1e3:.6g} mA, V(inp) {v_design:.6g} V, "
@@ -922,11 +940,11 @@ def bench_startup(setting):
         raise BenchError(f"the design point's reference carries {i_ref * 1e6:.4g} uA (at least {REF_ON_A * 1e6:g} uA): "
                          "with vst held low it found the reference off, not its design bias")
     stop = ramp + STARTUP_AFTER
-    die.sim.command(f"save all {MST}[ids] {MR2}[ids]")
+    die.sim.command(f"save all {MST}[ids]")
     die.run("start-up transient from 0 V", f"tran 2n {stop:g} 0 {STARTUP_STEP:g} uic")
     t = die.dead_start("the start-up run")
     branch, fraction = branch_fraction(t, np.real(die.vec(f"{MST}[ids]")), i_ref)
-    ref_end = abs(float(np.real(die.vec(f"{MR2}[ids]"))[-1]))
+    ref_end = reference_current(die)             # the record's last point
     print(f"ref_current_end_ua = {ref_end * 1e6:.6g}")
     print(f"startup_branch_ua = {branch * 1e6:.6g}")
     print(f"startup_branch_frac = {fraction:.6g}")
@@ -1022,7 +1040,7 @@ def bench_powerdown(setting):
     for ids, dev in sorted(listed, key=lambda item: -item[0])[:12]:
         print(f"off branch: {dev.label()} {ids * 1e9:.4g} nA")
     # en rises, from the off operating point
-    die.sim.command(f"save all {MST}[ids] {MR2}[ids]")
+    die.sim.command(f"save all {MST}[ids]")
     die.run("enable transient: en rises", f"tran 2n {PD_STOP:g} 0 5n")
     t = np.real(die.vec("time"))
     idd = -np.real(die.vec("vdd#branch"))

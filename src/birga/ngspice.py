@@ -136,6 +136,28 @@ class Session:
         values = self.vector(name)
         return values[0] if len(values) == 1 else values[-1]
 
+    def show(self, device, params):
+        """{param: value} of one device instance at the present operating point (or the last time
+        point of a transient), read from ngspice's `show` table. An instance whose name holds brackets
+        (xschem's bus copies, xmr2[3]) can't be probed as @name[param], which ngspice parses as an
+        index, but `show` takes the name whole. Every parameter asked for must be printed."""
+        self.mark()
+        self.command(f"show {device} : {' '.join(params)}")
+        found = {}
+        for line in self.lines:
+            words = line.split()
+            if len(words) == 2 and words[0] in params:
+                try:
+                    found[words[0]] = float(words[1])
+                except ValueError:
+                    raise SimulationError(f"show {device}: {words[0]} reads {words[1]!r}") from None
+        missing = [param for param in params if param not in found]
+        if missing:
+            raise SimulationError(f"show {device} gave no {', '.join(missing)}; see {self.log.name}")
+        if not all(math.isfinite(value) for value in found.values()):
+            raise SimulationError(f"show {device}: a value that is not finite")
+        return found
+
     def vectors(self):
         """The names of the vectors in the current plot."""
         self.mark()
