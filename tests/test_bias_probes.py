@@ -3,6 +3,7 @@ instances (xmr2[15] .. xmr2[0]) read through ngspice's `show`, since ngspice par
 index (birga.bench.not_source, reference_current, Die.device; birga.ngspice.Session.show). No simulator."""
 
 import types
+from pathlib import Path
 
 import pytest
 
@@ -25,13 +26,7 @@ XMst vpg vst vn vss sg13_lv_nmos w=0.5u l=0.5u
 XMpd_n vn enb vss vss sg13_lv_nmos w=1u l=0.13u
 XMie_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends
-.subckt buffer dp outp vdd vss
-XMFa vdd ga outp vss sg13_lv_nmos w=5u l=0.13u ng=12
-.ends
-.subckt wake outp ispare wake vdd vss
-XMb ispare ispare vss vss sg13_lv_nmos w=8u l=2u ng=4
-.ends
-"""
+""" + (Path(__file__).parent / "cases" / "buffer_wake_blocks.spice").read_text()
 
 
 def test_switches_and_start_up_are_found_by_their_nets():

@@ -8,6 +8,8 @@ import pytest
 from birga import netlist
 from birga.netlist import NetlistError
 
+OTHER_BLOCKS = (Path(__file__).parent / "cases" / "buffer_wake_blocks.spice").read_text()
+
 SCHEMATIC = """
 * leaf cells as xschem writes them
 .subckt pair inp inn dp dn vbs vg vdd vss
@@ -26,13 +28,7 @@ xboost inp inn dp dn vbp vdd vss boost
 .subckt bias trim3 vbs vdd vss
 XMbs vbs vbs sbs vss sg13_lv_nmos w=3u l=0.3u
 .ends
-.subckt buffer dp outp vdd vss
-XMFa vdd ga outp vss sg13_lv_nmos w=5u l=0.13u ng=12
-.ends
-.subckt wake outp ispare wake vdd vss
-XMb ispare ispare vss vss sg13_lv_nmos w=8u l=2u ng=4
-.ends
-"""
+""" + OTHER_BLOCKS
 
 EXTRACTED = """
 .subckt core inp inn dp dn vbs vg vbp vdd vss
@@ -45,13 +41,7 @@ C0 dp vss 10f
 .subckt bias trim3 vbs vdd vss
 XMbs vbs vbs sbs vss sg13_lv_nmos w=3u l=0.3u
 .ends
-.subckt buffer dp outp vdd vss
-XMFa vdd ga outp vss sg13_lv_nmos w=5u l=0.13u ng=12
-.ends
-.subckt wake outp ispare wake vdd vss
-XMb ispare ispare vss vss sg13_lv_nmos w=8u l=2u ng=4
-.ends
-"""
+""" + OTHER_BLOCKS
 
 
 def test_schematic_core_is_flattened_with_extraction_names():

@@ -430,12 +430,24 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     the reference no longer follows the pair (L = 0.13u): ff_hot 14.38 and 13.58 dB, Mr1 under
     Vdsat; (b) L = 0.26u, Rb retuned to 13.8 uA (Mr1 1u or 2u): 7.1% and 4.4%, ff_hot 14.49 dB and
     S11 -10.52 dB, the reference rising 13% hot against 1% before; (c) the whole reference
-    (Mr1 to Mr4, Mc1, Mc2, Rb) as m copies, every node and the corners' ratios unchanged: 5.5% at
-    m = 8, 4.4% at m = 16, 3.9% at m = 24. The kit's mismatch of 0.13u devices does not fall as 1/sqrt
-    of the area (a 100u/0.13u device alone spreads 1.7% in current at Vgs = 0.6 V, a 100u/10u one
-    0.1%), so 3% needs m near 40 (1.1 mA). Kept: m = 16 (0.41 mA more, 5.26 mA at tt): codes 5 to 9
-    under 10 seeds at each hot corner against 3 to 15 before. The plan's 3% stays unmet (pending
-    reference-spread).
+    (Mr1 to Mr4, Mc1, Mc2, Rb) as N copies, every node and the corners' ratios unchanged. Written
+    first as one instance with m = N, it read 5.5% at m = 8, 4.4% at m = 16, 3.9% at m = 24, and
+    this note concluded that 3% needed about 40 copies (1.1 mA). That was wrong (R33): the kit draws
+    w and l once an instance (l = agauss(l, 2 nm), 1.5% of 0.13 um), and only the threshold and
+    mobility terms scale with m, so m copies shared one draw of l that no layout has. Corrected with
+    each copy its own instance, as it is drawn (xschem bus names; bias block alone, tt, code 8,
+    `python -m birga.biasblock --seeds 1-400`, schematic, 2026-12-24): m = 16 as one instance 4.09%
+    (80 seeds), 16 instances 2.81% (80 seeds) and 2.64% (400), 15 instances 2.80%, 14 2.88%, 13 2.96%
+    (400 seeds), 12 3.19% (160 seeds); Mr1's threshold is about 88% of the variance, and at a fixed
+    current density and length the spread goes as one over the square root of the reference current,
+    so copies and current do not trade apart. Kept: 15 copies, 0.416 mA in the reference's two
+    branches (27 uA less than 16), 2786 um2 of devices, the fewest whose 90% upper bound over 400
+    seeds (about 2.93%) holds the plan's 3%; at ss_cold the spread is 3.60% (160 seeds), which the
+    27 C trim takes in. The corners keep their codes and gains (7, 8, 8, 5, 8; 16.08, 14.99, 16.02,
+    16.64, 14.83 dB, signoff sim of bench ac on the extracted core). The failing hot mismatch die of
+    gain_mismatch_hot (ff_hot sample 6, 14.42 dB) was drawn from the shared draw: with the copies as
+    instances both hot corners hold (ss_hot 14.88 to 15.13 dB, ff_hot 14.67 to 14.91 dB, trim error
+    -0.12 to +0.13 dB, 10 samples each, signoff sim).
 67. **Power-down's enable time is the pads' DC blocks.** With en low every bias line goes to its off
     rail, vg to vss with Rtop opened; after en rises the reference and the sink and buffer lines
     settle in 0.11 to 0.40 us, but vg takes 0.91 (tt) to 1.28 us (ss_hot) into 1% (bench powerdown
@@ -548,3 +560,14 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     stand-in did not take, so `make datasheet` could not have ended. Fix: the stand-in takes
     every_code, which its die satisfies (the study reads all 16 codes before it runs the benches),
     and refuses a die whose readings lack a code; the built variant then ran to its end.
+79. **The benches could not read the bias block's copies.** With the copies as bus instances
+    (xmr2[15] ... xmr2[0]) ngspice parses @n.xdut.xbias.xmr2[3].nsg13_lv_nmos[ids] as an index (let
+    and save both fail), so the start-up bench's reference current (Mr2 by name), the headroom list's
+    exclusions (by name) and the bias deck's probes broke. Fix: the devices are found by their nets
+    (bench.not_source: a gate on en, enb, vst or a trim line, or a drain on vst; bench.reference_current:
+    Mr2's copies, d vx, g vn, s vr, summed) and a bracketed device is read through ngspice's `show`,
+    which takes the name whole (ngspice.Session.show); the plain deck benches/blocks/bias.sp keeps what
+    it can probe, and `python -m birga.biasblock` gives the reference current, margins, codes and
+    spread of the block alone. The same 46 devices are left out of the headroom as by the old names
+    (tests/test_bias_probes.py); every node and current of the block at code 8 is the same to six
+    digits at the five corners before and after the split.
