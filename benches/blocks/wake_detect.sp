@@ -1,91 +1,30 @@
 * wake_detect: the wake-up detector (leaf wake) on the buffer's outputs, a strong 1 GHz tone.
-* The bias block (trim code 8), the buffer leaf and the wake leaf, all fed from {vdd}; the buffer's
-* inputs dp, dn are driven through the core's output impedance: per side a source behind 500 ohm with
-* 250 fF from the drain node to vss (bench ac at ss_hot, extracted core, reads each drain's shunt as
-* about 500 ohm and 287 fF, the buffer's input included), at vdd - 0.25 V, the two sides in antiphase.
-* Each output carries its 0.5 pF load. An ac point at 1 GHz first gives the transfer from the sources
-* to outp - outn; the sines' amplitude is then set so that each output carries 66.8 mV peak: -25 dBm
-* available at the 100 ohm port at the gain rows' floor of 14.5 dB. Transient 3 us from the
-* operating point, the tone from 10 ns.
+* Circuit: benches/blocks/wake_fixture.spice (bias block at code 8, buffer, wake, the buffer driven
+* through the core's output impedance, 0.5 pF on each output); tone: benches/blocks/wake_tone.spice.
+* aout is each output's peak amplitude: 66.8 mV, what -25 dBm available at the 100 ohm port gives
+* at the gain rows' floor of 14.5 dB (row wake_detect); the row wake_detect_margin runs this deck at
+* -26 dBm, aout = 59.5 mV. python3 -m birga.wakecurve scales it for its port powers.
 * Prints wake_time_us (from the tone's start to wake crossing vdd/2 upward; a failed measure prints
 * an ERROR line and no figure), wake_current_ua (before the tone: the wake cell's own vdd current
 * plus the spare leg's current into it, through Visp) and, for the gain rows' loads, wake_cin_ff
 * (the cell's capacitance on outp at 1 GHz, through Vcp).
-* method=trap, maximum step 100 ps (10 points a period), for the run time: against trap at 25 ps
-* (400 ns at ff_hot) it reads the detector's rise 4% low (37.1 against 38.8%) and the wake time 8%
-* long; gear at 100 ps damps the 1 GHz swing and reads the rise 12% low.
-* The bias block's en (1 = on) follows vdd here, as it does the wake cell's.
 * Run: python3 -m birga.run benches/blocks/wake_detect.sp --corner tt (after make netlist).
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/buffer.spice
 .include $ROOT/build/netlist/wake.spice
-.option method=trap
-Vdd vdd 0 {vdd}
-* trim pins and en: static CMOS levels that follow the supply (gain 1 = high); code 8
-Et3 trim3 0 vdd 0 1
-Et2 trim2 0 vdd 0 0
-Et1 trim1 0 vdd 0 0
-Et0 trim0 0 vdd 0 0
-Een en 0 vdd 0 1
-Xbias trim3 trim2 trim1 trim0 en vbs vg vbp vbb isp vdd 0 bias
-* the spare leg into the wake cell; the wake cell's own supply
-Visp isp ispare 0
-Vwk vdd vddw 0
-Xbuf dp dn outp outn vbb vdd 0 buffer
-Vcp outp wp 0
-Vcn outn wn 0
-Xwake wp wn ispare en wake vddw 0 wake
-Clp outp 0 0.5p
-Cln outn 0 0.5p
-* the core's drains: a source behind 500 ohm, 250 fF to vss, at vdd - 0.25 V; the sines' amplitude is set below
-Vsp sp 0 dc {vdd-0.25} ac 1 sin({vdd-0.25} 0 1g 10n 0 0)
-Rsp sp dp 500
-Cdp dp 0 250f
-Vsn sn 0 dc {vdd-0.25} ac 1 180 sin({vdd-0.25} 0 1g 10n 0 180)
-Rsn sn dn 500
-Cdn dn 0 250f
+.include $ROOT/benches/blocks/wake_fixture.spice
+.param aout=66.8e-3
+.include $ROOT/benches/blocks/wake_tone.spice
 
 .control
-set num_threads=1
-op
-let vdc = v(vdd) - 0.25
-let half = v(vdd)/2
-set vdcs = "$&vdc"
-set halfs = "$&half"
-set vdds = "$&v(vdd)"
-echo "op: wake $&v(wake) V, dl $&v(xwake.dl) V, rl $&v(xwake.rl) V, ispare $&v(ispare) V, vgp $&v(xwake.vgp) V, outp $&v(outp) V"
-* ---------------- the transfer at 1 GHz, the tone's amplitude, the cell's load ----------------
-ac lin 1 1g 1g
-let hd = abs(v(outp) - v(outn))
-let amp = 2*66.8e-3/hd
-set amps = "$&amp"
-let cin = imag(i(vcp)/v(outp))/(2*pi*1e9)*1e15
-echo "transfer from the sources to outp - outn at 1 GHz: $&hd; the sources swing $amps V peak for 66.8 mV peak a side"
-echo "wake_cin_ff = $&cin"
-alter @vsp[sin] = [ $vdcs $amps 1g 10n 0 0 ]
-alter @vsn[sin] = [ $vdcs $amps 1g 10n 0 180 ]
-* ---------------- 3 us from the operating point, the tone from 10 ns ----------------
-save v(wake) v(outp) v(outn) i(vwk) i(visp) v(xwake.dl) v(xwake.rl)
-tran 100p 3u 0 100p
 let tw = -1
 let iw = -1
 let is = -1
 let w0 = -100
-let op1 = -1
-let op2 = -1
-let dl0 = -1
-let dl1 = -1
 meas tran tw when v(wake)=$halfs rise=1
 meas tran iw avg i(vwk) from=2n to=9n
 meas tran is avg i(visp) from=2n to=9n
 meas tran w0 max v(wake) from=0 to=10n
-meas tran op1 max v(outp) from=2u to=2.1u
-meas tran op2 min v(outp) from=2u to=2.1u
-meas tran dl0 avg v(xwake.dl) from=2n to=9n
-meas tran dl1 avg v(xwake.dl) from=2.9u to=3u
-let ampo = (op1 - op2)/2*1e3
-let rise = (dl1/dl0 - 1)*100
-echo "outp swing in the transient $&ampo mV peak; the detector's current rose $&rise% (dl)"
 if w0 < -10 | w0 > 0.1*$vdds
   echo "ERROR: wake was not low before the tone (max $&w0 V)"
 end

@@ -1,8 +1,7 @@
 * wake_noise: the wake-up detector's false-alarm margin, an estimate from .noise (devices are silent
 * in transient, so the wake benches' transients hold no noise; this deck stands in for it).
-* The bias block (trim code 8), the buffer leaf and the wake leaf, fed from {vdd}, the buffer's inputs
-* dp, dn behind the core's output impedance (500 ohm, 250 fF to vss a side, at vdd - 0.25 V) with no
-* tone, each output loaded with 0.5 pF, as in wake_detect.sp and wake_quiet.sp.
+* The leaves and their drive: benches/blocks/wake_fixture.spice, with no tone (the sources' sines
+* at zero amplitude; Vsp is .noise's nominal input, its input-referred figures are not used).
 * The comparator's input is v(rl) - v(dl): the replica's load (replica pair and threshold current)
 * against the detector's load, both filtered by their RL || Cf low-pass (60 kohm, 0.66 pF: a 4 MHz
 * pole). The threshold, as a voltage there, is that difference at the operating point with no tone:
@@ -12,31 +11,11 @@
 * drift of the threshold within a 3 us window.
 * Prints wake_noise_ratio (the threshold over the rms noise), and as readings the threshold in mV and
 * the rms noise in uV.
-* The bias block's en (1 = on) follows vdd here, as it does the wake cell's.
 * Run: python3 -m birga.run benches/blocks/wake_noise.sp --corner tt (after make netlist).
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/buffer.spice
 .include $ROOT/build/netlist/wake.spice
-Vdd vdd 0 {vdd}
-* trim pins and en: static CMOS levels that follow the supply (gain 1 = high); code 8
-Et3 trim3 0 vdd 0 1
-Et2 trim2 0 vdd 0 0
-Et1 trim1 0 vdd 0 0
-Et0 trim0 0 vdd 0 0
-Een en 0 vdd 0 1
-Xbias trim3 trim2 trim1 trim0 en vbs vg vbp vbb isp vdd 0 bias
-Visp isp ispare 0
-Xbuf dp dn outp outn vbb vdd 0 buffer
-Xwake outp outn ispare en wake vdd 0 wake
-Clp outp 0 0.5p
-Cln outn 0 0.5p
-* the core's drains with no tone (Vsp is .noise's nominal input; its input-referred figures are not used)
-Vsp sp 0 dc {vdd-0.25} ac 1
-Rsp sp dp 500
-Cdp dp 0 250f
-Vsn sn 0 dc {vdd-0.25}
-Rsn sn dn 500
-Cdn dn 0 250f
+.include $ROOT/benches/blocks/wake_fixture.spice
 
 .control
 set num_threads=1

@@ -979,7 +979,7 @@ def print_settling(records, figure, label, stuck_label):
 # and at ss_cold ngspice's default (1e-14 C) held the time step at fs from 0.3 us on (an off-state
 # run of 1 us had not ended after 5 minutes); the enable transient keeps the default.
 PD_FALL, PD_OFF_STOP = 0.2e-6, 2.2e-6
-PD_RISE, PD_STOP = 0.05e-6, 2.05e-6
+PD_RISE, PD_STOP = 0.05e-6, 4.55e-6
 PD_EDGE = 1e-9
 PD_OFF_WINDOW = 0.5e-6
 PD_OFF_CHGTOL = 1e-12
