@@ -183,3 +183,14 @@ def test_benches_that_disagree_are_refused():
         sim.read_benches([("a", one), ("b", other)])
     with pytest.raises(SimError, match="no \\[\\[bench\\]\\]"):
         sim.read_benches([("a", "")])
+
+
+def test_a_row_at_other_parameters_is_not_judged_on_the_bench_s_own_run():
+    results = {("wake_detect", None): done("wake_detect", wake_time_us=0.2)}
+    verdict = sim.judge(row(bench="wake_detect", figure="wake_time_us", max=2.0, at=(("aout", "0.0595"),)),
+                        "tt", results, ["wake_detect"])
+    assert not verdict.judged and not verdict.fails and "aout = 0.0595" in verdict.state
+    rows = sim.parse_rows('[[spec]]\nname = "m"\nfigure = "wake_detect.wake_time_us"\nmax = 2.0\nat = {aout = 59.5e-3}\n', "own")
+    assert rows[0].at == (("aout", "0.0595"),)
+    with pytest.raises(SimError, match="not a table"):
+        sim.parse_rows('[[spec]]\nname = "m"\nfigure = "a.b"\nmax = 2.0\nat = 3\n', "own")

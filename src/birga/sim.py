@@ -18,7 +18,9 @@ the two for a row with a min and a max); the view is what the bench says it simu
 'bench X: corner ..., VIEW, in FOLDER', or a line 'view = ...'): on the leaf netlists of
 build/netlist it is the schematic; --netlist FILE hands the benches other cells (an extraction).
 A row whose corners leave out this corner is not judged; a mismatch row (samples) is a sign-off
-row, run here on one sample only when --seed is given; a stretch row is shown and gates nothing.
+row, run here on one sample only when --seed is given; a row at other parameters (at = {...}, the
+detector's margins) is signoff's alone and is shown as not run here; a stretch row is shown and
+gates nothing.
 
 The command exits non-zero when a bench fails, a figure a row needs is missing or not a number, or
 a judged row that is not a stretch row is unmet; with --runs-only an unmet row is shown in the table
@@ -70,6 +72,7 @@ class Row:
     corners: tuple | None = None
     stretch: bool = False
     samples: int = 0
+    at: tuple = ()              # (name, value) pairs of the row's at = {...}: a run at other parameters
 
 
 def _number(entry, key, where):
@@ -107,8 +110,12 @@ def parse_rows(text, source):
         samples = entry.get("samples", 0)
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
             raise SimError(f"{where}: samples {samples!r} is not a count")
+        at = entry.get("at", {})
+        if not isinstance(at, dict):
+            raise SimError(f"{where}: at {at!r} is not a table")
         rows.append(Row(name, source, bench, figure, low, high, str(entry.get("unit", "")),
-                        tuple(corners) if corners is not None else None, bool(entry.get("stretch", False)), samples))
+                        tuple(corners) if corners is not None else None, bool(entry.get("stretch", False)), samples,
+                        tuple(sorted((str(key), str(value)) for key, value in at.items()))))
     if not rows:
         raise SimError(f"{source}: no [[spec]] rows")
     return rows
@@ -300,6 +307,9 @@ def judge(row, corner, results, ran, partial=False, seed=None):
         return Verdict(row, "not judged at this corner")
     if row.samples and not seed:
         return Verdict(row, "mismatch row: signoff run only")
+    if row.at:
+        # the bench runs here at its own parameters only; the row's run is signoff's
+        return Verdict(row, "not run here (at " + ", ".join(f"{key} = {value}" for key, value in row.at) + "): signoff run only")
     if row.bench not in ran:
         if partial:
             return Verdict(row, "not run (--bench)")
