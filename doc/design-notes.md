@@ -571,3 +571,15 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     spread of the block alone. The same 46 devices are left out of the headroom as by the old names
     (tests/test_bias_probes.py); every node and current of the block at code 8 is the same to six
     digits at the five corners before and after the split.
+80. **The bias block's instances made the whole-macro transients too slow for sign-off.** The
+    clean-clone `.ci/run` of 2c6f566 (2026-12-24, 11:04 UTC, 8 cores, with other runs beside it)
+    ended SIGNOFF FAIL on signoff/birga.toml: bench function (every corner) and bench iip3 (every
+    corner) had not finished after 15 minutes; signoff/core.toml ended SIGNOFF PASS. In `make sim`
+    of the same run iip3 took 517 s against 114 s before. Cause, by two runs of the earlier
+    wake_quiet deck at tt (schematic, one thread each): the bias block with its copies as 314
+    instances and the earlier detector took 149 s, the earlier 98-instance bias block with the
+    repaired detector 57 s: the bias block's single-finger unit instances (R33) cost the transient
+    about 2.6 times. Not mended yet: the candidates are the mirrors' units merged back into
+    multi-finger instances where no mismatch row reads them (the reference's copies stay instances,
+    R33), or the transient benches' bias block as a separate-instance reference with its DAC legs
+    as ng fingers; each must keep the spread of note 66 and be timed before CI.
