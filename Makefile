@@ -23,7 +23,7 @@ BASE_PYTHON ?= python3
 # Every schematic is a leaf of the macro (src/birga/kit.py reads the same list from signoff/birga.toml and
 # design/spice/core.spice for the drivers; tests/test_kit.py checks that the two agree).
 LEAVES := $(basename $(notdir $(wildcard design/xschem/*.sch)))
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice build/netlist/bias-merged.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
@@ -42,6 +42,12 @@ build/netlist/%.spice: design/xschem/%.sch xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# The bias block with each bus of identical MOS copies as one instance of m copies, for the plain
+# decks' runs without mismatch (exact there; design note 81); a deck with mismatch samples includes
+# bias.spice itself.
+build/netlist/bias-merged.spice: build/netlist/bias.spice src/birga/netlist.py
+	PYTHONPATH=src $(BASE_PYTHON) -m birga.netlist merge-copies $< $@
 
 # The core's schematic as drawn (pair and boost under core), for its layout's LVS and sign-off.
 build/netlist/core.spice: design/spice/core.spice build/netlist/pair.spice build/netlist/boost.spice
@@ -118,7 +124,7 @@ corners: netlist venv
 
 test: pytest sim-runs signoff pending
 
-pytest: venv
+pytest: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 # signoff builds nothing: the netlists and the core's layout are made first. The configurations run

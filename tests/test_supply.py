@@ -34,7 +34,8 @@ class Readings(bench.Die):
     """A die whose operating point is a table of made-up readings; a reading it lacks is an error."""
 
     def __init__(self, readings=READINGS, idd=SUPPLY_A, cells=CELLS):
-        self.setting = types.SimpleNamespace(netlist=Path(cells))
+        # a seed: the cells as written, with no merged copies (bench.nominal_cells)
+        self.setting = types.SimpleNamespace(netlist=Path(cells), seed="1")
         self.devices = netlist.devices("\n".join(path.read_text() for path in bench.sources(self.setting)))
         self.readings, self.idd = dict(readings), idd
 

@@ -8,8 +8,9 @@
 * an ERROR line and no figure), wake_current_ua (before the tone: the wake cell's own vdd current
 * plus the spare leg's current into it, through Visp) and, for the gain rows' loads, wake_cin_ff
 * (the cell's capacitance on outp at 1 GHz, through Vcp).
+* The bias block's matched copies are merged (build/netlist/bias-merged.spice, exact without mismatch).
 * Run: python3 -m birga.run benches/blocks/wake_detect.sp --corner tt (after make netlist).
-.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/bias-merged.spice
 .include $ROOT/build/netlist/buffer.spice
 .include $ROOT/build/netlist/wake.spice
 .include $ROOT/benches/blocks/wake_fixture.spice

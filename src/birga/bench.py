@@ -262,13 +262,36 @@ def schematic_core(cells, folder):
     return out
 
 
+def draws_mismatch(setting):
+    """Whether the run draws a mismatch sample: a seed, or the kit's mismatch libraries in its header."""
+    return bool(setting.seed) or "_mismatch" in setting.header.read_text()
+
+
+def nominal_cells(setting):
+    """The cells a run simulates: those signoff hands over, and for a run that draws no mismatch the
+    same with each bus of identical MOS copies as one instance of m copies (birga.netlist.merge_copies,
+    exact without mismatch; design note 81), written beside the run."""
+    if draws_mismatch(setting):
+        return setting.netlist
+    text, gone = netlist.merge_copies(setting.netlist.read_text())
+    if not gone:
+        return setting.netlist
+    path = setting.folder / f"{setting.netlist.stem}-merged.spice"
+    head = (f"* {setting.netlist}, written by birga.netlist.merge_copies for a run without mismatch: each bus of\n"
+            f"* identical MOS copies as one instance of m copies ({gone} instances merged away)\n")
+    if not path.is_file() or path.read_text() != head + text:
+        path.write_text(head + text)
+    return path
+
+
 def sources(setting):
-    """The netlists the deck includes: the cells signoff hands over, then core.spice only where they
-    hold no core of their own (once the core is drawn, its extraction is the core; a deck with two
-    .subckt core would let one silently win, R13), then the macro."""
-    cells = setting.netlist.read_text()
-    names = netlist.subcircuits(cells)
-    files = [setting.netlist] + ([] if "core" in names else [CORE_SPICE]) + [ROOT / "design" / "spice" / "birga.spice"]
+    """The netlists the deck includes: the cells signoff hands over (their matched copies merged
+    for a run without mismatch, nominal_cells), then core.spice only where they hold no core of
+    their own (once the core is drawn, its extraction is the core; a deck with two .subckt core
+    would let one silently win, R13), then the macro."""
+    cells = nominal_cells(setting)
+    names = netlist.subcircuits(cells.read_text())
+    files = [cells] + ([] if "core" in names else [CORE_SPICE]) + [ROOT / "design" / "spice" / "birga.spice"]
     return files
 
 

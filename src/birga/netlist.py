@@ -8,6 +8,7 @@ flattens the schematic's core (pair and boost under core) the way the extraction
 
     devices(text) -> [Device]     every sg13_lv MOS of the blocks under birga
     find(devices, block, d=, g=, s=) -> the devices of that block on those nets
+    merge_copies(text) -> (text, n)   a bus's identical copies as one instance of m (nominal runs)
 
 A line it cannot read, a subcircuit missing under core, or no MOS at all is an error (NetlistError),
 never a silent skip.
@@ -15,6 +16,7 @@ never a silent skip.
 
 import dataclasses
 import re
+from pathlib import Path
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Where each block sits under the bench's instance of birga (design/spice/birga.spice, core.spice).
@@ -187,6 +189,77 @@ def find(found, block, **nets):
         wanted = ", ".join(f"{key} {value}" for key, value in nets.items())
         raise NetlistError(f"no MOS of {block} sits on {wanted}")
     return hits
+
+
+
+# ---------------------------------------------------------------------------------------------
+# Matched copies merged for a run that draws no mismatch
+#
+# The bias block writes each matched copy as its own instance (xschem's bus names, XMr1[14] ..
+# XMr1[0]), because the kit draws w and l once an instance: m copies would share one draw. Without
+# mismatch the copies of one bus sit on the same nets with the same sizes, and one instance with
+# m = N (the kit passes m to the model as mult) carries exactly their current, charge and noise. A
+# transient evaluates each instance at every step, and the block's 314 instances made the whole
+# macro's transients about 2.6 times slower (doc/design-notes.md 80, 81). merge_copies gives the
+# netlist a nominal run simulates; a run with a mismatch sample keeps every copy.
+
+BUS_COPY = re.compile(r"^(x\S*?)\[(\d+)\]$", re.I)
+
+
+def merge_copies(text):
+    """(the netlist with each bus of identical MOS copies as one instance of m copies, the number of
+    instances merged away).
+
+    A bus is merged only when every copy has the same nodes, cell and parameters, m=1 and one
+    physical line, and no other instance of the subcircuit has the bus's own name; otherwise its
+    copies stay as they are. The merged instance is named after the bus (XMr1) and takes the place
+    of its first copy. Other lines are kept as written."""
+    raw = text.split("\n")
+    buses = {}                          # (subckt, base) -> [(line index, rest)]
+    names = {}                          # subckt -> every instance name, lower case
+    subckt = None
+    for index, line in enumerate(raw):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            subckt = words[1].lower() if len(words) > 1 else None
+            continue
+        if head == ".ends":
+            subckt = None
+            continue
+        if head[0] in "*+.":
+            continue
+        names.setdefault(subckt, set()).add(head)
+        hit = BUS_COPY.match(words[0])
+        following = raw[index + 1].lstrip() if index + 1 < len(raw) else ""
+        if not hit:
+            continue
+        if following.startswith("+"):
+            buses.setdefault((subckt, hit.group(1).lower()), []).append((index, None))
+            continue
+        rest = [word.lower() for word in words[1:]]
+        cells = [word for word in rest if "=" not in word]
+        params = dict(word.split("=", 1) for word in rest if "=" in word)
+        single = params.pop("m", "1") == "1"
+        key = (tuple(cells), tuple(sorted(params.items()))) if cells and cells[-1] in MODELS and single else None
+        buses.setdefault((subckt, hit.group(1).lower()), []).append((index, key))
+    merged = {}                         # first line index -> its new line; other copies' indexes -> None
+    for (subckt, base), copies in buses.items():
+        keys = {key for _, key in copies}
+        if len(copies) < 2 or len(keys) != 1 or None in keys or base in names.get(subckt, set()):
+            continue
+        first = copies[0][0]
+        words = raw[first].split()
+        hit = BUS_COPY.match(words[0])
+        body = [word for word in words[1:] if word.lower().split("=", 1)[0] != "m"]
+        merged[first] = " ".join([hit.group(1), *body, f"m={len(copies)}"])
+        for index, _ in copies[1:]:
+            merged[index] = None
+    out = [merged.get(index, line) for index, line in enumerate(raw)]
+    gone = sum(1 for value in merged.values() if value is None)
+    return "\n".join(line for line in out if line is not None), gone
 
 
 # ---------------------------------------------------------------------------------------------
@@ -412,3 +485,33 @@ def array_group(name):
     if len(device) > 1 and device[-1] in "ab":
         device = device[:-1]
     return f"{block}_{device}"
+
+
+def main(argv=None):
+    """python3 -m birga.netlist merge-copies IN OUT: IN with its buses of identical MOS copies merged
+    (merge_copies), for the plain decks' runs without mismatch (make netlist writes
+    build/netlist/bias-merged.spice so)."""
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="birga.netlist")
+    parser.add_argument("action", choices=["merge-copies"])
+    parser.add_argument("source", type=Path)
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        text, gone = merge_copies(args.source.read_text())
+    except (OSError, NetlistError) as error:
+        print(f"birga.netlist: {error}", file=sys.stderr)
+        return 1
+    if not gone:
+        print(f"birga.netlist: {args.source} holds no bus of identical MOS copies to merge", file=sys.stderr)
+        return 1
+    args.out.write_text(f"* Written by python3 -m birga.netlist merge-copies from {args.source.name}: each bus of identical\n"
+                        f"* MOS copies as one instance of m copies ({gone} instances merged away), exact for a run\n"
+                        f"* without mismatch; a run with a mismatch sample includes {args.source.name} itself.\n" + text)
+    print(f"{args.out}: {gone} instances merged away")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
