@@ -97,3 +97,21 @@ def test_the_window_is_the_last_microsecond():
 def test_a_missing_or_garbled_record_is_refused(t, i, ref, tail, match):
     with pytest.raises(MeasureError, match=match):
         bench.branch_fraction(t, i, ref, tail)
+
+
+# The detector's qualifier as a reading (bench.print_wake_ready): the time after which rdyb stays low.
+def test_the_qualifier_is_ready_when_it_stays_low(capsys):
+    t = np.linspace(0, 4e-6, 401)
+    rdyb = np.where((t < 1.0e-6) | ((t > 1.5e-6) & (t < 2.0e-6)), 1.2, 0.0)   # a glitch low, then high again
+    bench.print_wake_ready(t, rdyb, 0.05e-6, 1.2, "enable_wake_ready_us", "after en rises")
+    out = capsys.readouterr().out
+    assert "enable_wake_ready_us = 1.95000" in out
+
+
+def test_a_qualifier_still_high_gives_no_figure(capsys):
+    t = np.linspace(0, 4e-6, 401)
+    bench.print_wake_ready(t, np.full_like(t, 1.2), 0.0, 1.2, "startup_wake_ready_us", "after the ramp")
+    out = capsys.readouterr().out
+    assert "startup_wake_ready_us" not in out and "still holds wake low" in out
+    with pytest.raises(bench.BenchError, match="qualifier"):
+        bench.print_wake_ready(t, np.full_like(t, np.nan), 0.0, 1.2, "startup_wake_ready_us", "after the ramp")

@@ -974,6 +974,8 @@ def bench_startup(setting):
     records["inp"] = (t, np.real(die.vec("inp")), design["inp"], ramp)
     print_settling(records, "settle_us", "settle", "startup")
     print_wake_max(t, np.real(die.vec("wake")), 0.0, setting.vdd, "wake_startup_max_frac", "over the supply ramp and after it")
+    print_wake_ready(t, np.real(die.vec(RDYB)), 0.0, setting.vdd, "startup_wake_ready_us",
+                     f"after the supply ramp's start (a {ramp * 1e6:g} us ramp from 0 V, en tied high)")
 
 
 def print_wake_max(t, wake, start, vdd, figure, what):
@@ -985,6 +987,25 @@ def print_wake_max(t, wake, start, vdd, figure, what):
     k = int(np.argmax(wake[after]))
     print(f"{figure} = {wake[after][k] / vdd:.6g}")
     print(f"wake: highest {wake[after][k] * 1e3:.4g} mV at {t[after][k] * 1e6:.4g} us, {what}, no tone")
+
+
+RDYB = "xdut.xwake.rdyb"
+
+
+def print_wake_ready(t, rdyb, start, vdd, figure, what):
+    """The detector's qualifier (rdyb: high holds wake low) as a reading, not a row: the time from
+    `start` after which rdyb stays under vdd/2 to the record's end, from which wake tells a tone's
+    presence; a qualifier still high at the record's end is printed as such, with no figure."""
+    after = t >= start
+    if np.count_nonzero(after) < 2 or not np.all(np.isfinite(rdyb[after])):
+        raise BenchError(f"no record of the detector's qualifier {what}")
+    high = np.nonzero(after & (rdyb >= 0.5 * vdd))[0]
+    if high.size and high[-1] == len(t) - 1:
+        print(f"wake ready: the qualifier still holds wake low at the record's end, {t[-1] * 1e6:.4g} us ({what})")
+        return
+    ready = t[high[-1] + 1] if high.size else t[after][0]
+    print(f"{figure} = {(ready - start) * 1e6:.5f}")
+    print(f"wake ready: the qualifier lets wake follow the detector {(ready - start) * 1e6:.4g} us {what}")
 
 
 def print_settling(records, figure, label, stuck_label):
@@ -1079,6 +1100,7 @@ def bench_powerdown(setting):
             print(f"enable: {name} not settled by the end of the record ({stuck})")
     print_settling(records, "enable_settle_us", "enable settle", "enable")
     print_wake_max(t, np.real(die.vec("wake")), PD_RISE, setting.vdd, "wake_enable_max_frac", "from en's rise")
+    print_wake_ready(t, np.real(die.vec(RDYB)), PD_RISE, setting.vdd, "enable_wake_ready_us", "after en rises")
 
 
 # The wake-up detector on the whole macro (R27, R29): the die trimmed, then from its operating point

@@ -579,7 +579,21 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     wake_quiet deck at tt (schematic, one thread each): the bias block with its copies as 314
     instances and the earlier detector took 149 s, the earlier 98-instance bias block with the
     repaired detector 57 s: the bias block's single-finger unit instances (R33) cost the transient
-    about 2.6 times. Not mended yet: the candidates are the mirrors' units merged back into
-    multi-finger instances where no mismatch row reads them (the reference's copies stay instances,
-    R33), or the transient benches' bias block as a separate-instance reference with its DAC legs
-    as ng fingers; each must keep the spread of note 66 and be timed before CI.
+    about 2.6 times. Mended by note 81.
+81. **A run without mismatch simulates each bus of copies as one instance of m.** The copies of
+    one bus (XMr1[14] .. XMr1[0]) sit on the same nets with the same sizes; without a mismatch
+    sample one kit instance with m = 15 carries exactly their current, charge and noise (the kit
+    hands m to the model as mult), so merging them changes no figure, only the cost. Merging the
+    mirrors back into multi-finger instances, the other candidate of note 80, would have given
+    every run, mismatch runs too, one draw a mirror. Fix: birga.netlist.merge_copies merges a bus
+    whose copies are alike line for line (anything else stays as written); bench.nominal_cells
+    applies it to the cells a command bench simulates unless the run draws a mismatch sample (a
+    seed, or the kit's mismatch libraries in the header); make netlist writes
+    build/netlist/bias-merged.spice for the plain decks wake_detect and wake_quiet, and the
+    mismatch row wake_quiet_mismatch has a deck of its own on bias.spice with every copy. The bias
+    block drops from 314 to 112 instances. Same figures, by hand on this machine (2026-12-24,
+    schematic): bench function at tt 16.0536 dB and 5.35072 mA either way, 106 s against 46 s;
+    the wake_detect deck at tt 0.11734 against 0.11736 us and 27.06 uA either way, 144 s against
+    69 s; the bias block's operating point at tt equal to 1e-8 (tests/test_merge_copies.py, which
+    also checks which buses merge). signoff sim of bench function at ss_cold on the extracted core:
+    203 s (15.616 dB).
