@@ -2,7 +2,7 @@ Birga: the design review table
 ==============================
 
 Each finding of the design reviews (R1 to R13 of the plan, R14 to R20 of the first circuit, R21 to
-R25 of the first release, R26 to R30 of the third plan) and the two cases of a second reading of the
+R25 of the first release, R26 to R30 of the third plan, R31 to R36 of its review) and the two cases of a second reading of the
 plan (S1, S2): its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it with its state. Unless another run is named, figures are from ``signoff run`` on
 2026-12-24 (``make signoff``): signoff/birga.toml (every locked row) and signoff/birga-cases.toml
@@ -210,6 +210,57 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
      - planned: decks drop birga.spice and core.spice when the cells hold them; bias devices found
        by their nets
      - a test that each deck defines each subcircuit once: not built (pending birga-top-drawn)
+   * - R31
+     - wake rises after every enable with no tone (51 to 188 and 273 to 430 ns at tt): the
+       comparator parked in its tone state, and the replica blind to the outputs' common mode
+     - high
+     - Mx5 parks o2 at vss; replica and threshold gates on gcm (Rma, Rmb from ga, gb); qualifier
+       rdyb holds wake low until the bias has settled (design-notes 82)
+     - row wake_enable_quiet (bench powerdown, every corner, at most 0.1 vdd): @R31@; planted
+       fault wake_parked_tone (Mx5 to vdd as before): @F31@; the nine crossings by hand at most
+       5.4e-6 (doc/crossings.md)
+   * - R32
+     - a supply ramp with en tied high raises wake (8.50 to 8.79 us at ss_cold)
+     - high
+     - as R31: gcm, the qualifier (charged from the bias's spare leg), start-up holds on wake, o2,
+       wb and rdyb (design-notes 82)
+     - row wake_startup_quiet (bench startup, every corner, at most 0.1 vdd): @R32@; the nine
+       crossings by hand at most 0.014 (doc/crossings.md)
+   * - R33
+     - the reference's spread is the kit's shared draw of m=16 (4.09% against 2.81% as
+       instances)
+     - high
+     - every matched copy of the bias block its own instance (bus names); the reference kept at 15
+       copies, 0.416 mA (2.80% one sigma, 400 seeds, tt, code 8; design-notes 66, 79). Runs
+       without mismatch merge each bus's identical copies into one instance of m, exact there, for
+       the transients' time (design-notes 80, 81); mismatch runs keep every copy
+     - python -m birga.biasblock --seeds (the spread); rows gain_mismatch_hot and
+       trim_error_mismatch: @R33@; tests/test_bias_probes.py, tests/test_merge_copies.py
+       (pytest)
+   * - R34
+     - the trim picks a code past the gain's peak (note 62's die: code 15, S11 -9.15 dB)
+     - high
+     - only the codes up to the die's 27 C peak are candidates; a die with none in tolerance is
+       refused; search() and pick() agree (design-notes 76)
+     - tests/test_trim.py (pytest): that die gives code 3 in three orders, by pick, search and
+       the command line; a die in tolerance only past its peak and a falling die are refused.
+       Shown
+   * - R35
+     - the comparator's second stage, not its threshold, sets the trip at ff_hot (o2 mid-rail at
+       -26 dBm)
+     - medium
+     - M5 as M3 (2u/4u), M6 at half the tail: o2 rail to rail (design-notes 83); design-notes 70
+       and the pending entry wake-margin-ff_hot restated
+     - rows wake_detect_margin (-26 dBm at the floor) and wake_quiet_margin (-39 dBm at the
+       ceiling), every corner: @R35@; make wakecurve's trip powers (clean clone, 16:49 UTC: at the gain floor -27 to -26.5 dBm at ff_hot, 1.5 dB or more under -25 dBm; at the ceiling -29.6 dBm or lower, 5.1 dB or more over -40 dBm)
+   * - R36
+     - make sim fails on a fresh clone (no subckt wake): the drivers' own lists of leaves
+     - medium
+     - one list of the leaves (src/birga/kit.py) read by every driver; make test runs make sim
+       at tt (design-notes 77)
+     - tests/test_kit.py (pytest); make sim --runs-only in .ci/run (@R36@); make sweep and make
+       datasheet on a clean clone (2026-12-24, 16:14 to 16:34 UTC, 19.9 minutes): ran, figures
+       and curves redrawn
    * - S1
      - a self-biased boost runs almost off (M2 at 0.13 to 0.19 of M1's current, gm2 2.3 mS at
        ss_cold) while every RF row passes on M1 alone

@@ -115,3 +115,11 @@ def test_a_qualifier_still_high_gives_no_figure(capsys):
     assert "startup_wake_ready_us" not in out and "still holds wake low" in out
     with pytest.raises(bench.BenchError, match="qualifier"):
         bench.print_wake_ready(t, np.full_like(t, np.nan), 0.0, 1.2, "startup_wake_ready_us", "after the ramp")
+
+
+def test_the_qualifier_is_judged_against_the_supply_as_it_ramps(capsys):
+    t = np.linspace(0, 13e-6, 1301)
+    vdd = 1.2 * np.minimum(t / 10e-6, 1.0)
+    rdyb = np.where(t < 7e-6, vdd, 0.0)          # follows the ramp, then falls at 7 us (0.84 V)
+    bench.print_wake_ready(t, rdyb, 0.0, vdd, "startup_wake_ready_us", "after the ramp's start")
+    assert "startup_wake_ready_us = 7.00000" in capsys.readouterr().out

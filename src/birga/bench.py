@@ -974,7 +974,7 @@ def bench_startup(setting):
     records["inp"] = (t, np.real(die.vec("inp")), design["inp"], ramp)
     print_settling(records, "settle_us", "settle", "startup")
     print_wake_max(t, np.real(die.vec("wake")), 0.0, setting.vdd, "wake_startup_max_frac", "over the supply ramp and after it")
-    print_wake_ready(t, np.real(die.vec(RDYB)), 0.0, setting.vdd, "startup_wake_ready_us",
+    print_wake_ready(t, np.real(die.vec(RDYB)), 0.0, np.real(die.vec("vdd")), "startup_wake_ready_us",
                      f"after the supply ramp's start (a {ramp * 1e6:g} us ramp from 0 V, en tied high)")
 
 
@@ -994,12 +994,13 @@ RDYB = "xdut.xwake.rdyb"
 
 def print_wake_ready(t, rdyb, start, vdd, figure, what):
     """The detector's qualifier (rdyb: high holds wake low) as a reading, not a row: the time from
-    `start` after which rdyb stays under vdd/2 to the record's end, from which wake tells a tone's
-    presence; a qualifier still high at the record's end is printed as such, with no figure."""
+    `start` after which rdyb stays under half the supply (vdd: the supply's record, or its value
+    where it is steady) to the record's end, from which wake tells a tone's presence; a qualifier
+    still high at the record's end is printed as such, with no figure."""
     after = t >= start
     if np.count_nonzero(after) < 2 or not np.all(np.isfinite(rdyb[after])):
         raise BenchError(f"no record of the detector's qualifier {what}")
-    high = np.nonzero(after & (rdyb >= 0.5 * vdd))[0]
+    high = np.nonzero(after & (rdyb >= 0.5 * np.asarray(vdd)))[0]
     if high.size and high[-1] == len(t) - 1:
         print(f"wake ready: the qualifier still holds wake low at the record's end, {t[-1] * 1e6:.4g} us ({what})")
         return

@@ -31,27 +31,35 @@ Why each crossing:
 - ss_hot_lr: slow and hot at low supply with low-resistance passives (passives against transistors)
 - ff_cold_hr: fast and cold at the high supply with high-resistance passives (passives against transistors)
 
-## Power-down and the wake-up detector at the crossings (2026-12-24, by hand)
+## Power-down, start-up and the wake-up detector at the crossings (2026-12-24, by hand)
 
 Not part of the table above, which is the run of 2026-12-24 00:52 UTC on the circuit before the
-power-down, the wake-up detector and the reference's 16 copies; that table was not rerun. These two
-parts were run on the present circuit: bench powerdown at every crossing (`python3 -m birga.crossings
---view extracted --bench powerdown --jobs 2 --out build/me/crossings-powerdown.md`, extracted core
-with the bias, buffer and wake schematics), and the wake leaf decks at each crossing but ff_hot (a
-locked corner, judged in sign-off) with `python3 -m birga.run benches/blocks/wake_detect.sp
---corner CROSSING` and wake_quiet.sp (schematic leaves).
+power-down, the wake-up detector and the reference's copies; that table was not rerun. These parts
+were run at 16:23 to 16:45 UTC on the present circuit (the detector as repaired, R31, R32, R35; the
+reference as 15 instances, R33): bench powerdown and bench startup at every crossing (`python3 -m
+birga.crossings --view extracted --bench powerdown --bench startup --jobs 3`, extracted core with
+the bias, buffer and wake schematics; the startup bench run again after its qualifier reading was
+made to follow the ramping supply, same figures otherwise), and the wake leaf decks at each crossing
+but ff_hot (a locked corner, judged in sign-off) with `python3 -m birga.run
+benches/blocks/wake_detect.sp --corner CROSSING` and wake_quiet.sp (schematic leaves). "Ready" is
+when the detector's qualifier lets wake follow it (a reading, not a row): after en rises, and from
+the start of the 10 us supply ramp with en tied high.
 
-| crossing | idd with en low, uA (at most 20; 1 at tt) | enable settle, us (at most 1) | wake time at -25 dBm, us (at most 2) | wake current, uA (at most 50) | highest wake over vdd at -40 dBm (at most 0.1) | state |
-|---|---|---|---|---|---|---|
-| ff_hot | 5.56 | 1.244 | (sign-off: 0.148) | | | MISS enable_settle |
-| ff_hot_hv | 6.05 | 1.037 | 0.149 | 28.7 | 2.1e-5 | MISS enable_settle |
-| ff_hot_lr | 5.57 | 0.979 | 0.128 | 34.9 | 2.8e-5 | met |
-| tt_hot | 1.91 | 1.124 | 0.111 | 29.5 | 9.9e-6 | MISS enable_settle |
-| tt_hot_hr | 1.90 | 1.268 | 0.121 | 26.1 | 9.2e-6 | MISS enable_settle |
-| ss_cold_hv | 0.013 | 0.935 | 0.046 | 21.5 | 3.1e-6 | met |
-| ff_cold_lv | 0.024 | 0.821 | 0.038 | 28.1 | 7.5e-6 | met |
-| ss_hot_lr | 0.694 | 1.008 | 0.093 | 32.4 | 6.7e-6 | MISS enable_settle |
-| ff_cold_hr | 0.028 | 0.898 | 0.046 | 23.8 | 4.0e-6 | met |
+| crossing | idd with en low, uA (at most 20; 1 at tt) | enable settle, us (at most 1) | highest wake over vdd from en's rise, no tone (at most 0.1) | ready after en, us | highest wake over vdd over the supply ramp, no tone (at most 0.1) | ready after the ramp's start, us | wake time at -25 dBm, us (at most 2) | wake current, uA (at most 50) | highest wake over vdd at -40 dBm (at most 0.1) | state |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 5.49 | 1.233 | 5.4e-6 | 2.26 | 0.0131 | 3.95 | (sign-off) | | | MISS enable_settle |
+| ff_hot_hv | 5.97 | 1.038 | 4.3e-6 | 2.71 | 0.0103 | 3.72 | 0.210 | 29.4 | 4.3e-6 | MISS enable_settle |
+| ff_hot_lr | 5.50 | 0.979 | 5.4e-6 | 1.45 | 0.0138 | 3.17 | 0.171 | 35.7 | 5.4e-6 | met |
+| tt_hot | 1.89 | 1.122 | 1.1e-6 | 1.83 | 0.0074 | 4.76 | 0.182 | 30.2 | 1.1e-6 | MISS enable_settle |
+| tt_hot_hr | 1.89 | 1.255 | 1.1e-6 | 2.26 | 0.0071 | 5.13 | 0.200 | 26.7 | 1.1e-6 | MISS enable_settle |
+| ss_cold_hv | 0.012 | 0.937 | 9.8e-9 | 3.18 | 0.0074 | 10.23 | 0.114 | 22.0 | 1.8e-8 | met |
+| ff_cold_lv | 0.022 | 0.822 | 3.3e-8 | 1.66 | 0.0061 | 6.87 | 0.082 | 28.8 | 6.9e-8 | met |
+| ss_hot_lr | 0.689 | 1.009 | 2.0e-7 | 1.48 | 0.0055 | 5.52 | 0.160 | 33.2 | 2.2e-7 | MISS enable_settle |
+| ff_cold_hr | 0.028 | 0.899 | 4.7e-8 | 3.00 | 0.0044 | 7.19 | 0.109 | 24.4 | 5.4e-8 | met |
 
 The enable time misses wherever it misses at the corners (vg behind the pads' DC blocks, pending
-enable_settle); every off current, wake time and quiet level holds.
+enable_settle); every off current, quiet wake, wake time and quiet level holds. The start-up bench's
+settling after the ramp is met at every crossing (0.036 to 0.100 us). The qualifier holds wake low
+for 1.45 to 3.18 us after en rises, longer than the bias lines take to settle (0.82 to 1.26 us);
+over a supply ramp it lets go from 3.2 us into the ramp (ff, hot) to 10.2 us (ss, cold, 1.32 V),
+with wake at most 1.4% of vdd over the whole record.

@@ -350,7 +350,18 @@ in transient). Its input capacitance, 53 to 55 fF an output, is part of every ga
 ![wake time against port power](figures/wake.png)
 
 The wake time against the available port power at tt, ss_hot and ff_hot (leaf deck
-benches/blocks/wake_detect.sp scaled in amplitude, `make wakecurve`, 2026-12-24 05:50 UTC, schematic leaves,
-the gain rows' floor of 14.5 dB): the trip lies between -30 and -29 dBm at tt, between -28 and
--27 dBm at ss_hot and between -26 and -25 dBm at ff_hot. At ff_hot, at the gain floor, the row's
--25 dBm is less than 1 dB over the trip: a tone 1 dB weaker may not wake the receiver there.
+benches/blocks/wake_detect.sp scaled in amplitude, `make wakecurve` on a clean clone, 2026-12-24
+16:15 to 16:49 UTC, schematic leaves, the gain rows' floor of 14.5 dB). The trip power (the lowest
+port power that wakes within 2 us, bisected to 0.5 dB), at the gain rows' floor of 14.5 dB and
+ceiling of 17.5 dB:
+
+| corner | trip at 14.5 dB gain, dBm | trip at 17.5 dB gain, dBm |
+|---|---|---|
+| tt | -29.5 to -29 | -32.6 to -32.25 |
+| ss_hot | -27.5 to -27 | -30.4 to -30 |
+| ss_cold | -32.25 to -31.9 | -35.25 to -34.9 |
+| ff_cold | -31.1 to -30.75 | -34.1 to -33.75 |
+| ff_hot | -27 to -26.5 | -30 to -29.6 |
+
+Every corner wakes at -25 dBm with at least 1.5 dB to spare (ff_hot, at the gain floor) and stays
+quiet at -40 dBm with at least 5.1 dB to spare (ss_cold, at the gain ceiling).

@@ -478,7 +478,13 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     placed from simulation. Detect margin in port power at the gain floor (make wakecurve): about
     4 dB at tt, 2 dB at ss_hot, under 1 dB at ff_hot (the trip between -26 and -25 dBm); the
     threshold was not raised toward balance on mismatch (about 27%), which would take the ff_hot
-    margin.
+    margin. Corrected by R35 (note 83): the thin ff_hot margin was the comparator's second stage,
+    whose M5 (eight times M3's W/L) left o2 mid-rail at -26 dBm although the detector's current
+    had crossed the threshold. With M5 matched to M3 the trip at the gain floor lies between -27
+    and -26.5 dBm at ff_hot, -27.5 and -27 at ss_hot, -29.5 and -29 at tt, -31.1 and -30.75 at
+    ff_cold, -32.25 and -31.9 at ss_cold (make wakecurve on a clean clone, 2026-12-24 16:15 to
+    16:49 UTC, schematic leaves): 1.5 to 2 dB under -25 dBm at ff_hot. At the gain ceiling the
+    trip lies at -29.6 to -34.9 dBm, 5.1 dB or more over the quiet row's -40 dBm (ss_cold).
 71. **The detector's input loads more than planned.** 53 to 55 fF an output at 1 GHz against "a few
     tens": the detector devices' gate capacitance came out twice the estimate (the kit's cgg readout
     under-reads it, pending kit-cgg-readout; the load was read from the AC gate current). It costs
@@ -597,3 +603,38 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     69 s; the bias block's operating point at tt equal to 1e-8 (tests/test_merge_copies.py, which
     also checks which buses merge). signoff sim of bench function at ss_cold on the extracted core:
     203 s (15.616 dB).
+
+82. **Wake rose after every enable and over a supply ramp with no tone (R31, R32).** With en low
+    the park switch Mx5 held o2 at vdd, the tone's level, so wake = nand(o2, en) followed en's
+    rise until the comparator had its bias (51 to 188 ns at tt, the review's deck); a second pulse
+    came while the pads' DC blocks recharged: the outputs' common mode fell, Cca and Ccb passed it
+    to the detectors' gates, and the replica and threshold devices, biased from vgp alone, did not
+    see it. Over a 10 us ramp with en tied high the same fall raised wake at ss_cold (8.50 to 8.79
+    us). Fixes, in design/xschem/wake.sch: (a) Mx5 an NMOS from o2 to vss, the comparator parked
+    in its no-tone state; (b) the replica (Mqa, Mqb) and the threshold devices take their gates
+    from gcm, the mean of ga and gb through two equal 25 kohm rppd (Rma, Rmb), so a common-mode
+    move reaches them as it reaches the detectors (a 100 kohm pair, 6 ns, let gcm lag ga by 10 mV
+    in the pads' fall at ff_cold and dl rose 50 mV over rl; at 25 kohm it follows within about
+    1.5 ns, and the tone, differential, leaves gcm); (c) a qualifier, rdyb: Mrc, one detector unit
+    on vgp, charges Crdy from 0 V once the bias's spare leg runs, and rdyb falls (Mdp against
+    Msk, weak positive feedback Mfb) when qc nears vdd - Vsg; while rdyb is high Mx5 holds o2 low
+    and Mg6 cuts M6's supply; en low resets Crdy (Mrr); (d) small cap_cmim start-up holds tie
+    wake and o2 to vss and wb and rdyb to vdd below about 0.35 V of supply, where no device
+    conducts. Rows wake_enable_quiet and wake_startup_quiet (signoff/birga-cases.toml) and the
+    planted fault wake_parked_tone (Mx5 as before: wake_enable_max_frac 1.0006 at tt by hand).
+    By hand at tt (bench powerdown, startup, schematic core, 2026-12-24): wake at most 3.3e-8 of
+    vdd from en's rise and 0.0046 over the ramp; the qualifier lets wake follow the detector 2.2 us
+    after en and 6.6 us into the ramp. At the nine crossings (doc/crossings.md): at most 5.4e-6 and
+    0.014 of vdd, ready 1.45 to 3.18 us after en and 3.2 to 10.2 us into the ramp.
+83. **The comparator's second stage set the trip at ff_hot, not the threshold (R35).** M5 (2u/0.5u)
+    had eight times M3's W/L (2u/4u) on M6's 0.6 uA, so o2 sat at 0.39 to 0.48 V, mid-rail, at
+    -26 dBm at ff_hot, where the detector's current rose 29.8% against a 23.8% threshold: the
+    margin note 70 put on the detector was the second stage's. Fix: M5 is M3's copy (2u/4u) and
+    M6 (four units from vgp) carries half the tail, what M3b carries at balance, so the second
+    stage balances where the first does and o2 swings rail to rail as dl crosses rl. Rows
+    wake_detect_margin (-26 dBm at the gain floor) and wake_quiet_margin (-39 dBm at the
+    ceiling); make wakecurve prints the trip power at every corner at the gain rows' floor and
+    ceiling: at the floor between -27 and -26.5 dBm at ff_hot (1.5 to 2 dB under the row's
+    -25 dBm, against under 1 dB before), at the ceiling -29.6 dBm (ff_hot) to -34.9 dBm (ss_cold),
+    5.1 dB or more over the quiet row's -40 dBm (note 70). At the crossings the threshold reads
+    23.35 to 23.87% of the detector's current.
