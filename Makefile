@@ -23,7 +23,7 @@ BASE_PYTHON ?= python3
 # Every schematic is a leaf of the macro (src/birga/kit.py reads the same list from signoff/birga.toml and
 # design/spice/core.spice for the drivers; tests/test_kit.py checks that the two agree).
 LEAVES := $(basename $(notdir $(wildcard design/xschem/*.sch)))
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice build/netlist/bias-merged.spice
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
@@ -42,12 +42,6 @@ build/netlist/%.spice: design/xschem/%.sch xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
-
-# The bias block with each bus of identical MOS copies as one instance of m copies, for the plain
-# decks' runs without mismatch (exact there; design note 81); a deck with mismatch samples includes
-# bias.spice itself.
-build/netlist/bias-merged.spice: build/netlist/bias.spice src/birga/netlist.py
-	PYTHONPATH=src $(BASE_PYTHON) -m birga.netlist merge-copies $< $@
 
 # The core's schematic as drawn (pair and boost under core), for its layout's LVS and sign-off.
 build/netlist/core.spice: design/spice/core.spice build/netlist/pair.spice build/netlist/boost.spice
@@ -128,16 +122,16 @@ pytest: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 # signoff builds nothing: the netlists and the core's layout are made first. The configurations run
-# side by side (each spreads its benches over the cores); each log is printed whole, its last line the verdict.
+# one after another, each spreading its benches over the cores: side by side they put two ngspice
+# runs on each core and the slowest benches ran past their time-outs (doc/design-notes.md 84). Each
+# log is printed whole as its run ends, its last line the verdict; every configuration runs.
 signoff: netlist venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@mkdir -p build/logs; pids=(); \
+	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  echo "signoff run $$config (log build/logs/signoff-$$name.log)"; \
-	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids+=($$!); done; \
-	status=0; i=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  wait $${pids[$$i]} || status=1; i=$$((i+1)); \
-	  echo "=== signoff run $$config"; cat build/logs/signoff-$$name.log; done; exit $$status
+	  echo "signoff run $$config (log build/logs/signoff-$$name.log), from $$(date -u +%H:%M:%S) UTC"; \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 || status=1; \
+	  echo "=== signoff run $$config, to $$(date -u +%H:%M:%S) UTC"; cat build/logs/signoff-$$name.log; done; exit $$status
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet"

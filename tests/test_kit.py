@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from birga import kit
+from birga import kit, run
 from birga.netlist import subcircuits
 
 ROOT = kit.ROOT
@@ -29,7 +29,12 @@ def test_every_configuration_and_command_bench_hands_the_same_cells():
         data = tomllib.loads((ROOT / "signoff" / config).read_text())
         assert tuple(data["library"]["cells"]) == cells, config
         for entry in data.get("bench", []):
-            if "command" in entry:
+            if "command" in entry and "birga.run" in entry["command"]:
+                # a leaf deck: the cells its leaf includes name, each a cell of the macro
+                deck = (ROOT / entry["command"].split("birga.run", 1)[1].split()[0]).read_text()
+                assert tuple(entry["cell"]) == tuple(run.LEAF.findall(deck)), (config, entry["name"])
+                assert set(entry["cell"]) <= set(cells), (config, entry["name"])
+            elif "command" in entry:
                 assert tuple(entry["cell"]) == cells, (config, entry["name"])
 
 

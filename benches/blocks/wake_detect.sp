@@ -8,9 +8,10 @@
 * an ERROR line and no figure), wake_current_ua (before the tone: the wake cell's own vdd current
 * plus the spare leg's current into it, through Visp) and, for the gain rows' loads, wake_cin_ff
 * (the cell's capacitance on outp at 1 GHz, through Vcp).
-* The bias block's matched copies are merged (build/netlist/bias-merged.spice, exact without mismatch).
+* The transient stops once wake has crossed vdd/2, so a tone that wakes the detector costs its
+* wake time in run time, not the 3 us record.
 * Run: python3 -m birga.run benches/blocks/wake_detect.sp --corner tt (after make netlist).
-.include $ROOT/build/netlist/bias-merged.spice
+.include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/buffer.spice
 .include $ROOT/build/netlist/wake.spice
 .include $ROOT/benches/blocks/wake_fixture.spice
@@ -18,6 +19,9 @@
 .include $ROOT/benches/blocks/wake_tone.spice
 
 .control
+* the record stops once wake is past vdd/2: what follows the crossing reads nothing
+stop when v(wake) > $halfs
+tran 100p 3u 0 100p
 let tw = -1
 let iw = -1
 let is = -1

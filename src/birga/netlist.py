@@ -16,7 +16,6 @@ never a silent skip.
 
 import dataclasses
 import re
-from pathlib import Path
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Where each block sits under the bench's instance of birga (design/spice/birga.spice, core.spice).
@@ -486,32 +485,3 @@ def array_group(name):
         device = device[:-1]
     return f"{block}_{device}"
 
-
-def main(argv=None):
-    """python3 -m birga.netlist merge-copies IN OUT: IN with its buses of identical MOS copies merged
-    (merge_copies), for the plain decks' runs without mismatch (make netlist writes
-    build/netlist/bias-merged.spice so)."""
-    import argparse
-    import sys
-    parser = argparse.ArgumentParser(prog="birga.netlist")
-    parser.add_argument("action", choices=["merge-copies"])
-    parser.add_argument("source", type=Path)
-    parser.add_argument("out", type=Path)
-    args = parser.parse_args(argv)
-    try:
-        text, gone = merge_copies(args.source.read_text())
-    except (OSError, NetlistError) as error:
-        print(f"birga.netlist: {error}", file=sys.stderr)
-        return 1
-    if not gone:
-        print(f"birga.netlist: {args.source} holds no bus of identical MOS copies to merge", file=sys.stderr)
-        return 1
-    args.out.write_text(f"* Written by python3 -m birga.netlist merge-copies from {args.source.name}: each bus of identical\n"
-                        f"* MOS copies as one instance of m copies ({gone} instances merged away), exact for a run\n"
-                        f"* without mismatch; a run with a mismatch sample includes {args.source.name} itself.\n" + text)
-    print(f"{args.out}: {gone} instances merged away")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -165,8 +165,9 @@ class Bench:
 
 def read_benches(texts):
     """{name: Bench} of the [[bench]] entries of the configurations' texts, in their order. A command
-    bench is `... -m birga.bench NAME [FLAGS]`; a bench in two configurations with other flags runs
-    with the longer set, which must hold the other (bench noise, and noise --band for nf_band)."""
+    bench is `... -m birga.bench NAME [FLAGS]`, or `... -m birga.run DECK` for a plain deck (the
+    detector's leaf decks: the same run as a deck entry); a bench in two configurations with other
+    flags runs with the longer set, which must hold the other (bench noise, and noise --band for nf_band)."""
     found = {}
     for source, text in texts:
         try:
@@ -181,10 +182,14 @@ def read_benches(texts):
                 one = Bench(name, deck=str(entry["deck"]))
             else:
                 words = shlex.split(str(entry.get("command", "")))
-                if "birga.bench" not in words or words.index("birga.bench") + 1 >= len(words) \
+                if "birga.run" in words and words.index("birga.run") + 1 < len(words):
+                    one = Bench(name, deck=words[words.index("birga.run") + 1])
+                elif "birga.bench" not in words or words.index("birga.bench") + 1 >= len(words) \
                         or words[words.index("birga.bench") + 1] != name:
-                    raise SimError(f"{source}: bench {name} is neither a deck nor python -m birga.bench {name}")
-                one = Bench(name, tuple(words[words.index("birga.bench") + 2:]))
+                    raise SimError(f"{source}: bench {name} is neither a deck, python -m birga.run DECK "
+                                   f"nor python -m birga.bench {name}")
+                else:
+                    one = Bench(name, tuple(words[words.index("birga.bench") + 2:]))
             had = found.get(name)
             if had is None or had == one:
                 found[name] = one

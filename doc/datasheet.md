@@ -339,13 +339,20 @@ ramp reaches vg through Cc (doc/design-notes.md 67). An integrator who cycles en
 
 **Wake-up detector** (leaf wake, design/xschem/wake.sch). Two weak-inversion PMOS (30u/0.25u each)
 take outp and outn through 0.49 pF, biased from a replica diode through 50 kohm: their summed current
-rises with the tone's amplitude (38 to 126% at 66.8 mV an output, 2.3 to 7.4% at 16.8 mV, leaves).
-A replica pair with threshold devices of 3/12 of the pair, all biased from the bias block's spare
-leg, sets the threshold at 23 to 24% of the pair's current at every corner, so it tracks the
-detector; both drive like loads of 60 kohm and 0.66 pF (40 ns), a PMOS comparator and a second stage
-decide, and the threshold falls to 2/12 while wake is high (hysteresis). The threshold over the rms
-noise at the comparator's input is 116 to 148 (wake_noise, .noise: an estimate, devices are silent
-in transient). Its input capacitance, 53 to 55 fF an output, is part of every gain row's load.
+rises with the tone's amplitude. A replica pair with threshold devices of 3/12 of the pair, all
+biased from the bias block's spare leg, sets the threshold at 23 to 24% of the pair's current at
+every corner, so it tracks the detector; their gates sit on gcm, the mean of the detectors' gates
+(two equal 25 kohm resistors), so a common-mode move of the outputs (the pads' DC blocks recharging,
+the bias starting) reaches the replica as it reaches the detectors, while the differential tone
+leaves it. Both drive like loads of 60 kohm and 0.66 pF (40 ns); a PMOS comparator and a second
+stage matched to its load (M5 as M3, so o2 swings rail to rail where the first stage balances)
+decide, and the threshold falls to 2/12 while wake is high (hysteresis). With en low the
+comparator is parked in its no-tone state (o2 at vss) and wake is low. A qualifier (rdyb) holds
+wake low after en rises and while the supply comes up with en tied high: a detector-unit current
+that starts with the bias's spare leg charges a 23u square capacitor, and wake follows the detector
+once it has charged (section "Wake's valid time" below). The threshold over the rms noise at the
+comparator's input is at least 116 (wake_noise, .noise: an estimate, devices are silent in
+transient). Its input capacitance, 55 to 57 fF an output, is part of every gain row's load.
 
 ![wake time against port power](figures/wake.png)
 
