@@ -2,15 +2,17 @@ Birga: the design review table
 ==============================
 
 Each finding of the design reviews (R1 to R13 of the plan, R14 to R20 of the first circuit, R21 to
-R25 of the first release, R26 to R30 of the third plan, R31 to R36 of its review) and the two cases of a second reading of the
-plan (S1, S2): its failing case, its severity, the fix or the reason for none, and the test or run
+R25 of the first release, R26 to R30 of the third plan, R31 to R36 of its review) and the two
+cases of a second reading of the plan (S1, S2): its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it with its state. Unless another run is named, figures are from ``signoff run`` on
 2026-12-24 (``make signoff``): signoff/birga.toml (every locked row) and signoff/birga-cases.toml
 (the project's own rows), on the core extracted from its layout (Magic, parasitics c), the other
-blocks as schematics, after the production trim at 27 C and 1.2 V; the rows R23 and R27 to R29 from
-the run of 05:05 to 05:40 UTC (the circuit with the power-down, the wake-up detector and the
-reference's 16 copies), the others from the run of 00:08 to 00:36 UTC on the circuit before them,
-not restated (README.md and doc/datasheet.md give the later run's figures). "Pending" names a row of signoff/pending, which gives its figures and reason. Severity:
+blocks as schematics, after the production trim at 27 C and 1.2 V; the rows R31 to R36 from the
+clean-clone ``.ci/run`` of f7803e0 (18:17 to 19:02 UTC, the detector and the bias block as
+repaired), the rows R23 and R27 to R29 from the run of 05:05 to 05:40 UTC (the circuit with the
+power-down, the wake-up detector and the reference's 16 copies), the others from the run of 00:08
+to 00:36 UTC on the circuit before them, not restated (README.md and doc/datasheet.md give the
+latest run's figures). "Pending" names a row of signoff/pending, which gives its figures and reason. Severity:
 *high*, a row of the specification could pass on a false figure or fail in use; *medium*, a margin
 or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
 
@@ -216,15 +218,15 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
      - high
      - Mx5 parks o2 at vss; replica and threshold gates on gcm (Rma, Rmb from ga, gb); qualifier
        rdyb holds wake low until the bias has settled (design-notes 82)
-     - row wake_enable_quiet (bench powerdown, every corner, at most 0.1 vdd): @R31@; planted
-       fault wake_parked_tone (Mx5 to vdd as before): @F31@; the nine crossings by hand at most
+     - row wake_enable_quiet (bench powerdown, every corner, at most 0.1 vdd): at most 5.4e-6 of vdd (ff_hot). Met; planted
+       fault wake_parked_tone (Mx5 to vdd as before): caught; the nine crossings by hand at most
        5.4e-6 (doc/crossings.md)
    * - R32
      - a supply ramp with en tied high raises wake (8.50 to 8.79 us at ss_cold)
      - high
      - as R31: gcm, the qualifier (charged from the bias's spare leg), start-up holds on wake, o2,
        wb and rdyb (design-notes 82)
-     - row wake_startup_quiet (bench startup, every corner, at most 0.1 vdd): @R32@; the nine
+     - row wake_startup_quiet (bench startup, every corner, at most 0.1 vdd): at most 0.013 of vdd (ff_hot). Met; the nine
        crossings by hand at most 0.014 (doc/crossings.md)
    * - R33
      - the reference's spread is the kit's shared draw of m=16 (4.09% against 2.81% as
@@ -235,7 +237,7 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
        without mismatch merge each bus's identical copies into one instance of m, exact there, for
        the transients' time (design-notes 80, 81); mismatch runs keep every copy
      - python -m birga.biasblock --seeds (the spread); rows gain_mismatch_hot and
-       trim_error_mismatch: @R33@; tests/test_bias_probes.py, tests/test_merge_copies.py
+       trim_error_mismatch: hot samples 14.65 to 15.11 dB, trim error -0.12 to +0.10 dB. Met; tests/test_bias_probes.py, tests/test_merge_copies.py
        (pytest)
    * - R34
      - the trim picks a code past the gain's peak (note 62's die: code 15, S11 -9.15 dB)
@@ -250,15 +252,17 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
        -26 dBm)
      - medium
      - M5 as M3 (2u/4u), M6 at half the tail: o2 rail to rail (design-notes 83); design-notes 70
-       and the pending entry wake-margin-ff_hot restated
+       corrected; the pending entry wake-margin-ff_hot dropped, the margin now 1.5 dB or more
      - rows wake_detect_margin (-26 dBm at the floor) and wake_quiet_margin (-39 dBm at the
-       ceiling), every corner: @R35@; make wakecurve's trip powers (clean clone, 16:49 UTC: at the gain floor -27 to -26.5 dBm at ff_hot, 1.5 dB or more under -25 dBm; at the ceiling -29.6 dBm or lower, 5.1 dB or more over -40 dBm)
+       ceiling), every corner: at most 0.303 us and 5.4e-6 of vdd. Met; make wakecurve's trip
+       powers (clean clone, ending 16:49 UTC: at the gain floor -27 to -26.5 dBm at ff_hot, 1.5 dB or
+       more under -25 dBm; at the ceiling -29.6 dBm or lower, 5.1 dB or more over -40 dBm)
    * - R36
      - make sim fails on a fresh clone (no subckt wake): the drivers' own lists of leaves
      - medium
      - one list of the leaves (src/birga/kit.py) read by every driver; make test runs make sim
        at tt (design-notes 77)
-     - tests/test_kit.py (pytest); make sim --runs-only in .ci/run (@R36@); make sweep and make
+     - tests/test_kit.py (pytest); make sim --runs-only in .ci/run (15 benches ran at tt in the clean-clone run); make sweep and make
        datasheet on a clean clone (2026-12-24, 16:14 to 16:34 UTC, 19.9 minutes): ran, figures
        and curves redrawn
    * - S1

@@ -24,7 +24,7 @@ common-source stage stacked on it (active boost), both carrying one current.
                                                                       40 ns low-pass, comparator
                                                                       with hysteresis ──── wake
                         ▲ vbs (trimmed)  ▲ vg (replica)  ▲ vbp (trimmed)  ▲ vbb    ▲ ispare
-  trim3..trim0, en ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), 16 copies, start-up
+  trim3..trim0, en ──[ bias ]: cascoded constant-gm reference on rppd (K = 16), 15 copies, start-up
                   gated by en, 4-bit binary trim of the core sinks and the boost (12 + code units),
                   M1's gate bias from a replica chain (opened at vdd by en), the detector's spare
                   leg; with en = 0 every line to its off rail
@@ -48,104 +48,116 @@ them), `outp outn` (each for 0.5 pF), `trim3..trim0` (static code, trim3 the MSB
 
 ## Results
 
-Every figure is after the production trim at 27 C and 1.2 V. "Extracted" is `signoff run` on
-2026-12-24 (`make signoff`, 05:05 to 05:40 UTC) of signoff/birga.toml (the locked rows) and
-signoff/birga-cases.toml (the project's own rows): the core as extracted from its layout (Magic,
+Every figure is after the production trim at 27 C and 1.2 V. "Extracted" is the clean-clone
+`.ci/run` of f7803e0 (2026-12-24, 18:17 to 19:02 UTC, empty HOME, 8 cores): `signoff run` of
+signoff/birga-cases.toml (the project's own rows, 18:20 to 18:50 UTC), signoff/birga.toml (the
+locked rows, 18:50 to 19:02 UTC) and signoff/core.toml: the core as extracted from its layout (Magic,
 parasitics c, RF devices finger by finger), the bias, buffer and wake-up detector blocks as
 schematics; the row IIP3 is judged on the core's schematic with the drawn core's wire loads
 (design/spice/core_wires.spice), as the specification asks. signoff's own table
 (build/signoff/birga/spec/table.md) labels these figures "on the schematic": it takes a command
 bench's figures as printed; the netlist it handed the benches is the extraction
-(build/signoff/birga/netlists/core.spice).
+(build/signoff/birga/netlists/core.spice). Runs without mismatch simulate each bus of the bias
+block's matched copies as one instance of m copies, which is exact there; mismatch samples keep
+every copy (doc/design-notes.md 81).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 16.04 | 14.82 | 15.64 | 16.64 | 14.78 | met |
-| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.08 | 14.99 | 16.02 | 16.64 | 14.83 | met; the aim 16 +/- 1.0 dB is missed at ff_hot and ss_hot |
-| gain at code 8, untrimmed (reported) | 16.30 | 14.99 | 16.02 | 17.37 | 14.83 | |
+| function: gain from power-up, 1 GHz tone (14.5 to 17.5 dB) | 16.02 | 14.80 | 15.62 | 16.62 | 14.76 | met |
+| gain at 1 GHz, .ac (14.5 to 17.5 dB) | 16.06 | 14.97 | 16.00 | 16.62 | 14.81 | met; the aim 16 +/- 1.0 dB is missed at ff_hot and ss_hot |
+| gain at code 8, untrimmed (reported) | 16.28 | 14.97 | 16.00 | 17.35 | 14.81 | |
 | trim code picked at 27 C, 1.2 V | 7 | 8 | 8 | 5 | 8 | |
 | S11, worst 0.1 to 1.5 GHz (at most -10 dB) | -13.50 | -11.99 | -14.15 | -14.19 | -11.11 | met; the aim -12 dB is missed at ff_hot |
-| noise figure at 1 GHz (at most 5 dB) | 4.11 | 4.84 | 3.52 | 3.60 | 4.79 | met by 0.16 dB at ss_hot; the aim 4.6 dB is missed |
-| noise figure at tt, stretch (at most 3.5 dB) | 4.11 | | | | | unmet (stretch) |
-| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core with wire loads | -4.74 | -6.41 | -6.05 | -4.65 | -7.68 | met |
-| start-up: settle after a 10 us ramp (at most 1 us) | 0.056 | 0.120 | 0.246 | 0.025 | 0.060 | met |
-| supply current (at most 6 mA, tt) | 5.38 | | | | | met |
-| smallest K, 10 MHz to 10 GHz (at least 1) | 71.5 | 61.4 | 82.3 | 83.0 | 49.3 | met |
-| model against the transistors, gain at 1 GHz (at most 0.5 dB) | 0.010 | 0.003 | 0.024 | 0.008 | 0.005 | met |
-| own: least trimmed gain 0.1 to 1.5 GHz, gain_band (at least 14.5 dB) | 14.21 | 12.94 | 13.64 | 14.99 | 13.01 | unmet (pending) |
-| own: most trimmed gain 0.1 to 1.5 GHz, gain_band_max (at most 17.5 dB) | 18.03 | 17.18 | 18.80 | 18.32 | 16.68 | unmet (pending) |
+| noise figure at 1 GHz (at most 5 dB) | 4.12 | 4.84 | 3.52 | 3.60 | 4.79 | met by 0.16 dB at ss_hot; the aim 4.6 dB is missed |
+| noise figure at tt, stretch (at most 3.5 dB) | 4.12 | | | | | unmet (stretch) |
+| IIP3, 1.00 and 1.05 GHz (at least -12 dBm), schematic core with wire loads | -4.75 | -6.41 | -6.06 | -4.66 | -7.68 | met |
+| start-up: settle after a 10 us ramp (at most 1 us) | 0.057 | 0.121 | 0.261 | 0.026 | 0.062 | met |
+| supply current (at most 6 mA, tt) | 5.35 | | | | | met |
+| smallest K, 10 MHz to 10 GHz (at least 1) | 71.7 | 61.5 | 82.5 | 83.2 | 49.5 | met |
+| model against the transistors, gain at 1 GHz (at most 0.5 dB) | 0.009 | 0.003 | 0.025 | 0.008 | 0.005 | met |
+| own: least trimmed gain 0.1 to 1.5 GHz, gain_band (at least 14.5 dB) | 14.19 | 12.92 | 13.62 | 14.97 | 12.99 | unmet (pending) |
+| own: most trimmed gain 0.1 to 1.5 GHz, gain_band_max (at most 17.5 dB) | 18.02 | 17.16 | 18.78 | 18.30 | 16.66 | unmet (pending) |
 | own: worst NF 0.1 to 1.5 GHz, nf_band (at most 5 dB) | 4.36 | 5.17 | 3.80 | 3.87 | 5.11 | unmet at the hot corners (pending) |
-| own: model's largest gain error 0.1 to 1.5 GHz, model_band (at most 0.5 dB) | 0.042 | 0.049 | 0.063 | 0.041 | 0.035 | met |
-| own: NF with each drawn array one kit instance, nf_array (at most 5 dB) | | 4.92 | | | 4.92 | met |
-| own: start-up branch after settling over the reference, startup_branch (at most 0.001) | 9e-18 | 9e-13 | 4e-22 | 1e-19 | 1e-11 | met |
+| own: model's largest gain error 0.1 to 1.5 GHz, model_band (at most 0.5 dB) | 0.041 | 0.049 | 0.063 | 0.041 | 0.035 | met |
+| own: NF with each drawn array one kit instance, nf_array (at most 5 dB) | | 4.93 | | | 4.92 | met |
+| own: start-up branch after settling over the reference, startup_branch (at most 0.001) | 1e-17 | 9e-15 | 4e-22 | 1e-20 | 1e-11 | met |
 | own: least Vds - Vdsat, headroom (at least 0.05 V) | 0.079 | 0.062 | 0.088 | 0.077 | 0.057 | met |
 | own: M2 current over M1's, boost_share (at least 0.25) | 0.44 | 0.45 | 0.42 | 0.44 | 0.46 | met |
-| own: trim error at 27 C, trim_error (within 0.3 dB) | +0.08 | +0.02 | +0.02 | +0.01 | +0.07 | met |
-| own: supply current with en low, idd_off (1 uA, tt) and idd_off_hot (20 uA, ff_hot) | 0.050 uA | | | | 5.56 uA | met |
-| own: bias lines within 1% after en rises, enable_settle (at most 1 us) | 0.91 | 1.28 | 1.13 | 0.70 | 1.24 | unmet at three corners (pending) |
-| own: wake time at -25 dBm, wake_detect (at most 2 us), leaves | 0.057 | 0.111 | 0.047 | 0.038 | 0.148 | met |
-| own: highest wake over vdd at -40 dBm, wake_quiet (at most 0.1), leaves | 5.1e-6 | 5.1e-6 | 4.0e-6 | 6.3e-6 | 2.6e-5 | met |
-| own: threshold over rms noise, wake_noise (at least 6), an estimate | 130 | 137 | 116 | 128 | 148 | met |
+| own: trim error at 27 C, trim_error (within 0.3 dB) | +0.057 | -0.003 | -0.003 | -0.007 | +0.051 | met |
+| own: supply current with en low, idd_off (1 uA, tt) and idd_off_hot (20 uA, ff_hot) | 0.048 uA | | | | 5.49 uA | met |
+| own: bias lines within 1% after en rises, enable_settle (at most 1 us) | 0.91 | 1.27 | 1.13 | 0.70 | 1.23 | unmet at three corners (pending) |
+| own: highest wake over vdd from en's rise, no tone, wake_enable_quiet (at most 0.1) | 3.3e-8 | 2.0e-7 | 1.1e-8 | 5.1e-8 | 5.4e-6 | met |
+| own: highest wake over vdd over a 10 us supply ramp, no tone, wake_startup_quiet (at most 0.1) | 0.0046 | 0.0048 | 0.0089 | 0.0051 | 0.0131 | met |
+| own: wake time at -25 dBm, wake_detect (at most 2 us), leaves | 0.117 | 0.196 | 0.120 | 0.083 | 0.206 | met |
+| own: wake time at -26 dBm, wake_detect_margin (at most 2 us), leaves | | | | | 0.303 | met at every corner (0.091 to 0.303 us) |
+| own: highest wake over vdd at -40 dBm, wake_quiet (at most 0.1), leaves | 4.9e-8 | 2.0e-7 | 1.9e-8 | 8.1e-8 | 5.4e-6 | met |
+| own: highest wake over vdd at -39 dBm, wake_quiet_margin (at most 0.1), leaves | | | | | 5.4e-6 | met at every corner (at most 5.4e-6) |
+| own: threshold over rms noise, wake_noise (at least 6), an estimate | 134 | 141 | 120 | 134 | 153 | met |
 
-The wake-up detector draws 26.4 uA at tt with its spare leg (wake_current, at most 50 uA); on the
-whole macro at tt (extracted core, trimmed) it wakes 0.041 us after a -25 dBm tone starts and stays
-at 5.1e-6 of vdd for -40 dBm (wake_macro_detect, wake_macro_quiet, met). The planted ungated start-up
-(tests/faults/startup_ungated.patch) draws 96 uA with en low and is caught by idd_off.
+The wake-up detector draws 27.1 uA at tt with its spare leg (wake_current, at most 50 uA); on the
+whole macro at tt (extracted core, trimmed) it wakes 0.097 us after a -25 dBm tone starts and stays
+at 5.2e-8 of vdd for -40 dBm (wake_macro_detect, wake_macro_quiet, met). Planted faults, each a
+patch that signoff applies to a copy (tests/faults): the ungated start-up draws current with en low
+and is caught by idd_off; the detector parked in its tone state (wake_parked_tone) is caught by
+wake_enable_quiet; the start-up held on by startup_branch; the bias's vbp unit resistor at a tenth
+by model_gain_limits; the buffer's gate-bias resistors at a tenth is not caught (pending).
 
-Under mismatch (10 fixed seeds, each die trimmed in its own session, extracted core): gain 15.89 to
-16.09 dB at tt (gain_mismatch, met), start-up 0.052 to 0.066 us at tt (met), CMRR at 1 GHz 62.7 to
-72.6 dB (stretch, met), NF 4.08 to 4.16 dB and S11 -13.65 to -13.26 dB at tt (nf_mismatch,
-s11_mismatch, met), start-up 0.16 to 0.25 us and trim error -0.12 to +0.09 dB at ss_cold (met),
-wake at -40 dBm at most 6.6e-6 of vdd at ff_cold (wake_quiet_mismatch, met). At the hot corners,
-ten seeds each (the reference sized for its spread, R23): trimmed gain 14.42 to 15.05 dB, codes 6 to
-9 (gain_mismatch_hot: ff_hot sample 6 misses by 0.08 dB, pending), untrimmed 14.24 to 15.05 dB, trim
-error -0.12 to +0.11 dB (trim_error_mismatch, met).
+Under mismatch (10 fixed seeds, each die trimmed in its own session, extracted core, every matched
+copy of the bias block its own instance): gain 15.89 to 16.11 dB at tt (gain_mismatch, met),
+start-up 0.052 to 0.063 us at tt (met), CMRR at 1 GHz 62.9 to 75.9 dB (stretch, met), NF 4.10 to
+4.14 dB and S11 -13.59 to -13.39 dB at tt (nf_mismatch, s11_mismatch, met), start-up 0.19 to
+0.27 us and trim error -0.11 to +0.10 dB at ss_cold (met), wake at -40 dBm at most 8.9e-8 of vdd at
+ff_cold (wake_quiet_mismatch, met). At the hot corners, ten seeds each: trimmed gain 14.65 to
+15.11 dB (gain_mismatch_hot, met), trim error -0.12 to +0.10 dB (trim_error_mismatch, met).
 
 Across the band the gain falls from 18.0 dB at 0.1 GHz to 14.2 dB at 1.5 GHz at tt (12.9 dB at
 ss_hot): the drain pole sits at 1.0 to 1.3 GHz (bench ac prints each drain's R and C: 267 to 292 fF
-on about 470 ohm), and after the 27 C trim the hot corners lose about 1.1 dB. The band rows stay
-unmet with eight recorded attempts (doc/design-notes.md 50 to 53).
+on 451 to 556 ohm at 1 GHz), and after the 27 C trim the hot corners lose about 1.1 dB. The band
+rows stay unmet with eight recorded attempts (doc/design-notes.md 50 to 53).
 
 The trim table at tt (gain in dB at 27 C and 1.2 V for codes 0 to 15, extracted core, the signoff
-run's bench ac; code 7 picked): 13.90, 14.29, 14.65, 14.98, 15.29, 15.57, 15.83, 16.08, 16.30,
-16.51, 16.70, 16.88, 17.04, 17.19, 17.33, 17.45. Codes 5 to 9 are picked at the corners and
-under mismatch at the hot corners; the steps over each die's picked code +/- 3 run 0.19 to 0.31 dB
-(trim_rises, trim_step): the binary DAC is kept. The supply-current row is judged at tt only
-(1.2 V, 27 C). The stretch rows gate nothing. The crossings outside the five corners are recorded
-in doc/crossings.md (make crossings, extracted core; the power-down and detector part by hand on
-this circuit). What is not met or not built is listed in `signoff/pending`. The datasheet is
-doc/datasheet.md.
+run's bench ac; code 7 picked): 13.88, 14.27, 14.63, 14.96, 15.27, 15.55, 15.81, 16.06, 16.28,
+16.49, 16.68, 16.86, 17.02, 17.17, 17.31, 17.43. Codes 5 to 8 are picked at the corners; the steps
+over each die's picked code +/- 3 run 0.19 to 0.31 dB (trim_rises, trim_step): the binary DAC is
+kept. The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing.
+The crossings outside the five corners are recorded in doc/crossings.md (make crossings, extracted
+core; the power-down, start-up and detector part by hand on this circuit). What is not met or not
+built is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
 
 ## Modes
 
 | mode | pins | supply current | timing |
 |---|---|---|---|
-| on | en = 1 | 5.38 mA at tt, the wake-up detector's 26.4 uA included | bias lines within 1% 0.70 to 1.28 us after en rises (unmet at three corners, pending enable_settle); pads and supply current 0.90 to 1.61 us |
-| power-down | en = 0 | 0.050 uA at tt, 5.6 uA at ff_hot | every bias line at its off rail; wake = 0; outputs held by the followers at 0.83 to 1.16 V |
-| wake-up detector | en = 1, wake out | within the on current | wake high 0.04 to 0.15 us after a -25 dBm tone starts (leaves, every corner; 0.041 us on the whole macro at tt); under 3e-5 of vdd for -40 dBm |
+| on | en = 1 | 5.35 mA at tt, the wake-up detector's 27.1 uA included | bias lines within 1% 0.70 to 1.27 us after en rises (unmet at three corners, pending enable_settle); pads and supply current 0.90 to 1.64 us |
+| power-down | en = 0 | 0.048 uA at tt, 5.49 uA at ff_hot | every bias line at its off rail; wake = 0, the detector parked in its no-tone state |
+| wake-up detector | en = 1, wake out | within the on current | wake valid (its qualifier released) 1.92 to 2.83 us after en rises, and 3.9 to 10.9 us after a 10 us supply ramp starts with en tied high; wake high 0.08 to 0.21 us after a -25 dBm tone starts (leaves, every corner; 0.097 us on the whole macro at tt); at most 5.4e-6 of vdd for -40 dBm, and at most 0.013 of vdd with no tone from en's rise or over the ramp |
 
-Figures: `signoff run signoff/birga-cases.toml` of 2026-12-24, 05:05 to 05:40 UTC, equal in the
-clean-clone CI run of 06:39 UTC (extracted core with the bias, buffer and wake schematics; the wake rows other than the two whole-macro ones on the bias, buffer and wake
-leaves). The datasheet's section 11 gives the detector's circuit, its wake time against port power
-(doc/figures/wake.png) and the power-down's sequence.
+Figures: the clean-clone CI run above (benches powerdown and startup print the qualifier's release
+as enable_wake_ready_us and startup_wake_ready_us, readings beside the rows; extracted core with the
+bias, buffer and wake schematics; the wake rows other than the whole-macro ones on the bias, buffer
+and wake leaves). The datasheet's section 11 gives the detector's circuit, its trip power at every
+corner (make wakecurve) and the power-down's sequence.
 
 ## Commands
 
     make sim       # every bench at tt side by side on the machine's cores (one ngspice thread each), a line
                    # as each finishes, then one table: each row of the specification with its figure,
                    # limit, margin and view (build/sim/tt.md; schematic leaves, the model on them)
-    make test      # the test command: pytest, then signoff run on each configuration, then signoff/pending
+    make test      # the test command: pytest, make sim at tt (every bench must run), then signoff run on
+                   # each configuration one after another, then signoff/pending
 
 Both make a virtual environment under build/venv with the pinned packages of requirements.txt
 first, and work with an empty HOME. `make sweep` runs the model at all 16 codes from 10 MHz to
 10 GHz at every corner, with the transistors (extracted core) at three codes at tt beside it, and
-records both, failures too, in doc/sweep.md (7 minutes with --jobs 4 on 2026-12-24); `make datasheet` runs
-the datasheet's curves and draws them into doc/figures (18 minutes on 2026-12-24, the five corners' curves two at a time; it runs make sweep first
-if its data is missing) and reruns the technique study (doc/technique.md). `make corners` runs the
+records both, failures too, in doc/sweep.md; `make datasheet` runs
+the datasheet's curves and draws them into doc/figures (on a clean clone with an empty HOME, 2026-12-24,
+16:14 to 16:34 UTC: 19.9 minutes with the sweep, which it runs first when its data is missing, the
+curves two at a time) and reruns the technique study (doc/technique.md). `make corners` runs the
 benches at every corner; `make layout` draws the core; `make extract` extracts it; `make crossings`
 runs the benches (ac, sparam, noise, startup, iip3, powerdown) at the crossings on the extracted core; `make
 wireloads` writes the core's wire loads from its extraction; `make wakecurve` draws the wake-up
-detector's wake time against port power (doc/figures/wake.png, leaf decks); `make` alone builds the leaf netlists.
+detector's wake time against port power and prints its trip power at every corner (doc/figures/wake.png,
+leaf decks; 34 minutes on a clean clone, 3 at a time); `make` alone builds the leaf netlists.
 `.ci/run` checks the tools and calls `make test`.
 
 The project needs `signoff`, the sign-off tool on this machine's PATH: `signoff run
@@ -154,13 +166,13 @@ an equal copy of the specification's limits) with the drawn core extracted, `sig
 signoff/core.toml` the drawn core alone (DRC, LVS, one row, a planted layout fault), and `signoff
 run signoff/birga-cases.toml` the project's own rows from the reviews. Its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the
-pending list. In the run of 2026-12-24 (05:05 to 05:40 UTC) signoff/birga.toml and
-signoff/core.toml end SIGNOFF PASS; signoff/birga-cases.toml has its failing rows (the band rows,
-one hot mismatch sample's gain, the enable time at three corners) and one uncaught planted fault
-(the buffer's gate-bias resistors at a tenth) on the pending list, each with its figure and
-reason, and so ends SIGNOFF OPEN. `.ci/run` on a clean clone of 6108848 with an empty HOME took
-20.4 minutes on 8 cores (2026-12-24, 06:39 to 06:59 UTC; 140 CPU-minutes), with the same verdicts
-and every figure of the run quoted above; 310 tests passed. Later commits change only text.
+pending list. In the clean-clone `.ci/run` of f7803e0 (2026-12-24, 18:17 to 19:02 UTC, empty HOME, 8
+cores) signoff/birga.toml and signoff/core.toml end SIGNOFF PASS; signoff/birga-cases.toml has its
+failing rows (the band rows, the enable time at three corners) and one uncaught planted fault (the
+buffer's gate-bias resistors at a tenth) on the pending list, each with its figure and reason, and
+so ends SIGNOFF OPEN; 356 tests passed and make sim ran all 15 benches at tt. That run took 45.1
+minutes (223 CPU-minutes): over the 25 minutes CI is meant to take, a miss recorded in
+doc/design-notes.md 84 with where the time goes.
 
 It also needs xschem (netlists), Magic (the layout), ngspice 45 with libngspice (benches), OpenVAF
 (the model), the IHP SG13G2 kit under `$PDK_ROOT` with `PDK=ihp-sg13g2` (the Makefile sets it), and
@@ -188,6 +200,9 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | src/birga/trim.py | the production trim procedure |
 | src/birga/measure.py | tone amplitude, IIP3, noise figure, settle time, K and mu, the band's extremes, a drain's shunt R and C |
 | src/birga/crossings.py | the crossings run (make crossings) |
+| src/birga/kit.py | the kit's corners and headers, and the one list of the macro's leaves every driver reads |
+| src/birga/run.py | runs a plain block deck by hand or as a signoff command bench (the detector's leaf decks), on merged copies unless a mismatch sample is drawn |
+| src/birga/biasblock.py | the bias block alone: reference current, margins, codes and the reference's spread over seeds |
 | benches/blocks/ | block benches and design studies (run with `python3 -m birga.run`); wake_detect.sp, wake_quiet.sp, wake_noise.sp are the wake-up detector's leaf benches of signoff/birga-cases.toml |
 | src/birga/wakecurve.py | make wakecurve: the wake time against port power from the leaf deck (doc/figures/wake.png) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
@@ -196,4 +211,4 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | doc/design-notes.md | design failures met, with cause and fix |
 | doc/crossings.md, sweep.md, technique.md | generated records: the crossings, the full band at every code, the technique study |
 | doc/figures/, doc/core-layout.png | the datasheet's plots and the core's layout (generated) |
-| doc/design_review.rst | the one review table: every finding of the design reviews (R1 to R30, S1, S2), its severity, fix and the test or run that covers it |
+| doc/design_review.rst | the one review table: every finding of the design reviews (R1 to R36, S1, S2), its severity, fix and the test or run that covers it |

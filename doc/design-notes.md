@@ -594,10 +594,9 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     every run, mismatch runs too, one draw a mirror. Fix: birga.netlist.merge_copies merges a bus
     whose copies are alike line for line (anything else stays as written); bench.nominal_cells
     applies it to the cells a command bench simulates unless the run draws a mismatch sample (a
-    seed, or the kit's mismatch libraries in the header); make netlist writes
-    build/netlist/bias-merged.spice for the plain decks wake_detect and wake_quiet, and the
-    mismatch row wake_quiet_mismatch has a deck of its own on bias.spice with every copy. The bias
-    block drops from 314 to 112 instances. Same figures, by hand on this machine (2026-12-24,
+    seed, or the kit's mismatch libraries in the header), and birga.run does the same for the
+    detector's leaf decks, by hand and as signoff's command benches (note 84). The bias block drops
+    from 314 to 112 instances. Same figures, by hand on this machine (2026-12-24,
     schematic): bench function at tt 16.0536 dB and 5.35072 mA either way, 106 s against 46 s;
     the wake_detect deck at tt 0.11734 against 0.11736 us and 27.06 uA either way, 144 s against
     69 s; the bias block's operating point at tt equal to 1e-8 (tests/test_merge_copies.py, which
@@ -638,3 +637,25 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     -25 dBm, against under 1 dB before), at the ceiling -29.6 dBm (ff_hot) to -34.9 dBm (ss_cold),
     5.1 dB or more over the quiet row's -40 dBm (note 70). At the crossings the threshold reads
     23.35 to 23.87% of the detector's current.
+84. **CI took 60, then 45 minutes against 25.** The clean-clone `.ci/run` of 81f8b4b (2026-12-24,
+    16:51 to 17:51 UTC) failed after 60 minutes (357 CPU-minutes on 8 cores): with the three
+    configurations side by side, up to 16 ngspice runs shared the 8 cores and each ran 3 to 4
+    times slower than alone (bench function 824 s a run on average there, against 216 s at ff_hot
+    with three runs at once by hand), so the wake decks
+    (5 minutes) and wake_macro_quiet (20 minutes) timed out. Signoff gives a plain deck its own
+    cells, so the leaf decks ran on the bias block with all 314 instances (144 s at tt against 69
+    s merged). Fixes: the detector's leaf decks run as commands of `python -m birga.run` on
+    signoff's header and cells, merged unless the run draws a mismatch sample (note 81); the detect
+    deck stops once wake is high (4 s against 144 s at tt, the same 0.11736 us); the configurations
+    run one after another. The clean-clone run of f7803e0 (18:17 to 19:02 UTC) then passed: 45.1
+    minutes, 223 CPU-minutes; birga-cases.toml 30.3 minutes (its rows 13.7, its planted faults
+    16.5: the two model faults rerun the model bench at five corners each, 15 to 16.5 minutes
+    apiece), birga.toml 11.2, core.toml 0.3, the tests and make sim 3.3. Still over 25 minutes;
+    not mended yet. Where the CPU goes (the same run, wall time of each run summed, runs sharing
+    the cores): the model bench 20 runs in the two configurations and the two model faults, the
+    function and iip3 transients (5 each, 3 to 4 minutes a run alone), and the mismatch samples,
+    which keep every copy of the bias block (50 runs of ac, startup, noise, sparam, cmrr and
+    wake_quiet). Candidates, each to be timed: one model run that both configurations' rows read
+    is not something signoff offers, so the model bench itself must get cheaper (its HD3
+    transients and its whole-circuit band), since it also serves both model faults (the buffer
+    fault, a listed miss that stays in, reruns five model benches).
