@@ -120,8 +120,9 @@ run's bench ac; code 7 picked): 13.88, 14.27, 14.63, 14.96, 15.27, 15.55, 15.81,
 16.49, 16.68, 16.86, 17.02, 17.17, 17.31, 17.43. Codes 5 to 8 are picked at the corners; the steps
 over each die's picked code +/- 3 run 0.19 to 0.31 dB (trim_rises, trim_step): the binary DAC is
 kept. The supply-current row is judged at tt only (1.2 V, 27 C). The stretch rows gate nothing.
-The crossings outside the five corners are recorded in doc/crossings.md (make crossings, extracted
-core; the power-down, start-up and detector part by hand on this circuit). What is not met or not
+The crossings outside the five corners are recorded in doc/crossings.md (make crossings on a clean
+clone, 2026-12-24 19:05 UTC, 6.3 minutes, extracted core; the detector's part by hand): the iip3
+bench stops at two hot crossings and the buffer's sink keeps 30 mV at one (pending). What is not met or not
 built is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
 
 ## Modes

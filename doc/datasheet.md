@@ -119,11 +119,12 @@ What is not met (signoff/pending): the band rows (section 5); the enable time at
 (section 11); the noise figure at tt against the 3.5 dB stretch row; the plan's budgets (4.8 dB
 NF, -13 dB S11, +/-1.0 dB drift after trim) and aims (-12 dB S11, 4.6 dB NF) at the hot corners,
 though the limits hold; one planted fault (the buffer's gate-bias resistors at a tenth) is not
-caught. At the crossings outside the five corners (doc/crossings.md) the buffer's sink kept 30 mV
-over Vdsat at ss, 1.08 V, 125 C with low-resistance passives, and the iip3 bench stopped on its
-first step at ff, 1.32 V, 125 C (both on the circuit before the power-down work; not rerun); the
-power-down, start-up and detector rows were run there on this circuit and hold but for the enable
-time.
+caught. At the crossings outside the five corners (make crossings on a clean clone, 2026-12-24 19:05 UTC,
+doc/crossings.md) the buffer's sink keeps 30 mV over Vdsat at ss, 1.08 V, 125 C with
+low-resistance passives, the iip3 bench stops on its first step at ff, 1.08 V, 125 C with
+low-resistance passives and at tt, 1.08 V, 125 C with high-resistance passives (no IIP3 figure
+there), and the enable time misses where it misses at the corners; every other figure holds there,
+the detector's included.
 
 ## 5. Gain, trim and current
 
