@@ -237,7 +237,8 @@ signoff/birga.limits.toml.
     signoff/birga-cases.toml, 2026-12-23). Fix: the model bench's deck starts the operating point
     from gmin stepping (.option noopiter); the refusal stays. The fault then runs at all five
     corners and fails model_nf at ss_hot and ff_hot; the nominal figures did not move (gain error
-    0.0003 to 0.0123 dB). Listed as op-convergence in signoff/pending: the cause is not studied.
+    0.0003 to 0.0123 dB). The cause is not studied; no bench fails on it, so it is recorded here and not on the pending
+    list (op-convergence was listed there until 2026-12-24).
 
 ## Noise margin at the crossings
 
@@ -487,7 +488,8 @@ production trim at 27 C and 1.2 V. The five corners are those of signoff/birga.l
     trip lies at -29.6 to -34.9 dBm, 5.1 dB or more over the quiet row's -40 dBm (ss_cold).
 71. **The detector's input loads more than planned.** 53 to 55 fF an output at 1 GHz against "a few
     tens": the detector devices' gate capacitance came out twice the estimate (the kit's cgg readout
-    under-reads it, pending kit-cgg-readout; the load was read from the AC gate current). It costs
+    under-reads it, a kit reading used in no figure and not explained yet, so recorded here rather
+    than on the pending list; the load was read from the AC gate current). It costs
     about 0.06 dB at the hot corners; the gain at ff_hot reads 14.83 dB with it (bench ac by hand,
     extracted core).
 72. **The wake decks' integration rule and their cost.** With gear at 100 ps a 3 us deck took about
