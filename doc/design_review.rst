@@ -3,7 +3,7 @@ Birga: the design review table
 
 Each finding of the design reviews (R1 to R13 of the plan, R14 to R20 of the first circuit, R21 to
 R25 of the first release, R26 to R30 of the third plan, R31 to R36 of its review) and the two
-cases of a second reading of the plan (S1, S2): its failing case, its severity, the fix or the reason for none, and the test or run
+cases of a second reading of the plan (S1, S2) and one find in the documents (D1): its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it with its state. Unless another run is named, figures are from ``signoff run`` on
 2026-12-24 (``make signoff``): signoff/birga.toml (every locked row) and signoff/birga-cases.toml
 (the project's own rows), on the core extracted from its layout (Magic, parasitics c), the other
@@ -279,3 +279,9 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
        a die more than 0.5 dB off is refused (trim.TrimRefused)
      - benches/blocks/tester_load.py (2.79 to 2.82 dB into 50 ohm, tt, schematic, 2026-12-23);
        tests/test_trim.py; row trim_error. Met
+   * - D1
+     - documents gave ff_hot's power-down current 2 us after en falls (5.49 uA) as standby; it
+       settles at 6.46 uA
+     - low
+     - README and datasheet give the settled figure
+     - bench powerdown by hand at ff_hot, extracted core, 2026-12-25: operating point with en low

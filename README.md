@@ -84,7 +84,7 @@ every copy (doc/design-notes.md 81).
 | own: least Vds - Vdsat, headroom (at least 0.05 V) | 0.079 | 0.062 | 0.088 | 0.077 | 0.057 | met |
 | own: M2 current over M1's, boost_share (at least 0.25) | 0.44 | 0.45 | 0.42 | 0.44 | 0.46 | met |
 | own: trim error at 27 C, trim_error (within 0.3 dB) | +0.057 | -0.003 | -0.003 | -0.007 | +0.051 | met |
-| own: supply current with en low, idd_off (1 uA, tt) and idd_off_hot (20 uA, ff_hot) | 0.048 uA | | | | 5.49 uA | met |
+| own: supply current with en low, idd_off (1 uA, tt) and idd_off_hot (20 uA, ff_hot), averaged 1.5 to 2 us after en falls | 0.048 uA | | | | 5.49 uA | met; at ff_hot this holds while the pads' DC blocks keep their charge, and the current then settles at 6.46 uA (Modes) |
 | own: bias lines within 1% after en rises, enable_settle (at most 1 us) | 0.91 | 1.27 | 1.13 | 0.70 | 1.23 | unmet at three corners (pending) |
 | own: highest wake over vdd from en's rise, no tone, wake_enable_quiet (at most 0.1) | 3.3e-8 | 2.0e-7 | 1.1e-8 | 5.1e-8 | 5.4e-6 | met |
 | own: highest wake over vdd over a 10 us supply ramp, no tone, wake_startup_quiet (at most 0.1) | 0.0046 | 0.0048 | 0.0089 | 0.0051 | 0.0131 | met |
@@ -130,14 +130,24 @@ built is listed in `signoff/pending`. The datasheet is doc/datasheet.md.
 | mode | pins | supply current | timing |
 |---|---|---|---|
 | on | en = 1 | 5.35 mA at tt, the wake-up detector's 27.1 uA included | bias lines within 1% 0.70 to 1.27 us after en rises (unmet at three corners, pending enable_settle); pads and supply current 0.90 to 1.64 us |
-| power-down | en = 0 | 0.048 uA at tt, 5.49 uA at ff_hot | every bias line at its off rail; wake = 0, the detector parked in its no-tone state |
+| power-down | en = 0 | settled: 0.043 uA at tt, 6.46 uA at ff_hot | every bias line at its off rail; wake = 0, the detector parked in its no-tone state |
 | wake-up detector | en = 1, wake out | within the on current | wake valid (its qualifier released) 1.92 to 2.83 us after en rises, and 3.9 to 10.9 us after a 10 us supply ramp starts with en tied high; wake high 0.08 to 0.21 us after a -25 dBm tone starts (leaves, every corner; 0.097 us on the whole macro at tt); at most 5.4e-6 of vdd for -40 dBm, and at most 0.013 of vdd with no tone from en's rise or over the ramp |
 
 Figures: the clean-clone CI run above (benches powerdown and startup print the qualifier's release
 as enable_wake_ready_us and startup_wake_ready_us, readings beside the rows; extracted core with the
 bias, buffer and wake schematics; the wake rows other than the whole-macro ones on the bias, buffer
-and wake leaves). The datasheet's section 11 gives the detector's circuit, its trip power at every
-corner (make wakecurve) and the power-down's sequence.
+and wake leaves). The power-down's settled current is the operating point with en low that bench
+powerdown prints beside its row figure ("power-down operating point"), from bench powerdown run by
+hand at tt and at ff_hot on 8fde6b2 (2026-12-25, extracted core with the bias, buffer and wake
+schematics), whose row figures equal the CI run's (idd_off 0.0485 and 5.49 uA, enable_settle 0.914
+and 1.233 us); each run took under a minute:
+
+    make netlist venv extract
+    PYTHONPATH=src build/venv/bin/python -c "from birga import kit; print(kit.cells_text('extracted'), end='')" > build/cells-extracted.spice
+    PYTHONPATH=src build/venv/bin/python -m birga.bench powerdown --corner ff_hot --netlist build/cells-extracted.spice
+
+The datasheet's section 11 gives the detector's circuit, its trip power at every corner (make
+wakecurve) and the power-down's sequence.
 
 ## Commands
 
@@ -212,4 +222,4 @@ Python 3.11 with venv (numpy, pytest, klayout, matplotlib and pillow come from r
 | doc/design-notes.md | design failures met, with cause and fix |
 | doc/crossings.md, sweep.md, technique.md | generated records: the crossings, the full band at every code, the technique study |
 | doc/figures/, doc/core-layout.png | the datasheet's plots and the core's layout (generated) |
-| doc/design_review.rst | the one review table: every finding of the design reviews (R1 to R36, S1, S2), its severity, fix and the test or run that covers it |
+| doc/design_review.rst | the one review table: every finding of the design reviews (R1 to R36, S1, S2) and one of the documents (D1), its severity, fix and the test or run that covers it |

@@ -36,7 +36,7 @@ tone at the input (section 11).
 | temperature | -40 to 125 C |
 | gain at 1 GHz | 16 dB differential voltage gain (vout / vpad) after trim; 14.81 to 16.62 dB over the five corners (extracted) |
 | gain over the band | 12.92 to 18.78 dB from 0.1 to 1.5 GHz over the five corners (extracted): not flat, see section 5 |
-| supply current | 5.35 mA at tt, 1.2 V, 27 C (extracted), of which the reference (15 copies, two branches of 15 x 13.9 uA) 0.42 mA and the wake-up detector 27 uA; 0.048 uA with en = 0 |
+| supply current | 5.35 mA at tt, 1.2 V, 27 C (extracted), of which the reference (15 copies, two branches of 15 x 13.9 uA) 0.42 mA and the wake-up detector 27 uA; 0.043 uA with en = 0, settled (section 11) |
 | drawn core | 159.8 x 78.2 um (0.0125 mm2); the bias block, the buffer and the wake-up detector are not drawn yet |
 
 ## 2. Pins
@@ -320,7 +320,7 @@ IIP3 that stays at or above -7.7 dBm at every corner where the reference's falls
 | mode | pins | supply current | timing | levels |
 |---|---|---|---|---|
 | on | en = 1 | 5.35 mA at tt (bench ac, extracted), the detector's 27.1 uA included | from en's rise the bias lines settle into 1% in 0.70 to 1.27 us (enable_settle, unmet at ss_cold, ss_hot and ff_hot); the pads and the supply current settle in 0.90 to 1.64 us (their DC blocks recharge) | pads 0.37 V, outputs 0.59 V at tt |
-| power-down | en = 0 | 0.048 uA at tt, 5.49 uA at ff_hot (idd_off, idd_off_hot), averaged 1.5 to 2 us after en falls | en falling: every bias line at its off rail within tens of ns | pads near their on level while the DC blocks keep their charge (0.29 to 0.41 V 2 us after en falls), near 0 V from the off operating point; outputs held by the followers at 0.83 to 1.16 V; wake = 0, the comparator parked in its no-tone state |
+| power-down | en = 0 | settled (the operating point with en low): 0.043 uA at tt, 6.46 uA at ff_hot; the rows idd_off and idd_off_hot read 0.048 and 5.49 uA, averaged 1.5 to 2 us after en falls, which at ff_hot holds only while the pads' DC blocks keep their charge | en falling: every bias line at its off rail within tens of ns | pads near their on level while the DC blocks keep their charge (0.29 to 0.41 V 2 us after en falls), near 0 V from the off operating point; outputs held by the followers at 0.83 to 1.16 V; wake = 0, the comparator parked in its no-tone state |
 | wake-up detector | en = 1; wake out | within the on current: 27.1 uA at tt (wake_current, the spare leg's 11 uA included) | wake valid 1.92 to 2.83 us after en rises and 3.9 to 10.9 us after a 10 us supply ramp starts (below); wake rises 0.08 to 0.21 us after a -25 dBm tone starts at the port (leaves, every corner), 0.097 us on the whole macro at tt | wake stays under 5.4e-6 of vdd over 3 us for -40 dBm (every corner, 10 seeds at ff_cold, and the whole macro at tt), and under 0.014 of vdd with no tone from en's rise and over a supply ramp |
 
 Run: the clean-clone CI run of f7803e0, `signoff run signoff/birga-cases.toml` (rows idd_off,
@@ -330,7 +330,10 @@ wake_macro_quiet), 2026-12-24 18:20 to 18:50 UTC, extracted core with the bias, 
 blocks as schematics for the power-down, start-up and whole-macro rows; the leaf rows run the bias,
 buffer and wake schematics with the buffer driven through the core's output impedance (500 ohm and
 250 fF a side) at the amplitude the gain rows' floor (14.5 dB) gives for -25 dBm (-26 dBm for the
-margin row) and their ceiling (17.5 dB) gives for -40 dBm (-39 dBm).
+margin row) and their ceiling (17.5 dB) gives for -40 dBm (-39 dBm). The settled power-down
+currents are the operating point with en low that bench powerdown prints ("power-down operating
+point"), from bench powerdown run by hand at tt and at ff_hot on 8fde6b2 (2026-12-25, extracted core
+with the bias, buffer and wake schematics), whose row figures equal the signoff run's.
 
 **Wake's valid time.** The detector's qualifier holds wake low after en rises and while the supply
 comes up with en tied high; benches powerdown and startup print when it lets go (a reading beside
