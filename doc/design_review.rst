@@ -284,4 +284,4 @@ or a budget is wrong; *low*, a record or a tool is wrong without moving a row.
        settles at 6.46 uA
      - low
      - README and datasheet give the settled figure
-     - bench powerdown by hand at ff_hot, extracted core, 2026-12-25: operating point with en low
+     - bench powerdown's operating point with en low (clean-clone CI run of aa80898, extracted core)

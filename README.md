@@ -137,17 +137,11 @@ Figures: the clean-clone CI run above (benches powerdown and startup print the q
 as enable_wake_ready_us and startup_wake_ready_us, readings beside the rows; extracted core with the
 bias, buffer and wake schematics; the wake rows other than the whole-macro ones on the bias, buffer
 and wake leaves). The power-down's settled current is the operating point with en low that bench
-powerdown prints beside its row figure ("power-down operating point"), from bench powerdown run by
-hand at tt and at ff_hot on 8fde6b2 (2026-12-25, extracted core with the bias, buffer and wake
-schematics), whose row figures equal the CI run's (idd_off 0.0485 and 5.49 uA, enable_settle 0.914
-and 1.233 us); each run took under a minute:
-
-    make netlist venv extract
-    PYTHONPATH=src build/venv/bin/python -c "from birga import kit; print(kit.cells_text('extracted'), end='')" > build/cells-extracted.spice
-    PYTHONPATH=src build/venv/bin/python -m birga.bench powerdown --corner ff_hot --netlist build/cells-extracted.spice
-
-The datasheet's section 11 gives the detector's circuit, its trip power at every corner (make
-wakecurve) and the power-down's sequence.
+powerdown prints beside its row figure ("power-down operating point" in
+build/signoff/birga-cases/spec/powerdown/CORNER/command.log); the run of f7803e0 left no log here,
+and the clean-clone CI run of aa80898 (2026-12-25, same circuit, same row figures) printed 0.04335
+uA at tt and 6.459 uA at ff_hot. The datasheet's section 11 gives the detector's circuit, its trip
+power at every corner (make wakecurve) and the power-down's sequence.
 
 ## Commands
 

@@ -331,9 +331,9 @@ blocks as schematics for the power-down, start-up and whole-macro rows; the leaf
 buffer and wake schematics with the buffer driven through the core's output impedance (500 ohm and
 250 fF a side) at the amplitude the gain rows' floor (14.5 dB) gives for -25 dBm (-26 dBm for the
 margin row) and their ceiling (17.5 dB) gives for -40 dBm (-39 dBm). The settled power-down
-currents are the operating point with en low that bench powerdown prints ("power-down operating
-point"), from bench powerdown run by hand at tt and at ff_hot on 8fde6b2 (2026-12-25, extracted core
-with the bias, buffer and wake schematics), whose row figures equal the signoff run's.
+currents are the operating point with en low that bench powerdown prints beside its row figure, from
+the clean-clone CI run of aa80898 (2026-12-25, same circuit, same row figures; the run of f7803e0
+left no log here).
 
 **Wake's valid time.** The detector's qualifier holds wake low after en rises and while the supply
 comes up with en tied high; benches powerdown and startup print when it lets go (a reading beside
